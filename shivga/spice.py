@@ -1,0 +1,95 @@
+"""ngspice runs"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import Corner, Kit
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(kit: Kit, process: str, temp: float, res: str = "typical",
+                  cap: str = "typical", mismatch: bool = False) -> str:
+    """Model section for any mix of device process and passive corner."""
+    if process not in kit.processes:
+        raise SimulationError(f"unknown process corner '{process}'")
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in ("typical", "high", "low"):
+            raise SimulationError(f"unknown {kind} corner '{value}'")
+    base = kit.model_lib.parent
+    res_file = {"typical": "nom", "high": "high", "low": "low"}[res]
+    cap_file = {"typical": "nom", "high": "high", "low": "low"}[cap]
+    legacy = f"res_{res}__cap_{cap}"
+    lines = [
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {base}/continuous/parameters_fet_{process}.spice",
+        f".include {base}/continuous/parameters_res_{res_file}.spice",
+        f".include {base}/continuous/parameters_cap_{cap_file}.spice",
+    ]
+    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {base}/continuous/models_{name}.spice")
+    lines += [
+        f".include {base}/corners/{process}.spice",
+        f".include {base}/corners/{process}/specialized_cells.spice",
+        f".include {base}/rescap/{legacy}.spice",
+        f".include {base}/rescap/{legacy}__lin.spice",
+        f".temp {temp}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def header_for(kit: Kit, corner: Corner) -> str:
+    return corner_header(kit, corner.process, corner.temp, corner.res, corner.cap)
+
+
+@dataclass
+class Result:
+    log: str
+    values: dict[str, float]
+    folder: Path
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#@:]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+
+def run(deck: str, folder: Path, name: str = "run", timeout_s: int = 900) -> Result:
+    """Run one deck in its own folder on one thread and collect 'name = value' lines."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SimulationError("ngspice not found on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run([exe, "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout_s, env=env)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice on {path} did not finish") from error
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.out").write_text(log)
+    fatal = [line for line in log.splitlines()
+             if re.search(r"(?i)error|aborted|singular matrix|timestep too small|no convergence", line)
+             and "error(s)" not in line.lower()]
+    if proc.returncode != 0 or fatal:
+        tail = "\n".join((fatal or log.splitlines())[-8:])
+        raise SimulationError(f"ngspice failed on {path} (exit {proc.returncode}):\n{tail}")
+    values = {}
+    for line in log.splitlines():
+        match = _VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return Result(log, values, folder)
