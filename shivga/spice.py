@@ -64,6 +64,9 @@ class Result:
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#@:]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
+_FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|no convergence|simulation\(s\) aborted|failed!")
+
+
 def run(deck: str, folder: Path, name: str = "run", timeout_s: int = 900) -> Result:
     """Run one deck in its own folder on one thread and collect 'name = value' lines."""
     exe = shutil.which("ngspice")
@@ -82,8 +85,7 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: int = 900) -> Res
     log = proc.stdout + proc.stderr
     (folder / f"{name}.out").write_text(log)
     fatal = [line for line in log.splitlines()
-             if re.search(r"(?i)error|aborted|singular matrix|timestep too small|no convergence", line)
-             and "error(s)" not in line.lower()]
+             if _FATAL.search(line)]
     if proc.returncode != 0 or fatal:
         tail = "\n".join((fatal or log.splitlines())[-8:])
         raise SimulationError(f"ngspice failed on {path} (exit {proc.returncode}):\n{tail}")

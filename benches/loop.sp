@@ -1,0 +1,85 @@
+* Op-amp differential loop gain by a Tian probe, feedback of G = 1 and G = 32
+.include ../build/netlist/opamp.spice
+
+.param cx=150f
+Vdd VDD 0 {vdd/2}
+Vss VSS 0 {-vdd/2}
+
+* G = 1: RF = 12.5k, CF = 3.2p
+XA INPA INNA OUTPA OUTNA VDD VSS 0 opamp
+VPAP OUTPA FBPA dc 0 ac 0
+IPAP 0 FBPA dc 0 ac 0
+VPAN OUTNA FBNA dc 0 ac 0
+IPAN 0 FBNA dc 0 ac 0
+RFAP FBPA INNA 12.5k
+CFAP FBPA INNA 3.2p
+RFAN FBNA INPA 12.5k
+CFAN FBNA INPA 3.2p
+CXAP INPA 0 {cx}
+CXAN INNA 0 {cx}
+CLAP OUTPA 0 {cl}
+CLAN OUTNA 0 {cl}
+
+* G = 32: RF = 400k, CF = 100f
+XB INPB INNB OUTPB OUTNB VDD VSS 0 opamp
+VPBP OUTPB FBPB dc 0 ac 0
+IPBP 0 FBPB dc 0 ac 0
+VPBN OUTNB FBNB dc 0 ac 0
+IPBN 0 FBNB dc 0 ac 0
+RFBP FBPB INNB 400k
+CFBP FBPB INNB 100f
+RFBN FBNB INPB 400k
+CFBN FBNB INPB 100f
+CXBP INPB 0 {cx}
+CXBN INNB 0 {cx}
+CLBP OUTPB 0 {cl}
+CLBN OUTNB 0 {cl}
+
+.control
+* differential voltage injection
+alter @VPAP[acmag]=1
+alter @VPAN[acmag]=-1
+alter @VPBP[acmag]=1
+alter @VPBN[acmag]=-1
+ac dec 40 1 1e9
+let vda = (v(OUTPA)-v(OUTNA))/2
+let vla = (v(FBPA)-v(FBNA))/2
+let vdb = (v(OUTPB)-v(OUTNB))/2
+let vlb = (v(FBPB)-v(FBNB))/2
+
+* differential current injection
+alter @VPAP[acmag]=0
+alter @VPAN[acmag]=0
+alter @VPBP[acmag]=0
+alter @VPBN[acmag]=0
+alter @IPAP[acmag]=1
+alter @IPAN[acmag]=-1
+alter @IPBP[acmag]=1
+alter @IPBN[acmag]=-1
+ac dec 40 1 1e9
+let ida = (i(VPAP)-i(VPAN))/2
+let ila = ida+1
+let idb = (i(VPBP)-i(VPBN))/2
+let ilb = idb+1
+
+* combine the two runs
+let tva = -ac1.vda/ac1.vla
+let tvb = -ac1.vdb/ac1.vlb
+let ta = (-tva*ida-ila)/(tva*ila-ida+2*ila)
+let tb = (-tvb*idb-ilb)/(tvb*ilb-idb+2*ilb)
+let tdba = db(ta)
+let tpha = 180/pi*cph(ta)
+let tdbb = db(tb)
+let tphb = 180/pi*cph(tb)
+
+meas ac dc_gain_db find tdba at=10
+meas ac ugf_hz when tdba=0 fall=1
+meas ac pha find tpha when tdba=0 fall=1
+meas ac ugf32 when tdbb=0 fall=1
+meas ac phb find tphb when tdbb=0 fall=1
+let pm_deg = 180+pha
+print pm_deg
+let pm_deg = 180+phb
+print pm_deg
+.endc
+.end

@@ -1,0 +1,57 @@
+"""Device helpers for the block netlists"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..netlist.circuit import Device, Subckt
+
+UNIT_RESISTOR_WIDTH = 0.35
+
+
+@dataclass(frozen=True)
+class Mos:
+    """A transistor size: finger width, length and finger count."""
+
+    finger_w: float
+    l: float
+    nf: int = 1
+
+    @property
+    def w(self) -> float:
+        return round(self.finger_w * self.nf, 4)
+
+    def times(self, factor: int) -> "Mos":
+        return Mos(self.finger_w, self.l, self.nf * factor)
+
+
+@dataclass(frozen=True)
+class ResistorUnit:
+    """One res_xhigh_po unit of the kit's fixed widths."""
+
+    width: float
+    length: float
+
+    @property
+    def model(self) -> str:
+        return f"res_xhigh_po_{self.width:.2f}".replace(".", "p")
+
+
+def nmos(cell: Subckt, name: str, d: str, g: str, s: str, size: Mos, b: str = "VSS") -> Device:
+    return cell.add(Device(name, "nfet_01v8_lvt", (d, g, s, b), size.w, size.l, size.nf))
+
+
+def pmos(cell: Subckt, name: str, d: str, g: str, s: str, size: Mos, b: str = "VDD") -> Device:
+    return cell.add(Device(name, "pfet_01v8_lvt", (d, g, s, b), size.w, size.l, size.nf))
+
+
+def resistor_chain(cell: Subckt, name: str, a: str, b: str, unit: ResistorUnit, count: int,
+                   substrate: str = "VSS") -> list[Device]:
+    """Units in series from a to b; the inner nodes are name_1, name_2 ..."""
+    nodes = [a] + [f"{name.lower()}_{i}" for i in range(1, count)] + [b]
+    return [cell.add(Device(f"{name}_{i}", unit.model, (nodes[i], nodes[i + 1], substrate), unit.width, unit.length))
+            for i in range(count)]
+
+
+def mim(cell: Subckt, name: str, top: str, bottom: str, side: float) -> Device:
+    return cell.add(Device(name, "cap_mim_m3_1", (top, bottom), side, side))
