@@ -43,10 +43,12 @@ def corner_header(kit: Kit, process: str, temp: float, res: str = "typical",
     lines += [
         f".include {base}/corners/{process}.spice",
         f".include {base}/corners/{process}/specialized_cells.spice",
-        f".include {base}/rescap/{legacy}.spice",
-        f".include {base}/rescap/{legacy}__lin.spice",
-        f".temp {temp}",
     ]
+
+    # legacy discrete models exist only for matched passive corners and are not used here
+    if (base / "rescap" / f"{legacy}.spice").is_file():
+        lines += [f".include {base}/rescap/{legacy}.spice", f".include {base}/rescap/{legacy}__lin.spice"]
+    lines.append(f".temp {temp}")
     return "\n".join(lines) + "\n"
 
 

@@ -50,8 +50,8 @@ class CoreSize:
     tail_units: int = 4
     load: Mos = Mos(2.0, 0.75, 4)
     pull_down: Mos = Mos(1.0, 2.0, 1)
-    out_p: Mos = Mos(6.0, 0.75, 22)
-    out_n: Mos = Mos(2.0, 1.0, 22)
+    out_p: Mos = Mos(6.0, 0.75, 20)
+    out_n: Mos = Mos(2.0, 1.0, 20)
     out_bias_units: int = 1
     out_bias_n: Mos = Mos(2.0, 1.0, 1)
     r_large: ResistorUnit = ResistorUnit(0.35, 30.0)
@@ -63,13 +63,14 @@ class CoreSize:
 
 @dataclass(frozen=True)
 class CmfbSize:
-    pair: Mos = Mos(4.0, 1.0, 4)
-    tail_units: int = 2
-    diode: Mos = Mos(2.0, 0.75, 2)
+    pair: Mos = Mos(8.0, 1.0, 4)
+    tail_units: int = 3
+    feedforward_cap: float = 8.0
+    diode: Mos = Mos(2.0, 0.75, 3)
     trim_tail: Mos = Mos(1.0, 2.0, 1)
     r_unit: ResistorUnit = ResistorUnit(0.35, 28.0)
     r_sense_count: int = 5
-    r_pull_count: int = 3
+    r_pull_count: int = 5
 
 
 @dataclass(frozen=True)
@@ -179,6 +180,8 @@ def cmfb_cell(size: CmfbSize) -> Subckt:
     resistor_chain(cell, "RSP", "OUTP", "sense", size.r_unit, size.r_sense_count)
     resistor_chain(cell, "RSN", "OUTN", "sense", size.r_unit, size.r_sense_count)
     resistor_chain(cell, "RSU", "VDD", "sense", size.r_unit, size.r_pull_count)
+    mim(cell, "CFP", "OUTP", "sense", size.feedforward_cap)
+    mim(cell, "CFN", "OUTN", "sense", size.feedforward_cap)
     resistor_chain(cell, "RRP", "GND", "ref", size.r_unit, size.r_sense_count)
     resistor_chain(cell, "RRN", "GND", "ref", size.r_unit, size.r_sense_count)
     resistor_chain(cell, "RRU", "VDD", "ref", size.r_unit, size.r_pull_count)

@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Common-mode loop gain of the op-amp block"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from shivga.loopbreak import LoopBreakError, split_net  # noqa: E402
+from shivga.spice import SimulationError, run  # noqa: E402
+
+DECK = """* Op-amp CMFB loop gain by a common-mode Tian probe
+.include {header}
+.include {netlist}
+.param vdd={vdd} cl={cl}
+
+Vdd VDD 0 {{vdd/2}}
+Vss VSS 0 {{-vdd/2}}
+XDUT INP INN OUTP OUTN VDD VSS 0 OUTP_SENSE OUTN_SENSE opamp
+
+* probes between each output and its sense resistor, driven in common mode
+VPP OUTP OUTP_SENSE dc 0 ac 0
+IPP 0 OUTP_SENSE dc 0 ac 0
+VPN OUTN OUTN_SENSE dc 0 ac 0
+IPN 0 OUTN_SENSE dc 0 ac 0
+
+* transresistance arrangement of G = 1
+RFP OUTP INN 12.5k
+CFP OUTP INN 3.2p
+RFN OUTN INP 12.5k
+CFN OUTN INP 3.2p
+CXP INP 0 150f
+CXN INN 0 150f
+CLP OUTP 0 {{cl}}
+CLN OUTN 0 {{cl}}
+
+.control
+alter @VPP[acmag]=1
+alter @VPN[acmag]=1
+ac dec 40 1 1e9
+let vd = (v(OUTP)+v(OUTN))/2
+let vl = (v(OUTP_SENSE)+v(OUTN_SENSE))/2
+
+alter @VPP[acmag]=0
+alter @VPN[acmag]=0
+alter @IPP[acmag]=1
+alter @IPN[acmag]=1
+ac dec 40 1 1e9
+let id = (i(VPP)+i(VPN))/2
+let il = id+1
+
+let tv = -ac1.vd/ac1.vl
+let t = (-tv*id-il)/(tv*il-id+2*il)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac dc_gain_db find tdb at=10
+meas ac ugf_cm when tdb=0 fall=1
+meas ac ph find tph when tdb=0 fall=1
+let pm_deg = 180+ph
+print pm_deg
+.endc
+.end
+"""
+
+
+def main() -> int:
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if not header or not netlist or "SIGNOFF_VDD" not in os.environ:
+        print("cmfb: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+
+    # split the sense path from each output
+    try:
+        text = Path(netlist).read_text()
+        text = split_net(text, "opamp", "OUTP", "rsp_1", "OUTP_SENSE")
+        text = split_net(text, "opamp", "OUTN", "rsn_1", "OUTN_SENSE")
+    except (OSError, LoopBreakError) as error:
+        print(f"cmfb: {error}", file=sys.stderr)
+        return 2
+    broken = folder / "opamp_broken.spice"
+    broken.write_text(text)
+
+    # run the probe
+    print(f"cmfb: corner {os.environ.get('SIGNOFF_CORNER', '?')}, netlist {netlist}")
+    try:
+        deck = DECK.format(header=Path(header).resolve(), netlist=broken.resolve(),
+                          vdd=os.environ["SIGNOFF_VDD"], cl=os.environ.get("SIGNOFF_CL", "5e-12"))
+        result = run(deck, folder, "cmfb")
+    except SimulationError as error:
+        print(f"cmfb: {error}", file=sys.stderr)
+        return 1
+    missing = [name for name in ("dc_gain_db", "pm_deg") if name not in result.values]
+    if missing:
+        print(f"cmfb: no {', '.join(missing)} in the ngspice output", file=sys.stderr)
+        return 1
+    print(f"dc_gain_db = {result.values['dc_gain_db']:.6g}")
+    print(f"pm_deg = {result.values['pm_deg']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

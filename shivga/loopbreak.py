@@ -1,0 +1,97 @@
+"""Loop break in a netlist"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+
+class LoopBreakError(ValueError):
+    pass
+
+
+@dataclass
+class _Subckt:
+    name: str
+    start: int
+    end: int
+    ports: list[str]
+
+
+def _subckts(lines: list[str]) -> dict[str, _Subckt]:
+    found: dict[str, _Subckt] = {}
+    current = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = _Subckt(words[1], index, -1, words[2:])
+        elif words and words[0].lower() == ".ends" and current is not None:
+            current.end = index
+            found[current.name.lower()] = current
+            current = None
+    return found
+
+
+def _join_continuations(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def _is_resistor(words: list[str]) -> bool:
+    if not words:
+        return False
+    if words[0][0] in "Rr":
+        return True
+    return words[0][0] in "Xx" and any("res_" in w.lower() for w in words if "=" not in w)
+
+
+def split_net(text: str, top: str, net: str, neighbour: str, new_port: str) -> str:
+    """Move the one resistor terminal that joins `net` to a net ending in `neighbour` onto `new_port`.
+
+    The new net is brought out as a last extra port of every subcircuit between the device and
+    `top`, so a testbench can put a probe between `net` and `new_port`.
+    """
+    lines = _join_continuations(text)
+    cells = _subckts(lines)
+    if top.lower() not in cells:
+        raise LoopBreakError(f"subcircuit {top} not found")
+
+    # find the resistor
+    hits = []
+    for cell in cells.values():
+        for index in range(cell.start + 1, cell.end):
+            words = lines[index].split()
+            if not _is_resistor(words) or len(words) < 3:
+                continue
+            nodes = [n.lower() for n in words[1:3]]
+            if net.lower() in nodes and any(n.endswith(neighbour.lower()) and n != net.lower() for n in nodes):
+                hits.append((cell, index, nodes.index(net.lower())))
+    if len(hits) != 1:
+        raise LoopBreakError(f"expected one resistor from {net} to a net ending in {neighbour}, found {len(hits)}")
+    cell, index, position = hits[0]
+
+    # rewire the terminal
+    words = lines[index].split()
+    words[1 + position] = new_port
+    lines[index] = " ".join(words)
+
+    # bring the new net up to the top
+    name = cell.name
+    while name.lower() != top.lower():
+        lines[cells[name.lower()].start] += f" {new_port}"
+        rows = [(parent, row) for parent in cells.values() for row in range(parent.start + 1, parent.end)
+                if lines[row].split() and lines[row].split()[0][0] in "Xx"
+                and lines[row].split()[-1].lower() == name.lower()]
+        if len(rows) != 1:
+            raise LoopBreakError(f"{name} is placed {len(rows)} times; one net cannot be split")
+        parent, row = rows[0]
+        words = lines[row].split()
+        words.insert(len(words) - 1, new_port)
+        lines[row] = " ".join(words)
+        name = parent.name
+    lines[cells[top.lower()].start] += f" {new_port}"
+    return "\n".join(lines) + "\n"
