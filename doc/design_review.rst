@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work. The table keeps each finding, the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - At G = 32 the 400 kOhm RF faces about 100 kOhm at the summing node X when its devices are plain L = 1 um, so the G = 32 cutoff falls to 1.4 MHz.
+     - Every device at X is cascoded for 1 MOhm or more, and the TRA model of the tool includes Rout.
+     - Not built yet (LOTA and amplifier): the op bench's Rout at X and the gain bench at G = 32. Listed as vga:lota and vga:amplifier.
+   * - DR2
+     - serious
+     - Nothing sets the common mode of X, and the LOTA copy error moves X by 127 to 176 mV at G = 32.
+     - XCMFB senses the op-amp gates against VDDP and steers a sink into X and X'.
+     - Not built yet: op.x_cm_mv of the amplifier. Listed as vga:xcmfb. The op-amp block alone showed the same effect as a reduced CMFB loop gain (doc/opamp.rst).
+   * - DR3
+     - serious
+     - The integrator batteries alone give about 7 mV sigma, so about 13 of 40 samples exceed the 10 mV output DC row.
+     - Small batteries, widest resistor unit, largest sources, sigma computed by the tool, offset trim if needed.
+     - Not built yet: dcrej with 40 samples at every corner. Listed as vga:servo_loop.
+   * - DR4
+     - serious
+     - A shrunk Gm2 pair cannot fail the DC gain row, which keeps 14 dB of margin.
+     - The fault fails the project's check of simulated H(0) against the prediction, with a 2 dB tolerance.
+     - Not built yet: [[fault]] gm2_pair_shrunk. Listed as vga:fault:gm2_pair_shrunk.
+   * - DR5
+     - serious
+     - A constant-gm bias lowers the crossover to 7.7 MHz at ss_cold_low while the block draws its whole budget at ff_hot_high.
+     - The op-amp is sized at ss_cold_low, with the ff_hot_high current as a constraint.
+     - tests/test_design.py (sizing against the op and loop benches at tt); loop.ugf_hz and op.iq_ua in every run of signoff/opamp.toml.
+   * - DR6
+     - serious
+     - ngspice drops the temperature coefficient of res_xhigh_po, so benches miss about 14 % of current drift at 85 C.
+     - The tool adds the drift to its budgets and the sizing report states it.
+     - tests/test_bench_tools.py::test_resistor_drift_is_dropped; build/reports/opamp_sizing.md.
+   * - DR7
+     - serious
+     - A native switch of L = 0.5 um leaks 5.4 MOhm off at ff and sf, 85 C, and costs 2.3 dB at G = 32.
+     - Native switches of L = 0.9 um, with their leakage in the gain-error budget.
+     - Not built yet: gain.error_db at ff_hot_low and a switch characterisation test. Listed as vga:feedback_array.
+   * - DR8
+     - serious
+     - The locked output DC row had no corners, so its samples would run at tt only.
+     - The locked row names all eight corners.
+     - Not built yet: dcrej in the amplifier's sign-off. Listed as vga:amplifier.
+   * - DR9
+     - serious
+     - About 66 solves per corner for the gain bench do not fit CI on 2 cores.
+     - Calibration by a two-point RT fit and a CT bisection, about 36 solves per corner, sized from the first block's measured times.
+     - The CI time report of the op-amp block on 8 and on 2 cores, given in the closing note of its issue.
+   * - DR10
+     - minor
+     - A 50 fF C_X budget cannot be reached, and at 150 fF a 10 MHz op-amp has about 59.5 degrees at G = 32.
+     - C_X budget of 150 fF, loaded on each input of the G = 32 loop bench.
+     - benches/loop.sp (G = 32 arrangement with 150 fF on each input), loop.pm_deg in every run of signoff/opamp.toml.
+   * - DR11
+     - minor
+     - The differential TRA doubles the transresistance, so fL would be near 20 Hz.
+     - CInt doubled to 0.8 pF x G.
+     - Not built yet: gain.fl_hz (stretch). Listed as vga:servo_loop.
+
+Second review
+-------------
+
+These cases were found by reading the plan. None of them has been simulated on the amplifier, because the amplifier is not built yet. The op-amp block's part of case 2 was run as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2.1
+     - The XCMFB and the integrator's common-mode loop can oscillate at G = 32 while .op and .ac figures look right.
+     - A probe of every common-mode loop of the extracted amplifier at G = 1 and G = 32, and a common-mode step in .tran.
+     - Not built yet. Listed as shivga:review_cases. The op-amp block's own CMFB loop is probed by benches/cmfb.py.
+   * - R2.2
+     - A 1 us supply ramp can kick a bias core out of its zero-current state through its gate capacitance, which a 10 ms ramp does not.
+     - A start-up run with a 10 ms ramp and one from the forced zero-current state, judged against the sized currents.
+     - The op-amp block's start-up leg does not rely on a capacitor (doc/opamp.rst). The 10 ms ramp run of the op-amp block is reported in doc/opamp.rst; the binding check at every corner is listed as shivga:review_cases.
+   * - R2.3
+     - An offset trim chosen again at every corner hides its drift over temperature and supply.
+     - Choose OT once at 27 C and 1.2 V for each sample and process, and hold it at the corner.
+     - Not built yet (integrator). Listed as shivga:review_cases.

@@ -1,0 +1,542 @@
+"""Device primitives"""
+
+from __future__ import annotations
+
+import hashlib
+import math
+from dataclasses import dataclass, field
+
+import gdstk
+
+from . import rules as r
+from .layers import CUT_ABOVE, DRAWING, LABEL, STACK
+
+Box = tuple[float, float, float, float]
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def width(self) -> float:
+        return self.x1 - self.x0
+
+    @property
+    def height(self) -> float:
+        return self.y1 - self.y0
+
+    @property
+    def center(self) -> tuple[float, float]:
+        return ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+
+
+@dataclass
+class Primitive:
+    """A drawn device or helper shape set.
+
+    Cells of equal parameters get equal names, so add each name to a library once.
+    """
+
+    cell: gdstk.Cell
+    pins: dict[str, list[Shape]]
+    bbox: Box
+    model: str = ""
+    params: dict = field(default_factory=dict)
+    # least distance from bbox to the inner edge of a surrounding tap ring
+    ring_gap: float = 0.2
+
+
+RING_GAP = 0.2
+RING_TAP = r.LICON + 2 * r.LICON_TAP_ENC_ONE
+RING_METAL = r.LICON + 2 * r.LI_ENC_LICON_ONE
+BUS = 0.3
+BUS_GAP = 0.2
+GATE_PAD = r.MCON + 2 * 0.09
+MIM_MIN = 2.0
+MIM_TAB = 1.0
+# Leave room past urpm for poly.9 to the ring tap and for psdm.2 between the two p+ implants.
+RES_RING_GAP = 0.5
+
+MOS_MODELS = {
+    "nfet_01v8_lvt": {"kind": "n", "native": False},
+    "pfet_01v8_lvt": {"kind": "p", "native": False},
+    "nfet_03v3_nvt": {"kind": "n", "native": True},
+}
+
+
+def snap(value: float) -> float:
+    return round(round(value / r.GRID) * r.GRID, 6)
+
+
+def snap_up(value: float) -> float:
+    return round(math.ceil(value / r.GRID - 1e-6) * r.GRID, 6)
+
+
+def _tag(value: float) -> str:
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p").replace("-", "m")
+
+
+def _digest(*values) -> str:
+    return hashlib.sha1(repr(values).encode()).hexdigest()[:8]
+
+
+class _Drawing:
+    def __init__(self, name: str):
+        self.cell = gdstk.Cell(name)
+        self.pins: dict[str, list[Shape]] = {}
+        self.shapes: list[Shape] = []
+
+    def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> Shape:
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        shape = Shape(layer, x0, y0, x1, y1)
+        number, datatype = DRAWING[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        self.shapes.append(shape)
+        return shape
+
+    def grown(self, layer: str, box: Box, margin: float) -> Shape:
+        x0, y0, x1, y1 = box
+        return self.rect(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+    def pin(self, name: str, shape: Shape, label: bool = True) -> None:
+        self.pins.setdefault(name, []).append(shape)
+        if label and shape.layer in LABEL:
+            number, texttype = LABEL[shape.layer]
+            self.cell.add(gdstk.Label(name, shape.center, layer=number, texttype=texttype))
+
+    def bbox(self, layers: set[str] | None = None) -> Box:
+        return _span([s for s in self.shapes if layers is None or s.layer in layers])
+
+    def done(self, **extra) -> Primitive:
+        return Primitive(self.cell, self.pins, self.bbox(), **extra)
+
+
+def _span(shapes: list[Shape]) -> Box:
+    return (min(s.x0 for s in shapes), min(s.y0 for s in shapes),
+            max(s.x1 for s in shapes), max(s.y1 for s in shapes))
+
+
+def _array(x0: float, x1: float, size: float, space: float, least: int = 1) -> list[float]:
+    """Lower edges of cuts centred in [x0, x1] at the given spacing."""
+    n = max(least, int(math.floor((x1 - x0 + space) / (size + space) + 1e-6)))
+    span = n * size + (n - 1) * space
+    start = snap((x0 + x1 - span) / 2)
+    return [snap(start + i * (size + space)) for i in range(n)]
+
+
+def _cuts(d: _Drawing, layer: str, size: float, space: float, box: Box) -> list[Shape]:
+    x0, y0, x1, y1 = box
+    return [d.rect(layer, x, y, x + size, y + size)
+            for x in _array(x0, x1, size, space) for y in _array(y0, y1, size, space)]
+
+
+# MOS transistors
+
+def _mos_checks(model: str, w: float, l: float, nf, dummies) -> tuple[dict, int, str | None, float, float]:
+    model_spec = MOS_MODELS.get(model)
+    if model_spec is None:
+        raise LayoutError(f"unknown MOS model '{model}', expected one of {sorted(MOS_MODELS)}")
+    if nf < 1 or int(nf) != nf:
+        raise LayoutError(f"{model}: nf must be a positive integer, got {nf}")
+    ties = {None: None, False: None, True: "s", "s": "s", "b": "b"}
+    if dummies not in ties:
+        raise LayoutError(f"{model}: dummies must be None, True, 's' or 'b', got {dummies!r}")
+    finger, l = snap(w / nf), snap(l)
+    if model_spec["native"] and l < r.MV_GATE_LENGTH_MIN:
+        raise LayoutError(f"{model}: l = {l} um is below the kit minimum {r.MV_GATE_LENGTH_MIN} um (hvpoly.13)")
+    if model == "pfet_01v8_lvt" and l < r.PFET_LVT_LENGTH_MIN:
+        raise LayoutError(f"{model}: l = {l} um is below the kit minimum {r.PFET_LVT_LENGTH_MIN} um (poly.1b)")
+    if l < r.POLY_WIDTH:
+        raise LayoutError(f"{model}: l = {l} um is below the poly width {r.POLY_WIDTH} um (poly.1a)")
+    if finger < r.FET_WIDTH_MIN:
+        raise LayoutError(f"{model}: finger width w/nf = {finger} um is below {r.FET_WIDTH_MIN} um (difftap.2)")
+    return model_spec, int(nf), ties[dummies], finger, l
+
+
+def mosfet(model: str, w: float, l: float, nf: int = 1, dummies: bool | str | None = None) -> Primitive:
+    """Multi-finger MOSFET, w the total width over nf fingers, pins s, d, g (and b) on met1.
+
+    dummies: None for no end dummies, "s" (or True) for end dummies tied to the source,
+    "b" for end dummies on their own pin b, to be tied to the bulk.
+    """
+    model = model.removeprefix("sky130_fd_pr__")
+    spec, nf, tie, finger, l = _mos_checks(model, w, l, nf, dummies)
+    d = _Drawing(f"{model}_w{_tag(finger * nf)}_l{_tag(l)}_nf{nf}" + (f"_d{tie}" if tie else ""))
+    endcap = r.MV_POLY_ENDCAP if spec["native"] else r.POLY_ENDCAP
+    half_li = r.LICON / 2
+    half_m1 = r.MCON / 2 + r.MET1_ENC_MCON
+
+    # place gates along x on one diffusion strip
+    sd = r.LICON + 2 * r.LICON_GATE_SPACE
+    end = r.LICON_GATE_SPACE + r.LICON + r.LICON_DIFF_ENC_ONE
+    spare = 1 if tie else 0
+    gates = [snap(end + i * (l + sd)) for i in range(nf + 2 * spare)]
+    diff = d.rect("diff", 0, 0, gates[-1] + l + end, finger)
+    columns = ([snap(end - r.LICON_GATE_SPACE - half_li)]
+               + [snap(g + l + sd / 2) for g in gates[:-1]]
+               + [snap(gates[-1] + l + r.LICON_GATE_SPACE + half_li)])
+    roles = ["dummy" if not 0 <= j - spare <= nf else "sd"[(j - spare) % 2] for j in range(len(columns))]
+
+    # contact every source and drain column up to met1
+    licon_rows = _array(r.LICON_DIFF_ENC_ONE, finger - r.LICON_DIFF_ENC_ONE, r.LICON, r.LICON_SPACE)
+    li_y0 = licon_rows[0] - r.LI_ENC_LICON_ONE
+    li_y1 = licon_rows[-1] + r.LICON + r.LI_ENC_LICON_ONE
+    mcon_rows = _array(li_y0, li_y1, r.MCON, r.MCON_SPACE)
+    m1_y0 = mcon_rows[0] - r.MET1_ENC_MCON_ONE
+    m1_y1 = mcon_rows[-1] + r.MCON + r.MET1_ENC_MCON_ONE
+    for cx in columns:
+        for y in licon_rows:
+            d.rect("licon1", cx - half_li, y, cx + half_li, y + r.LICON)
+        for y in mcon_rows:
+            d.rect("mcon", cx - r.MCON / 2, y, cx + r.MCON / 2, y + r.MCON)
+
+    # join the real gates in a contacted poly bar above the diffusion
+    # Keep poly contacts clear of the p+ implant too (licon.9), so both polarities share one geometry.
+    gate_gap = max(r.POLY_LICON_DIFF_SPACE, r.SDM_ENC_DIFF + r.PSDM_SPACE_POLY_LICON) + r.GRID
+    gy0 = snap(finger + gate_gap)
+    gy1 = gy0 + r.LICON
+    real = gates[spare:spare + nf]
+    widen = snap_up(max(0.0, (r.LICON + 2 * r.LICON_POLY_ENC - (real[-1] + l - real[0])) / 2))
+    bar_x0, bar_x1 = real[0] - widen, real[-1] + l + widen
+    d.rect("poly", bar_x0, gy0 - r.LICON_POLY_ENC_ONE, bar_x1, gy1 + r.LICON_POLY_ENC_ONE)
+    bar_licons = [d.rect("licon1", x, gy0, x + r.LICON, gy1)
+                  for x in _array(bar_x0 + r.LICON_POLY_ENC, bar_x1 - r.LICON_POLY_ENC, r.LICON, r.LICON_SPACE)]
+    npc = r.NPC_ENC_POLY_LICON
+    d.rect("npc", min(bar_licons[0].x0 - npc, bar_x0), gy0 - npc, max(bar_licons[-1].x1 + npc, bar_x1), gy1 + npc)
+    for g in real:
+        d.rect("poly", g, -endcap, g + l, gy1)
+
+    # bring the gate out to met1 pads beyond both outer columns
+    pad_x1 = columns[0] - half_m1 - r.MET1_SPACE - r.GRID
+    pad_x0 = columns[-1] + half_m1 + r.MET1_SPACE + r.GRID
+    pads = [(pad_x1 - GATE_PAD, pad_x1), (pad_x0, pad_x0 + GATE_PAD)]
+    d.rect("li1", pads[0][0], gy0, pads[1][1], gy1)
+    for px0, px1 in pads:
+        cx = snap((px0 + px1) / 2)
+        d.rect("mcon", cx - r.MCON / 2, gy0, cx + r.MCON / 2, gy1)
+        d.pin("g", d.rect("met1", px0, gy0 - r.MET1_ENC_MCON_ONE, px1, gy1 + r.MET1_ENC_MCON_ONE))
+
+    # contact the end dummies below the diffusion and join them to their outer column
+    dy1 = snap(-gate_gap)
+    dy0 = dy1 - r.LICON
+    li_bottom = [li_y0] * len(columns)
+    if tie:
+        for side, g in ((0, gates[0]), (len(columns) - 1, gates[-1])):
+            cx = snap(g + l / 2)
+            if l >= r.LICON + 2 * r.LICON_POLY_ENC:
+                pad = (g, g + l)
+            else:
+                pad = (cx - half_li - r.LICON_POLY_ENC, cx + half_li + r.LICON_POLY_ENC)
+            d.rect("poly", g, dy1, g + l, finger + endcap)
+            d.rect("poly", pad[0], dy0 - r.LICON_POLY_ENC_ONE, pad[1], dy1 + r.LICON_POLY_ENC_ONE)
+            d.rect("licon1", cx - half_li, dy0, cx + half_li, dy1)
+            d.rect("npc", cx - half_li - npc, dy0 - npc, cx + half_li + npc, dy1 + npc)
+            col = columns[side]
+            d.rect("li1", min(col - half_li, cx - half_li - r.LI_ENC_LICON_ONE), dy0,
+                   max(col + half_li, cx + half_li + r.LI_ENC_LICON_ONE), dy1)
+            li_bottom[side] = dy0
+    for cx, bottom in zip(columns, li_bottom):
+        d.rect("li1", cx - half_li, bottom, cx + half_li, li_y1)
+
+    # strap sources down to a bus and drains up over the gate bar to another
+    sbus_y1 = snap(dy0 - BUS_GAP)
+    dbus_y0 = snap(gy1 + r.MET1_ENC_MCON_ONE + BUS_GAP)
+    sources, drains = [], []
+    for cx, role in zip(columns, roles):
+        if role == "d":
+            drains.append(cx)
+            d.rect("met1", cx - half_m1, m1_y0, cx + half_m1, dbus_y0 + BUS)
+        elif role == "s" or tie == "s":
+            sources.append(cx)
+            d.rect("met1", cx - half_m1, sbus_y1 - BUS, cx + half_m1, m1_y1)
+        else:
+            d.pin("b", d.rect("met1", cx - half_m1, sbus_y1 - BUS, cx + half_m1, m1_y1))
+    d.pin("s", d.rect("met1", min(sources) - half_m1, sbus_y1 - BUS, max(sources) + half_m1, sbus_y1))
+    d.pin("d", d.rect("met1", min(drains) - half_m1, dbus_y0, max(drains) + half_m1, dbus_y0 + BUS))
+
+    # add implant, threshold and oxide layers
+    box = (diff.x0, diff.y0, diff.x1, diff.y1)
+    d.grown("psdm" if spec["kind"] == "p" else "nsdm", box, r.SDM_ENC_DIFF)
+    lvtn = d.grown("lvtn", box, r.LVTN_ENC_GATE)
+    if spec["native"]:
+        d.grown("lvid", box, r.LVID_ENC_GATE)
+        d.grown("hvntm", box, r.HVNTM_ENC_DIFF)
+        d.rect("hvi", *d.bbox())
+    if spec["kind"] == "p":
+        x0, y0, x1, y1 = d.bbox()
+        m = r.NWELL_ENC_LVTN
+        d.rect("nwell", min(x0, lvtn.x0 - m), min(y0, lvtn.y0 - m), max(x1, lvtn.x1 + m), max(y1, lvtn.y1 + m))
+
+    params = {"w": round(finger * nf, 6), "l": l, "nf": nf, "finger_w": finger, "dummies": tie}
+    return d.done(model=f"sky130_fd_pr__{model}", params=params)
+
+
+# guard rings
+
+def guard_ring(kind: str, inner, gap: float | None = None) -> Primitive:
+    """Tap ring contacted up to met1 (pin ring) around a bbox or a Primitive."""
+    if kind not in ("ptap", "ntap"):
+        raise LayoutError(f"guard ring kind must be 'ptap' or 'ntap', got '{kind}'")
+    if isinstance(inner, Primitive):
+        box, least = inner.bbox, inner.ring_gap
+    else:
+        box, least = tuple(inner), RING_GAP
+    gap = max(least, RING_GAP if gap is None else gap)
+    ix0, iy0 = -snap_up(-(box[0] - gap)), -snap_up(-(box[1] - gap))
+    ix1, iy1 = snap_up(box[2] + gap), snap_up(box[3] + gap)
+    ox0, oy0, ox1, oy1 = ix0 - RING_TAP, iy0 - RING_TAP, ix1 + RING_TAP, iy1 + RING_TAP
+    d = _Drawing(f"ring_{kind}_{_tag(ix1 - ix0)}x{_tag(iy1 - iy0)}_{_digest(ix0, iy0)}")
+
+    # draw the tap as four sides overlapping at the corners
+    sides = [(ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, oy0, ix0, oy1), (ix1, oy0, ox1, oy1)]
+    for side in sides:
+        d.rect("tap", *side)
+
+    # place licons and mcons along the centre line, corners included
+    c0x, c0y = snap((ox0 + ix0) / 2), snap((oy0 + iy0) / 2)
+    c1x, c1y = snap((ox1 + ix1) / 2), snap((oy1 + iy1) / 2)
+    for cut, size, space in (("licon1", r.LICON, r.LICON_SPACE), ("mcon", r.MCON, r.MCON_SPACE)):
+        half = size / 2
+        for y in (c0y, c1y):
+            for x in _array(c0x - half, c1x + half, size, space):
+                d.rect(cut, x, y - half, x + size, y + half)
+        for x in (c0x, c1x):
+            for y in _array(c0y + half + space, c1y - half - space, size, space, least=0):
+                d.rect(cut, x - half, y, x + half, y + size)
+    hm = RING_METAL / 2
+    strips = [(c0x - hm, c0y - hm, c1x + hm, c0y + hm), (c0x - hm, c1y - hm, c1x + hm, c1y + hm),
+              (c0x - hm, c0y - hm, c0x + hm, c1y + hm), (c1x - hm, c0y - hm, c1x + hm, c1y + hm)]
+    for strip in strips:
+        d.rect("li1", *strip)
+    for k, strip in enumerate(strips):
+        d.pin("ring", d.rect("met1", *strip), label=(k == 0))
+
+    # cover the tap with its implant, and put n taps and everything inside in one n-well
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    for side in sides:
+        d.grown(implant, side, r.SDM_ENC_DIFF)
+    if kind == "ntap":
+        d.grown("nwell", (ox0, oy0, ox1, oy1), r.NWELL_ENC_NTAP)
+    return d.done(params={"kind": kind, "inner": (ix0, iy0, ix1, iy1)})
+
+
+# precision resistor
+
+def _check_res_width(width: float) -> float:
+    for allowed in r.PRES_WIDTHS:
+        if abs(width - allowed) < 1e-6:
+            return allowed
+    raise LayoutError(f"res_xhigh_po width {width} um is not one of the kit widths {r.PRES_WIDTHS}")
+
+
+def _check_res_length(length: float) -> float:
+    least = r.PRES_WIDTHS[0] + 2 * r.PRES_HEAD_OVERLAP
+    if snap(length) < least:
+        raise LayoutError(f"res_xhigh_po length {length} um is below {least} um, where the body Magic "
+                          f"reads between the heads gets narrower than the minimum width")
+    return snap(length)
+
+
+def _res_model(width: float) -> str:
+    return f"sky130_fd_pr__res_xhigh_po_{width:.2f}".replace(".", "p")
+
+
+def _res_unit(d: _Drawing, x: float, width: float, length: float) -> tuple[Shape, Shape]:
+    """Draw one resistor with its poly starting at (x, 0) and return the met1 heads (p, n)."""
+    head = r.PRES_LICON_LENGTH + r.LICON_POLY_ENC_ONE
+    d.rect("poly", x, 0, x + width, 2 * head + length)
+    d.rect("poly_res", x, head, x + width, head + length)
+    count = r.PRES_LICON_COUNT[width]
+    slots = _array(x, x + width, r.PRES_LICON_WIDTH, r.PRES_LICON_PITCH_SPACE, least=count)[:count]
+    heads = []
+    for y0 in (r.LICON_POLY_ENC_ONE, head + length):
+        for sx in slots:
+            d.rect("licon1", sx, y0, sx + r.PRES_LICON_WIDTH, y0 + r.PRES_LICON_LENGTH)
+        e = r.LI_ENC_LICON_ONE
+        box = (slots[0] - e, y0 - e, slots[-1] + r.PRES_LICON_WIDTH + e, y0 + r.PRES_LICON_LENGTH + e)
+        d.rect("li1", *box)
+        e = r.MET1_ENC_MCON_ONE
+        _cuts(d, "mcon", r.MCON, r.MCON_SPACE, (box[0] + e, box[1] + e, box[2] - e, box[3] - e))
+        heads.append(d.rect("met1", *box))
+    return heads[1], heads[0]
+
+
+def _res_layers(d: _Drawing, box: Box) -> None:
+    d.grown("npc", box, r.NPC_ENC_PRES)
+    d.grown("psdm", box, r.PSDM_ENC_PRES)
+    x0, y0, x1, y1 = box
+    m = r.URPM_ENC_PRES
+    extra_x = snap_up(max(0.0, (r.URPM_WIDTH - (x1 - x0 + 2 * m)) / 2))
+    extra_y = snap_up(max(0.0, (r.URPM_WIDTH - (y1 - y0 + 2 * m)) / 2))
+    d.rect("urpm", x0 - m - extra_x, y0 - m - extra_y, x1 + m + extra_x, y1 + m + extra_y)
+
+
+def _res_pitch(width: float) -> float:
+    """Unit pitch that keeps facing contact slots of neighbours apart (licon.2c)."""
+    count = r.PRES_LICON_COUNT[width]
+    inset = (width - count * r.PRES_LICON_WIDTH - (count - 1) * r.PRES_LICON_PITCH_SPACE) / 2
+    return snap_up(width + max(r.PRES_SPACE, r.PRES_LICON_SPACE_LONG - 2 * inset))
+
+
+def resistor(width: float, length: float) -> Primitive:
+    """res_xhigh_po, length the poly.res length between the contact heads, pins p and n on met1."""
+    width, length = _check_res_width(width), _check_res_length(length)
+    d = _Drawing(f"res_xhigh_po_w{_tag(width)}_l{_tag(length)}")
+    p, n = _res_unit(d, 0.0, width, length)
+    d.pin("p", p)
+    d.pin("n", n)
+    _res_layers(d, d.bbox({"poly"}))
+    return d.done(model=_res_model(width), params={"w": width, "l": length}, ring_gap=RES_RING_GAP)
+
+
+def resistor_string(width: float, length: float, count: int, dummies: bool = True) -> Primitive:
+    """count equal resistors side by side (pins u0_p, u0_n, u1_p, ...) and one dummy at each end."""
+    width, length = _check_res_width(width), _check_res_length(length)
+    if count < 1 or int(count) != count:
+        raise LayoutError(f"resistor string count must be a positive integer, got {count}")
+    count = int(count)
+    d = _Drawing(f"res_string_w{_tag(width)}_l{_tag(length)}_n{count}" + ("_d" if dummies else ""))
+    pitch = _res_pitch(width)
+    units = count + (2 if dummies else 0)
+    for i in range(units):
+        p, n = _res_unit(d, i * pitch, width, length)
+        if dummies and i in (0, units - 1):
+            # short each dummy in met1 over its own body
+            d.pin("dummy", d.rect("met1", p.x0, n.y0, p.x1, p.y1))
+            continue
+        k = i - 1 if dummies else i
+        d.pin(f"u{k}_p", p)
+        d.pin(f"u{k}_n", n)
+    _res_layers(d, d.bbox({"poly"}))
+    params = {"w": width, "l": length, "count": count, "dummies": dummies, "pitch": pitch}
+    return d.done(model=_res_model(width), params=params, ring_gap=RES_RING_GAP)
+
+
+# MIM capacitor
+
+def mim_cap(w: float, l: float) -> Primitive:
+    """cap_mim_m3_1 of capm w by l, pin top on met4 and pin bottom on the met3 tab at the left."""
+    w, l = snap(w), snap(l)
+    if w < MIM_MIN or l < MIM_MIN:
+        raise LayoutError(f"cap_mim_m3_1 {w} x {l} um: both sides must be at least {MIM_MIN} um")
+    d = _Drawing(f"cap_mim_m3_1_w{_tag(w)}_l{_tag(l)}")
+
+    # draw the bottom plate with a tab, the capm, the via3 array and the top plate
+    e = r.MET3_ENC_CAPM
+    d.rect("met3", -e - MIM_TAB, -e, w + e, l + e)
+    capm = d.rect("capm", 0, 0, w, l)
+    m = r.CAPM_ENC_VIA3
+    _cuts(d, "via3", r.VIA3, r.VIA3_SPACE, (m, m, w - m, l - m))
+    d.pin("top", d.rect("met4", capm.x0, capm.y0, capm.x1, capm.y1))
+
+    # label the tab, which holds no capm
+    tab = Shape("met3", snap(-e - MIM_TAB), snap(-e), snap(-e), snap(l + e))
+    d.pin("bottom", tab)
+    return d.done(model="sky130_fd_pr__cap_mim_m3_1", params={"w": w, "l": l}, ring_gap=0.0)
+
+
+# via stacks and wires
+
+# Each enclosure is the larger value the kit asks on two opposite sides, used on all four.
+_CUTS = {
+    "mcon": (r.MCON, r.MCON_SPACE, 0.0, r.MET1_ENC_MCON_ONE),
+    "via": (r.VIA, r.VIA_SPACE, r.MET1_ENC_VIA_ONE, r.MET2_ENC_VIA_ONE),
+    "via2": (r.VIA2, r.VIA2_SPACE, r.MET2_ENC_VIA2_ONE, r.MET3_ENC_VIA2),
+    "via3": (r.VIA3, r.VIA3_SPACE, r.MET3_ENC_VIA3_ONE, r.MET4_ENC_VIA3),
+}
+_LICON_ENC = {"diff": r.LICON_DIFF_ENC_ONE, "tap": r.LICON_TAP_ENC_ONE, "poly": r.LICON_POLY_ENC_ONE}
+_MIN_WIDTH = {"li1": r.LI_WIDTH, "met1": r.MET1_WIDTH, "met2": r.MET2_WIDTH, "met3": r.MET3_WIDTH,
+              "met4": r.MET4_WIDTH}
+_MIN_AREA = {"li1": r.LI_AREA, "met1": r.MET1_AREA, "met2": r.MET2_AREA, "met3": r.MET3_AREA,
+             "met4": r.MET4_AREA}
+
+
+def _fit(box: Box, need: float) -> Box:
+    x0, y0, x1, y1 = box
+    gx = snap_up(max(0.0, need - (x1 - x0)) / 2)
+    gy = snap_up(max(0.0, need - (y1 - y0)) / 2)
+    return (x0 - gx, y0 - gy, x1 + gx, y1 + gy)
+
+
+def _with_area(box: Box, area: float) -> Box:
+    x0, y0, x1, y1 = box
+    w, h = x1 - x0, y1 - y0
+    if w * h >= area + 1e-9:
+        return box
+    if w >= h:
+        grow = snap_up((area / h - w) / 2 + r.GRID)
+        return (x0 - grow, y0, x1 + grow, y1)
+    grow = snap_up((area / w - h) / 2 + r.GRID)
+    return (x0, y0 - grow, x1, y1 + grow)
+
+
+def via_stack(from_layer: str, to_layer: str, rect) -> Primitive:
+    """Cut arrays joining from_layer (diff, tap, poly, li1 to met3) to to_layer (up to met4) over rect.
+
+    The shapes are drawn where rect lies and grow about its centre when it is too small for one cut.
+    Pins are named after the bottom and top layers. Diffusion and tap need their implant from the caller.
+    """
+    bottom_layers = ("diff", "tap", "poly")
+    if from_layer not in bottom_layers + STACK or to_layer not in STACK:
+        raise LayoutError(f"via stack {from_layer} to {to_layer}: layers must come from {bottom_layers + STACK}")
+    start = 0 if from_layer in bottom_layers else STACK.index(from_layer)
+    stop = STACK.index(to_layer)
+    if stop <= start and from_layer not in bottom_layers:
+        raise LayoutError(f"via stack {from_layer} to {to_layer}: the top layer must be above the bottom one")
+    x0, y0, x1, y1 = (snap(v) for v in rect)
+    box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    levels = STACK[start:stop + 1]
+    cuts = [(CUT_ABOVE[layer], *_CUTS[CUT_ABOVE[layer]]) for layer in levels[:-1]]
+    if from_layer in bottom_layers:
+        cuts.insert(0, ("licon1", r.LICON, r.LICON_SPACE, _LICON_ENC[from_layer], r.LI_ENC_LICON_ONE))
+
+    # size one box for every layer to hold a cut of each kind
+    need = max([size + 2 * max(low, high) for _, size, _, low, high in cuts] + [_MIN_WIDTH[x] for x in levels])
+    box = _fit(box, need)
+    d = _Drawing(f"via_{from_layer}_{to_layer}_{_tag(box[2] - box[0])}x{_tag(box[3] - box[1])}_{_digest(*box)}")
+
+    # draw the landing shapes, then the cuts
+    if from_layer in bottom_layers:
+        d.pin(from_layer, d.rect(from_layer, *box), label=False)
+    for layer in levels:
+        shape = d.rect(layer, *_with_area(box, _MIN_AREA[layer]))
+        if layer in (from_layer, to_layer):
+            d.pin(layer, shape, label=False)
+    for cut, size, space, low, high in cuts:
+        m = max(low, high)
+        placed = _cuts(d, cut, size, space, (box[0] + m, box[1] + m, box[2] - m, box[3] - m))
+        if cut == "licon1" and from_layer == "poly":
+            d.grown("npc", _span(placed), r.NPC_ENC_POLY_LICON)
+    return d.done()
+
+
+def wire(layer: str, points, width: float | None = None) -> Primitive:
+    """Manhattan wire through points with the given width, or one rectangle (x0, y0, x1, y1); pin wire."""
+    if layer not in DRAWING:
+        raise LayoutError(f"unknown layer '{layer}'")
+    points = list(points)
+    d = _Drawing(f"wire_{layer}_{_digest(points, width)}")
+    if len(points) == 4 and all(isinstance(v, (int, float)) for v in points):
+        d.pin("wire", d.rect(layer, *points), label=False)
+        return d.done()
+    if width is None or len(points) < 2:
+        raise LayoutError("a wire needs two or more points and a width")
+    half = width / 2
+
+    # square the segment ends by half the width so corners fill
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if xa != xb and ya != yb:
+            raise LayoutError(f"wire segment ({xa}, {ya}) to ({xb}, {yb}) is neither horizontal nor vertical")
+        d.pin("wire", d.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half),
+              label=False)
+    return d.done()

@@ -1,0 +1,80 @@
+"""Loop probe, loop break and resistor drift"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from shivga.design import passives
+from shivga.loopbreak import LoopBreakError, split_net
+from shivga.spice import corner_header, run
+
+ROOT = Path(__file__).resolve().parents[1]
+
+NETLIST = """* two levels
+.subckt cm VDD OUTP OUTN S
+XRSP_0 OUTP rsp_1 VDD sky130_fd_pr__res_xhigh_po_0p35 l=10
+XRSP_1 rsp_1 S VDD sky130_fd_pr__res_xhigh_po_0p35 l=10
+XRSN_0 OUTN rsn_1 VDD sky130_fd_pr__res_xhigh_po_0p35 l=10
+.ends cm
+.subckt top OUTP OUTN VDD
+Xcm VDD OUTP OUTN s cm
+.ends top
+"""
+
+
+def test_tian_probe_on_ideal_loop(tmp_path):
+    print("Tian probe on an ideal loop against the hand figures")
+    values = run((ROOT / "tests" / "cases" / "tian_ideal.sp").read_text(), tmp_path).values
+    expected_gain = 20 * math.log10(1000 * 0.5 * 2 / 12)
+    print(f"dc gain {values['dc_gain_db']:.3f} dB (hand {expected_gain:.3f}), crossover {values['ugf_hz']:.4g} Hz")
+    assert values["dc_gain_db"] == pytest.approx(expected_gain, abs=0.05)
+    assert values["ugf_hz"] == pytest.approx(1e3 * 1000 * 0.5 * 2 / 12, rel=0.03)
+    assert values["pm_deg"] == pytest.approx(90, abs=1.0)
+
+
+def test_split_net_brings_port_up():
+    print("sense resistor moved to a new port through the hierarchy")
+    text = split_net(NETLIST, "top", "OUTP", "rsp_1", "OUTP_SENSE")
+    assert "XRSP_0 OUTP_SENSE rsp_1" in text
+    assert ".subckt cm VDD OUTP OUTN S OUTP_SENSE" in text
+    assert "Xcm VDD OUTP OUTN s OUTP_SENSE cm" in text
+    assert ".subckt top OUTP OUTN VDD OUTP_SENSE" in text
+
+
+def test_split_net_flat():
+    print("flat extracted netlist")
+    flat = ".subckt top OUTP VDD\nXR5 xcmfb_rsp_1 OUTP VDD sky130_fd_pr__res_xhigh_po_0p35 l=10\n.ends\n"
+    assert "XR5 xcmfb_rsp_1 OUTP_SENSE" in split_net(flat, "top", "OUTP", "rsp_1", "OUTP_SENSE")
+
+
+@pytest.mark.parametrize("net, neighbour, top", [("OUTX", "rsp_1", "top"), ("OUTP", "rsq_1", "top"), ("OUTP", "rsp_1", "none")])
+def test_split_net_missing(net, neighbour, top):
+    print(f"no resistor from {net} to *{neighbour} in {top}")
+    with pytest.raises(LoopBreakError):
+        split_net(NETLIST, top, net, neighbour, "NEW")
+
+
+def test_split_net_twice_fails():
+    print("two candidate resistors are refused")
+    doubled = NETLIST.replace("XRSN_0 OUTN rsn_1", "XRSN_0 OUTP rsp_1")
+    with pytest.raises(LoopBreakError, match="found 2"):
+        split_net(doubled, "top", "OUTP", "rsp_1", "NEW")
+
+
+@pytest.mark.slow
+def test_resistor_drift_is_dropped(kit, tmp_path):
+    print("res_xhigh_po against temperature, next to the model card's tc1")
+    values = {}
+    for temp in (0, 27, 85):
+        deck = ("* drift\n" + corner_header(kit, "tt", temp) +
+                "XR a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=20\nV1 a 0 0.1\n.control\nop\nlet r = 0.1/(-i(V1))\nprint r\n.endc\n.end\n")
+        values[temp] = run(deck, tmp_path / str(temp)).values["r"]
+    card = {temp: values[27] * passives.drift_factor(temp) / passives.drift_factor(27) for temp in values}
+    for temp in values:
+        print(f"{temp:3d} C: simulated {values[temp]:.1f} Ohm, model card {card[temp]:.1f} Ohm")
+
+    # ngspice drops tc1: the simulated value must not move, while the card moves by about 14 %
+    assert values[0] == pytest.approx(values[27], rel=0.002)
+    assert values[85] == pytest.approx(values[27], rel=0.002)
+    assert card[85] / card[27] < 0.87

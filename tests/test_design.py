@@ -1,0 +1,105 @@
+"""Op-amp sizing against simulation"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from shivga.blocks.opamp import library
+from shivga.design import compare
+from shivga.design.opamp import OpampSpec, SizingError, size
+from shivga.kit import KitError, SIGNOFF_CORNERS, get_kit
+from shivga.netlist.writer import write
+from shivga.spice import header_for, run
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def _bench(kit, deck: Path, netlist: Path, folder: Path) -> dict:
+    corner = next(c for c in SIGNOFF_CORNERS if c.name == "tt")
+    body = "\n".join(line for line in deck.read_text().splitlines()[1:] if not line.startswith(".include"))
+    text = "* bench\n" + header_for(kit, corner) + f".param vdd={corner.vdd} cl=5e-12\n" + netlist.read_text() + body
+    return run(text, folder, deck.stem).values
+
+
+@pytest.fixture(scope="module")
+def design(tables, resistors):
+    return size(tables, OpampSpec(), resistors)
+
+
+@pytest.mark.slow
+def test_prediction_against_benches(kit, design, tmp_path):
+    print("simulating the sized block at tt with the op and loop benches")
+    netlist = write(library(design.size), tmp_path / "opamp.spice", "test netlist")
+    op = _bench(kit, ROOT / "benches" / "op.sp", netlist, tmp_path / "op")
+    loop = _bench(kit, ROOT / "benches" / "loop.sp", netlist, tmp_path / "loop")
+    checks = [
+        compare.relative("quiescent current", design.tt.iq * 1e6, op["iq_ua"], 0.15),
+        compare.relative("loop crossover", design.tt.ugf, loop["ugf_hz"], 0.30),
+        compare.absolute("DC loop gain", design.tt.dc_gain_db, loop["dc_gain_db"], 3.0),
+        compare.absolute("phase margin", design.tt.pm, loop["pm_deg"], 15.0),
+    ]
+    for check in checks:
+        print(check.line())
+    assert all(c.ok for c in checks)
+
+
+def test_compare_limits():
+    print("comparison just inside and just past its limits")
+    assert compare.relative("x", 1.29, 1.0, 0.30).ok
+    assert not compare.relative("x", 1.31, 1.0, 0.30).ok
+    assert not compare.relative("x", 0.69, 1.0, 0.30).ok
+    assert not compare.relative("x", 2.0, 1.0, 0.30).ok
+    assert not compare.relative("x", -1.0, 1.0, 0.30).ok
+    assert compare.absolute("x", 64.9, 50.0, 15.0).ok
+    assert not compare.absolute("x", 65.1, 50.0, 15.0).ok
+    assert not compare.absolute("x", 50.0, 65.1, 15.0).ok
+    assert not compare.absolute("x", float("nan"), 50.0, 15.0).ok
+
+
+def test_spec_rejects_bad_value():
+    print("a negative crossover target is refused with its key")
+    with pytest.raises(SizingError, match="ugf_min"):
+        OpampSpec(ugf_min=-1.0)
+
+
+@pytest.mark.parametrize("text, key", [
+    ("[opamp]\nugf_minimum = 10e6\n", "ugf_minimum"),
+    ("[opamp]\nload_cap = \"5p\"\n", "load_cap"),
+    ("[opamp]\nload_cap = \n", "TOML"),
+    ("[other]\nload_cap = 5e-12\n", "[opamp]"),
+])
+def test_garbled_spec_writes_nothing(tmp_path, text, key):
+    print(f"shivga build with a garbled specification ({key})")
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text)
+    build = tmp_path / "build"
+    result = subprocess.run([sys.executable, "-m", "shivga.cli", "build", "--build", str(build), "--spec", str(spec)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert key in result.stderr
+    assert not build.exists()
+
+
+def test_missing_spec_writes_nothing(tmp_path):
+    print("shivga build with a missing specification file")
+    build = tmp_path / "build"
+    result = subprocess.run([sys.executable, "-m", "shivga.cli", "build", "--build", str(build),
+                             "--spec", str(tmp_path / "none.toml")], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0 and "not found" in result.stderr
+    assert not build.exists()
+
+
+def test_unknown_kit():
+    print("the made-up kit nokit is refused")
+    with pytest.raises(KitError, match="nokit"):
+        get_kit("nokit")
+    result = subprocess.run([sys.executable, "-m", "shivga.cli", "--kit", "nokit", "build", "--no-layout"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2 and "nokit" in result.stderr
+
+
+def test_headroom_window_reported(design):
+    print(f"Vx window {design.window.low:.3f} to {design.window.high:.3f} V, Vx {design.vx:.3f} V")
+    assert design.window.low <= design.vx <= design.window.high
