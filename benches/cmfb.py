@@ -77,6 +77,10 @@ def main() -> int:
         text = Path(netlist).read_text()
         text = split_net(text, "opamp", "OUTP", "rsp_1", "OUTP_SENSE")
         text = split_net(text, "opamp", "OUTN", "rsn_1", "OUTN_SENSE")
+
+        # move the feed-forward capacitors too, so the probe sees the whole sense path
+        text = split_net(text, "opamp", "OUTP", "sense", "OUTP_SENSE", kind="cap")
+        text = split_net(text, "opamp", "OUTN", "sense", "OUTN_SENSE", kind="cap")
     except (OSError, LoopBreakError) as error:
         print(f"cmfb: {error}", file=sys.stderr)
         return 2

@@ -41,20 +41,27 @@ def _join_continuations(text: str) -> list[str]:
     return lines
 
 
-def _is_resistor(words: list[str]) -> bool:
+_KINDS = {"res": ("Rr", "res_"), "cap": ("Cc", "cap_")}
+
+
+def _is_kind(words: list[str], kind: str) -> bool:
     if not words:
         return False
-    if words[0][0] in "Rr":
+    letters, model = _KINDS[kind]
+    if words[0][0] in letters:
         return True
-    return words[0][0] in "Xx" and any("res_" in w.lower() for w in words if "=" not in w)
+    return words[0][0] in "Xx" and any(model in w.lower() for w in words if "=" not in w)
 
 
-def split_net(text: str, top: str, net: str, neighbour: str, new_port: str) -> str:
-    """Move the one resistor terminal that joins `net` to a net ending in `neighbour` onto `new_port`.
+def split_net(text: str, top: str, net: str, neighbour: str, new_port: str, kind: str = "res") -> str:
+    """Move the one resistor (or capacitor) terminal that joins `net` to a net ending in `neighbour` onto `new_port`.
 
     The new net is brought out as a last extra port of every subcircuit between the device and
-    `top`, so a testbench can put a probe between `net` and `new_port`.
+    `top`, so a testbench can put a probe between `net` and `new_port`. A second split onto the
+    same new port reuses the port that the first one brought out.
     """
+    if kind not in _KINDS:
+        raise LoopBreakError(f"device kind '{kind}' is not one of {sorted(_KINDS)}")
     lines = _join_continuations(text)
     cells = _subckts(lines)
     if top.lower() not in cells:
@@ -65,13 +72,14 @@ def split_net(text: str, top: str, net: str, neighbour: str, new_port: str) -> s
     for cell in cells.values():
         for index in range(cell.start + 1, cell.end):
             words = lines[index].split()
-            if not _is_resistor(words) or len(words) < 3:
+            if not _is_kind(words, kind) or len(words) < 3:
                 continue
             nodes = [n.lower() for n in words[1:3]]
             if net.lower() in nodes and any(n.endswith(neighbour.lower()) and n != net.lower() for n in nodes):
                 hits.append((cell, index, nodes.index(net.lower())))
     if len(hits) != 1:
-        raise LoopBreakError(f"expected one resistor from {net} to a net ending in {neighbour}, found {len(hits)}")
+        noun = "resistor" if kind == "res" else "capacitor"
+        raise LoopBreakError(f"expected one {noun} from {net} to a net ending in {neighbour}, found {len(hits)}")
     cell, index, position = hits[0]
 
     # rewire the terminal
@@ -82,6 +90,8 @@ def split_net(text: str, top: str, net: str, neighbour: str, new_port: str) -> s
     # bring the new net up to the top
     name = cell.name
     while name.lower() != top.lower():
+        if new_port.lower() in (w.lower() for w in lines[cells[name.lower()].start].split()[2:]):
+            return "\n".join(lines) + "\n"
         lines[cells[name.lower()].start] += f" {new_port}"
         rows = [(parent, row) for parent in cells.values() for row in range(parent.start + 1, parent.end)
                 if lines[row].split() and lines[row].split()[0][0] in "Xx"
@@ -93,5 +103,6 @@ def split_net(text: str, top: str, net: str, neighbour: str, new_port: str) -> s
         words.insert(len(words) - 1, new_port)
         lines[row] = " ".join(words)
         name = parent.name
-    lines[cells[top.lower()].start] += f" {new_port}"
+    if new_port.lower() not in (w.lower() for w in lines[cells[top.lower()].start].split()[2:]):
+        lines[cells[top.lower()].start] += f" {new_port}"
     return "\n".join(lines) + "\n"

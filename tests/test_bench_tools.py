@@ -16,6 +16,7 @@ NETLIST = """* two levels
 XRSP_0 OUTP rsp_1 VDD sky130_fd_pr__res_xhigh_po_0p35 l=10
 XRSP_1 rsp_1 S VDD sky130_fd_pr__res_xhigh_po_0p35 l=10
 XRSN_0 OUTN rsn_1 VDD sky130_fd_pr__res_xhigh_po_0p35 l=10
+XCFP S OUTP sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 .ends cm
 .subckt top OUTP OUTN VDD
 Xcm VDD OUTP OUTN s cm
@@ -40,6 +41,16 @@ def test_split_net_brings_port_up():
     assert ".subckt cm VDD OUTP OUTN S OUTP_SENSE" in text
     assert "Xcm VDD OUTP OUTN s OUTP_SENSE cm" in text
     assert ".subckt top OUTP OUTN VDD OUTP_SENSE" in text
+
+
+def test_split_net_cap_joins_the_same_port():
+    print("feed-forward capacitor moved onto the port that the resistor split brought out")
+    text = split_net(NETLIST, "top", "OUTP", "rsp_1", "OUTP_SENSE")
+    text = split_net(text, "top", "OUTP", "s", "OUTP_SENSE", kind="cap")
+    assert "XCFP S OUTP_SENSE" in text
+    assert ".subckt cm VDD OUTP OUTN S OUTP_SENSE\n" in text
+    assert "Xcm VDD OUTP OUTN s OUTP_SENSE cm" in text
+    assert text.count("OUTP_SENSE") == 5
 
 
 def test_split_net_flat():

@@ -116,7 +116,7 @@ def lccu_cell(size: LccuSize, name: str = "shv_lccu") -> Subckt:
     pmos(cell, "MD4", "CP", "da", "VDD", size.load)
     for i in range(size.tail_units):
         nmos(cell, f"MDT{i}", "dt", "NB", "VSS", Mos(2.0, 1.0, 2))
-    mim(cell, "CC", "VDD", "CP", size.comp_cap)
+    mim(cell, "CC", "CP", "VDD", size.comp_cap)
 
     # current into R and its sinking copy
     pmos(cell, "MPB", "VA", "CP", "VDD", size.bat_p)
@@ -167,7 +167,7 @@ def core_cell(size: CoreSize) -> Subckt:
         nmos(cell, f"MON{side}", out, gate, "VSS", size.out_n)
         mim(cell, f"CBAT{side}", first, gate, size.c_bat)
         resistor_chain(cell, f"RL{side}", gate, "nbo", size.r_large, size.r_large_count)
-        mim(cell, f"CC{side}", f"z{side.lower()}", first, size.c_miller)
+        mim(cell, f"CC{side}", first, f"z{side.lower()}", size.c_miller)
         resistor_chain(cell, f"RZ{side}", out, f"z{side.lower()}", size.r_zero, 1)
     return cell
 
@@ -180,8 +180,9 @@ def cmfb_cell(size: CmfbSize) -> Subckt:
     resistor_chain(cell, "RSP", "OUTP", "sense", size.r_unit, size.r_sense_count)
     resistor_chain(cell, "RSN", "OUTN", "sense", size.r_unit, size.r_sense_count)
     resistor_chain(cell, "RSU", "VDD", "sense", size.r_unit, size.r_pull_count)
-    mim(cell, "CFP", "OUTP", "sense", size.feedforward_cap)
-    mim(cell, "CFN", "OUTN", "sense", size.feedforward_cap)
+    # bottom plates on the outputs, the low-impedance side
+    mim(cell, "CFP", "sense", "OUTP", size.feedforward_cap)
+    mim(cell, "CFN", "sense", "OUTN", size.feedforward_cap)
     resistor_chain(cell, "RRP", "GND", "ref", size.r_unit, size.r_sense_count)
     resistor_chain(cell, "RRN", "GND", "ref", size.r_unit, size.r_sense_count)
     resistor_chain(cell, "RRU", "VDD", "ref", size.r_unit, size.r_pull_count)

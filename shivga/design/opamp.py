@@ -185,8 +185,10 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     n_ss = tables.get("nfet_01v8_lvt", "ss", 0)
     pair_current = start.core.tail_units * ib / 2
     pair_op = n_ss.at_gmid(start.core.pair.l, spec.pair_gm_id, 0.35, 0.3)
-    fingers = max(1, round(pair_op.width_for(pair_current) / spec.pair_finger_w))
-    pair = Mos(spec.pair_finger_w, start.core.pair.l, fingers)
+    # Keep the finger count a multiple of four, which the two-row common-centroid pattern needs.
+    width = pair_op.width_for(pair_current)
+    fingers = 4 * max(1, round(width / (4 * spec.pair_finger_w)))
+    pair = Mos(round(width / fingers, 2), start.core.pair.l, fingers)
 
     # output stage by the unit count
     out_p = Mos(start.core.out_p.finger_w, start.core.out_p.l, spec.output_units)
