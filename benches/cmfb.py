@@ -19,17 +19,22 @@ Vdd VDD 0 {{vdd/2}}
 Vss VSS 0 {{-vdd/2}}
 XDUT INP INN OUTP OUTN VDD VSS 0 OUTP_SENSE OUTN_SENSE opamp
 
-* probes between each output and its sense resistor, driven in common mode
+* probes between each output stage and everything that it feeds back through,
+* driven in common mode
 VPP OUTP OUTP_SENSE dc 0 ac 0
 IPP 0 OUTP_SENSE dc 0 ac 0
 VPN OUTN OUTN_SENSE dc 0 ac 0
 IPN 0 OUTN_SENSE dc 0 ac 0
 
-* transresistance arrangement of G = 1
-RFP OUTP INN 12.5k
-CFP OUTP INN 3.2p
-RFN OUTN INP 12.5k
-CFN OUTN INP 3.2p
+* transresistance arrangement of G = 1, fed from the far side of the probes
+* The summing nodes have no common-mode control of their own here, so they
+* follow the output common mode through RF and move the pair's tail. That
+* second common-mode loop must pass through the probes as well, or the probe
+* reads the CMFB path around a closed positive loop.
+RFP OUTP_SENSE INN 12.5k
+CFP OUTP_SENSE INN 3.2p
+RFN OUTN_SENSE INP 12.5k
+CFN OUTN_SENSE INP 3.2p
 CXP INP 0 150f
 CXN INN 0 150f
 CLP OUTP 0 {{cl}}
@@ -54,7 +59,9 @@ let tv = -ac1.vd/ac1.vl
 let t = (-tv*id-il)/(tv*il-id+2*il)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tre = real(t)
 meas ac dc_gain_db find tdb at=10
+meas ac dc_real find tre at=10
 meas ac ugf_cm when tdb=0 fall=1
 meas ac ph find tph when tdb=0 fall=1
 let pm_deg = 180+ph
@@ -75,8 +82,8 @@ def main() -> int:
     # split the sense path from each output
     try:
         text = Path(netlist).read_text()
-        text = split_net(text, "opamp", "OUTP", "rsp_1", "OUTP_SENSE")
-        text = split_net(text, "opamp", "OUTN", "rsn_1", "OUTN_SENSE")
+        text = split_net(text, "opamp", "OUTP", "sense", "OUTP_SENSE")
+        text = split_net(text, "opamp", "OUTN", "sense", "OUTN_SENSE")
 
         # move the feed-forward capacitors too, so the probe sees the whole sense path
         text = split_net(text, "opamp", "OUTP", "sense", "OUTP_SENSE", kind="cap")
@@ -96,9 +103,15 @@ def main() -> int:
     except SimulationError as error:
         print(f"cmfb: {error}", file=sys.stderr)
         return 1
-    missing = [name for name in ("dc_gain_db", "pm_deg") if name not in result.values]
+    missing = [name for name in ("dc_gain_db", "dc_real", "pm_deg") if name not in result.values]
     if missing:
         print(f"cmfb: no {', '.join(missing)} in the ngspice output", file=sys.stderr)
+        return 1
+
+    # refuse a return ratio of the wrong sign, whose magnitude would still read as gain
+    if result.values["dc_real"] <= 0:
+        print(f"cmfb: the return ratio at 10 Hz is {result.values['dc_real']:.4g}, so the loop feeds back "
+              f"positively there", file=sys.stderr)
         return 1
     print(f"dc_gain_db = {result.values['dc_gain_db']:.6g}")
     print(f"pm_deg = {result.values['pm_deg']:.6g}")

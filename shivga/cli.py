@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -45,6 +46,18 @@ def _build(args) -> int:
         print(f"build: {note}", flush=True)
     report = write_report(design, build / "reports" / "opamp_sizing.md")
     print(f"build: sizing report {report}", flush=True)
+
+    # predicted currents at every sign-off corner, for the start-up checks
+    from .design.opamp import predict
+    corners = {}
+    for corner in kit.corners:
+        figures = predict(tables, design.size, spec, resistors, corner.process, corner.temp, corner.res,
+                          corner.vdd, corner.name)
+        corners[corner.name] = {"bias_current_ua": round(figures.bias_current * 1e6, 4),
+                                "iq_ua": round(figures.iq * 1e6, 3)}
+    path = build / "reports" / "opamp_corners.json"
+    path.write_text(json.dumps(corners, indent=1) + "\n")
+    print(f"build: predicted corner currents {path}", flush=True)
 
     # netlist
     from .blocks.opamp import library

@@ -41,20 +41,54 @@ def _join_continuations(text: str) -> list[str]:
     return lines
 
 
-_KINDS = {"res": ("Rr", "res_"), "cap": ("Cc", "cap_")}
+# Capacitors count only as kit devices, so extracted wiring capacitance never matches.
+_KINDS = {"res": ("Rr", "res_"), "cap": ("", "cap_")}
 
 
 def _is_kind(words: list[str], kind: str) -> bool:
     if not words:
         return False
     letters, model = _KINDS[kind]
-    if words[0][0] in letters:
+    if letters and words[0][0] in letters:
         return True
     return words[0][0] in "Xx" and any(model in w.lower() for w in words if "=" not in w)
 
 
+def _resistor_links(lines: list[str], cell: _Subckt) -> dict[str, list[tuple[str, int]]]:
+    links: dict[str, list[tuple[str, int]]] = {}
+    for index in range(cell.start + 1, cell.end):
+        words = lines[index].split()
+        if _is_kind(words, "res") and len(words) >= 3:
+            a, b = (n.lower() for n in words[1:3])
+            links.setdefault(a, []).append((b, index))
+            links.setdefault(b, []).append((a, index))
+    return links
+
+
+def _reaches(start: str, neighbour: str, links: dict[str, list[tuple[str, int]]], avoid: set[str],
+             skip: int) -> bool:
+    """Whether start ends in neighbour or leads there through resistors other than line skip.
+
+    Extraction renames the inner nodes of a resistor chain, so the walk lets a
+    split find the chain's first unit by the named net at its far end.
+    """
+    seen = set(avoid)
+    todo = [start]
+    while todo:
+        node = todo.pop()
+        if node in seen:
+            continue
+        seen.add(node)
+        if node.endswith(neighbour):
+            return True
+        todo += [other for other, index in links.get(node, []) if index != skip and other not in seen]
+    return False
+
+
 def split_net(text: str, top: str, net: str, neighbour: str, new_port: str, kind: str = "res") -> str:
-    """Move the one resistor (or capacitor) terminal that joins `net` to a net ending in `neighbour` onto `new_port`.
+    """Move the one resistor (or capacitor) terminal that joins `net` towards a net ending in `neighbour` onto `new_port`.
+
+    The device's far node must end in `neighbour` or lead to such a net through other resistors.
 
     The new net is brought out as a last extra port of every subcircuit between the device and
     `top`, so a testbench can put a probe between `net` and `new_port`. A second split onto the
@@ -67,19 +101,23 @@ def split_net(text: str, top: str, net: str, neighbour: str, new_port: str, kind
     if top.lower() not in cells:
         raise LoopBreakError(f"subcircuit {top} not found")
 
-    # find the resistor
+    # find the device, directly or through a series chain of resistors
     hits = []
     for cell in cells.values():
+        chain = _resistor_links(lines, cell)
         for index in range(cell.start + 1, cell.end):
             words = lines[index].split()
             if not _is_kind(words, kind) or len(words) < 3:
                 continue
             nodes = [n.lower() for n in words[1:3]]
-            if net.lower() in nodes and any(n.endswith(neighbour.lower()) and n != net.lower() for n in nodes):
+            if net.lower() not in nodes or nodes[0] == nodes[1]:
+                continue
+            other = nodes[1 - nodes.index(net.lower())]
+            if _reaches(other, neighbour.lower(), chain, {net.lower()}, index):
                 hits.append((cell, index, nodes.index(net.lower())))
     if len(hits) != 1:
         noun = "resistor" if kind == "res" else "capacitor"
-        raise LoopBreakError(f"expected one {noun} from {net} to a net ending in {neighbour}, found {len(hits)}")
+        raise LoopBreakError(f"expected one {noun} from {net} towards a net ending in {neighbour}, found {len(hits)}")
     cell, index, position = hits[0]
 
     # rewire the terminal

@@ -59,6 +59,26 @@ def test_split_net_flat():
     assert "XR5 xcmfb_rsp_1 OUTP_SENSE" in split_net(flat, "top", "OUTP", "rsp_1", "OUTP_SENSE")
 
 
+def test_split_net_follows_an_extracted_chain():
+    print("extracted chain with renamed inner nodes, beside a resistor that leads elsewhere")
+    flat = (".subckt top OUTP VDD\n"
+            "X1 OUTP za VDD sky130_fd_pr__res_xhigh_po_5p73 l=28\n"
+            "X2 net_7_1 OUTP VDD sky130_fd_pr__res_xhigh_po_0p35 l=28\n"
+            "X3 net_7_1 net_9_4 VDD sky130_fd_pr__res_xhigh_po_0p35 l=28\n"
+            "X4 xcmfb_sense net_9_4 VDD sky130_fd_pr__res_xhigh_po_0p35 l=28\n"
+            "X5 za a1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
+            "X6 xcmfb_sense OUTP sky130_fd_pr__cap_mim_m3_1 w=8 l=8\n"
+            "Cw1 OUTP xcmfb_sense 6e-15\n"
+            "Cw2 OUTP net_9_4 2e-15\n"
+            ".ends\n")
+    text = split_net(flat, "top", "OUTP", "sense", "OUTP_SENSE")
+    assert "X2 net_7_1 OUTP_SENSE VDD" in text
+    assert "X1 OUTP za VDD" in text
+    text = split_net(text, "top", "OUTP", "sense", "OUTP_SENSE", kind="cap")
+    assert "X6 xcmfb_sense OUTP_SENSE" in text
+    assert "Cw1 OUTP xcmfb_sense" in text
+
+
 @pytest.mark.parametrize("net, neighbour, top", [("OUTX", "rsp_1", "top"), ("OUTP", "rsq_1", "top"), ("OUTP", "rsp_1", "none")])
 def test_split_net_missing(net, neighbour, top):
     print(f"no resistor from {net} to *{neighbour} in {top}")

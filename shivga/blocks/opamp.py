@@ -46,14 +46,14 @@ class BatterySize:
 
 @dataclass(frozen=True)
 class CoreSize:
-    pair: Mos = Mos(4.0, 1.0, 4)
+    pair: Mos = Mos(4.0, 0.5, 4)
     tail_units: int = 4
     load: Mos = Mos(2.0, 0.75, 4)
     pull_down: Mos = Mos(1.0, 2.0, 1)
-    out_p: Mos = Mos(6.0, 0.75, 20)
-    out_n: Mos = Mos(2.0, 1.0, 20)
+    out_p: Mos = Mos(6.0, 0.6, 20)
+    out_n: Mos = Mos(2.0, 1.25, 20)
     out_bias_units: int = 1
-    out_bias_n: Mos = Mos(2.0, 1.0, 1)
+    out_bias_n: Mos = Mos(2.0, 1.25, 1)
     r_large: ResistorUnit = ResistorUnit(0.35, 30.0)
     r_large_count: int = 4
     c_bat: float = 16.0

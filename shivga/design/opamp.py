@@ -28,13 +28,15 @@ class OpampSpec:
     cf_g1: float = 3.2e-12
     rf_g1: float = 12.5e3
     ugf_min: float = 10e6
-    ugf_margin: float = 1.25
+    ugf_margin: float = 1.32
     pm_min: float = 60.0
     current_max: float = 220e-6
     current_margin: float = 0.97
     unit_current: float = 2.35e-6
     pair_gm_id: float = 23.5
     pair_finger_w: float = 4.0
+    # wiring capacitance that the layout adds to each signal node of the loop
+    wire_cap: float = 70e-15
     output_units: int = 20
     temps: tuple[float, ...] = (0.0, 85.0)
 
@@ -43,6 +45,8 @@ class OpampSpec:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or value <= 0:
                 raise SizingError(f"specification key '{name}' must be a positive number, got {value!r}")
+        if not isinstance(self.wire_cap, (int, float)) or self.wire_cap < 0:
+            raise SizingError(f"specification key 'wire_cap' must be zero or a positive number, got {self.wire_cap!r}")
         if self.vdd_max < self.vdd_min:
             raise SizingError("specification key 'vdd_max' is below 'vdd_min'")
 
@@ -93,31 +97,54 @@ def _units_current(size: OpampSize) -> float:
     return units
 
 
-def _bias_current(tables: Tables, size: OpampSize, rmodel: passives.ResistorModel, process: str,
-                  temp: float) -> float:
-    """Constant-gm core current: Ib RB = VGS(MN1) - VGS(MN2), solved on the tables."""
-    n = tables.get("nfet_01v8_lvt", process, temp)
-    bias = size.bias
-    rb = rmodel.value(bias.core_r.width, bias.core_r.length) * bias.core_r_count
-    w1 = bias.core_n.w
-    w2 = w1 * bias.core_ratio
+def _core_currents(n, p, bias, rb: float, vdd: float) -> tuple[float, float]:
+    """Currents of the NB and PB diodes of the constant-gm core, with each device at its own VDS.
+
+    MN1 and MP2 are diodes, while MP1 and MN2 see most of the supply, so the
+    PMOS mirror passes more current into NB than it takes from PB and MN2 sits
+    lower in threshold. Taking both at one VDS reads the core 20 % low at ff
+    and 85 C.
+    """
+    w1, w2, wp = bias.core_n.w, bias.core_n.w * bias.core_ratio, bias.core_p.w
+
+    def solve(i_pb: float) -> tuple[float, float]:
+        vsg = headroom._vgs_for(p, bias.core_p.l, i_pb / wp, 0.5, 0.0)
+        vsg = headroom._vgs_for(p, bias.core_p.l, i_pb / wp, vsg, 0.0)
+        i_nb = i_pb
+        for _ in range(4):
+            vgs1 = headroom._vgs_for(n, bias.core_n.l, i_nb / w1, 0.5, 0.0)
+            vgs1 = headroom._vgs_for(n, bias.core_n.l, i_nb / w1, vgs1, 0.0)
+            ratio = p.at_vgs(bias.core_p.l, vsg, vdd - vgs1, 0.0).id_w / p.at_vgs(bias.core_p.l, vsg, vsg, 0.0).id_w
+            i_nb = i_pb * ratio
+        vrb = i_pb * rb
+        vgs2 = headroom._vgs_for(n, bias.core_n.l, i_pb / w2, max(0.05, vdd - vsg - vrb), vrb)
+        return i_nb, vgs1 - vgs2 - vrb
+
     low, high = 1e-8, 50e-6
-    for _ in range(60):
-        current = math.sqrt(low * high)
-        vgs1 = headroom._vgs_for(n, bias.core_n.l, current / w1, 0.5, 0.0)
-        vsb = current * rb
-        vgs2 = headroom._vgs_for(n, bias.core_n.l, current / w2, 0.5, vsb)
-        if vgs1 - vgs2 > vsb:
-            low = current
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if solve(middle)[1] > 0:
+            low = middle
         else:
-            high = current
-    return math.sqrt(low * high)
+            high = middle
+    i_pb = math.sqrt(low * high)
+    return solve(i_pb)[0], i_pb
+
+
+def _bias_current(tables: Tables, size: OpampSize, rmodel: passives.ResistorModel, process: str,
+                  temp: float, vdd: float) -> tuple[float, float]:
+    """Constant-gm core currents (NB, PB): Ib RB = VGS(MN1) - VGS(MN2), solved on the tables."""
+    n = tables.get("nfet_01v8_lvt", process, temp)
+    p = tables.get("pfet_01v8_lvt", process, temp)
+    rb = rmodel.value(size.bias.core_r.width, size.bias.core_r.length) * size.bias.core_r_count
+    return _core_currents(n, p, size.bias, rb, vdd)
 
 
 def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: str, temp: float,
-            passive: str, vdd: float, corner: str) -> Prediction:
+            passive: str, vdd: float, corner: str, wire: float = 0.0) -> Prediction:
+    """Figures of the block at one corner, with wire farads of wiring on each signal node."""
     rmodel = rmodels[passive]
-    ib = _bias_current(tables, size, rmodel, process, temp)
+    ib, ib_p = _bias_current(tables, size, rmodel, process, temp, vdd)
     core = size.core
     n = tables.get("nfet_01v8_lvt", process, temp)
     p = tables.get("pfet_01v8_lvt", process, temp)
@@ -127,7 +154,8 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     r_sense = rmodel.value(cmfb.r_unit.width, cmfb.r_unit.length)
     divider = 2 * (vdd / 2) / (r_sense * (cmfb.r_pull_count + cmfb.r_sense_count / 2))
     bat = (vdd / 2 - 0.35) / (rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count)
-    iq = _units_current(size) * ib + divider + 4 * max(bat, 0.0)
+    units_p = core.out_bias_units * (1 + 2 * core.out_n.w / core.out_bias_n.w) + 1
+    iq = (_units_current(size) - units_p) * ib + units_p * ib_p + divider + 4 * max(bat, 0.0)
 
     # first stage
     pair_current = core.tail_units * ib / 2
@@ -137,7 +165,7 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     g_first = pair_current * (pair.gm_id / pair.gm_gds + load.gm_id / load.gm_gds)
 
     # output stage
-    out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * ib
+    out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * ib_p
     mop = p.at_vgs(core.out_p.l, headroom._vgs_for(p, core.out_p.l, out_current / core.out_p.w, vdd / 2, 0.0), vdd / 2, 0.0)
     mon = n.at_vgs(core.out_n.l, headroom._vgs_for(n, core.out_n.l, out_current / core.out_n.w, vdd / 2, 0.0), vdd / 2, 0.0)
     cap_corner = passive
@@ -147,17 +175,21 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     g_out = out_current * (mop.gm_id / mop.gm_gds + mon.gm_id / mon.gm_gds) + 1 / (r_sense * cmfb.r_sense_count)
     dc_gain = 20 * math.log10((gm1 / g_first) * (mop.gm_id * out_current / g_out))
 
-    # crossover and phase
+    # crossover and phase, the input battery dividing the signal onto the pair's gates
     cc = passives.mim_value(core.c_miller, core.c_miller, cap_corner)
-    beta = spec.cf_g1 / (spec.cf_g1 + spec.cx + pair.cgg * core.pair.w)
-    ugf = gm1 / (2 * math.pi * cc) * beta
-    c_out = spec.load_cap + spec.cf_g1 * spec.cx / (spec.cf_g1 + spec.cx) + mop.cdd * core.out_p.w + mon.cdd * core.out_n.w
+    cb = passives.mim_value(size.battery.bypass_cap, size.battery.bypass_cap, cap_corner)
+    gate = pair.cgg * core.pair.w + wire
+    through = cb * gate / (cb + gate)
+    beta = spec.cf_g1 / (spec.cf_g1 + spec.cx + wire + through)
+    ugf = gm1 / (2 * math.pi * cc) * beta * cb / (cb + gate)
+    c_out = (spec.load_cap + spec.cf_g1 * spec.cx / (spec.cf_g1 + spec.cx) + mop.cdd * core.out_p.w
+             + mon.cdd * core.out_n.w + wire)
     p2 = gm2 / (2 * math.pi * c_out)
     rz = rmodel.value(core.r_zero.width, core.r_zero.length)
     zero = 1 / (2 * math.pi * cc * (rz - 1 / gm2)) if rz > 1 / gm2 else -1 / (2 * math.pi * cc * (1 / gm2 - rz))
 
     # the nulling resistor sees the first-stage node, which sets a third pole
-    c_first = mop.cgg * core.out_p.w + cbat * cgs_n / (cbat + cgs_n)
+    c_first = mop.cgg * core.out_p.w + cbat * cgs_n / (cbat + cgs_n) + wire
     p3 = 1 / (2 * math.pi * rz * c_first)
     pm = (90 - math.degrees(math.atan(ugf / p2)) + math.degrees(math.atan(ugf / zero))
           - math.degrees(math.atan(ugf / p3)))
@@ -173,12 +205,15 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     # bias resistor for the unit current at tt
     bias = start.bias
     n_tt = tables.get("nfet_01v8_lvt", "tt", 27)
+    p_tt = tables.get("pfet_01v8_lvt", "tt", 27)
     ib = spec.unit_current
-    vgs1 = headroom._vgs_for(n_tt, bias.core_n.l, ib / bias.core_n.w, 0.5, 0.0)
-    rb = 0.0
-    for _ in range(20):
-        vgs2 = headroom._vgs_for(n_tt, bias.core_n.l, ib / (bias.core_n.w * bias.core_ratio), 0.5, ib * rb)
-        rb = (vgs1 - vgs2) / ib
+    low, high = 1e3, 1e6
+    for _ in range(50):
+        rb = math.sqrt(low * high)
+        if _core_currents(n_tt, p_tt, bias, rb, 1.2)[0] > ib:
+            low = rb
+        else:
+            high = rb
     core_r = ResistorUnit(bias.core_r.width, round(typical.length_for(bias.core_r.width, rb / bias.core_r_count), 2))
 
     # input pair width from its gm/ID at ss_cold_low
@@ -210,13 +245,13 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     vx_r = ResistorUnit(sized.bias.vx_r.width, round(typical.length_for(sized.bias.vx_r.width, rx / count), 2))
     sized = replace(sized, bias=replace(sized.bias, vx_r=vx_r))
 
-    # Miller capacitor for the crossover at ss_cold_low
-    slow = predict(tables, sized, spec, rmodels, "ss", 0, "high", spec.vdd_min, "ss_cold_low")
+    # Miller capacitor for the crossover at ss_cold_low, with the wiring budget
+    slow = predict(tables, sized, spec, rmodels, "ss", 0, "high", spec.vdd_min, "ss_cold_low", spec.wire_cap)
     target = spec.ugf_min * spec.ugf_margin
     cc = slow.cc * slow.ugf / target
     side = passives.mim_side(cc, "high")
     sized = replace(sized, core=replace(sized.core, c_miller=side))
-    slow = predict(tables, sized, spec, rmodels, "ss", 0, "high", spec.vdd_min, "ss_cold_low")
+    slow = predict(tables, sized, spec, rmodels, "ss", 0, "high", spec.vdd_min, "ss_cold_low", spec.wire_cap)
 
     # current at the corner that draws most, with the resistor drift that ngspice drops
     fast = predict(tables, sized, spec, rmodels, "ff", 85, "low", spec.vdd_max, "ff_hot_high")

@@ -91,6 +91,11 @@ class Wiring:
     channel_min: float = 1.6
     trunk_clearance: float = 1.0
     candidate_step: float = 0.05
+    # net pairs never given neighbouring trunk columns or tracks, such as the two halves of a differential signal
+    apart: tuple[tuple[str, str], ...] = ()
+
+    def twins(self, net: str) -> set[str]:
+        return {b for a, b in self.apart if a == net} | {a for a, b in self.apart if b == net}
 
     def __post_init__(self):
         checks = {
@@ -640,16 +645,27 @@ def plan_tracks(plan: Plan, wiring: Wiring, left_edge: float) -> None:
     spans = {net: (min(c), max(c)) for net, c in plan.channels.items() if len(c) > 1}
     columns: list[int] = []
     column_of: dict[str, int] = {}
+    held: dict[int, list[str]] = defaultdict(list)
+
+    def twin_beside(net: str, k: int) -> bool:
+        low, high = spans[net]
+        return any(other in wiring.twins(net) and spans[other][0] <= high and low <= spans[other][1]
+                   for j in (k - 1, k + 1) for other in held.get(j, ()))
+
     for net in sorted(spans, key=lambda n: (spans[n], n)):
         low, high = spans[net]
         for k, last in enumerate(columns):
-            if last < low:
+            if last < low and not twin_beside(net, k):
                 columns[k] = high
                 column_of[net] = k
                 break
         else:
+            # leave an empty column between a net and its twin
+            if twin_beside(net, len(columns)):
+                columns.append(-1)
             columns.append(high)
             column_of[net] = len(columns) - 1
+        held[column_of[net]].append(net)
     for net, k in column_of.items():
         plan.trunks[net] = snap(left_edge - wiring.trunk_clearance - (len(columns) - 1 - k) * wiring.trunk_pitch)
     plan.trunk_width = (len(columns) - 1) * wiring.trunk_pitch + wiring.trunk_clearance if columns else 0.0
@@ -681,12 +697,21 @@ def plan_tracks(plan: Plan, wiring: Wiring, left_edge: float) -> None:
                                  f"{', '.join(sorted(placed))}")
             end = -math.inf
             for x0, x1, net in ready:
-                if end + wiring.track_gap <= x0:
+                if end + wiring.track_gap <= x0 and not _twin_below(plan, wiring, channel, track, net, x0, x1):
                     plan.tracks[(net, channel)] = (track, x0, x1)
                     end = x1
             waiting = [seg for seg in waiting if (seg[2], channel) not in plan.tracks]
             track += 1
         plan.track_count[channel] = track
+
+
+def _twin_below(plan: Plan, wiring: Wiring, channel: int, track: int, net: str, x0: float, x1: float) -> bool:
+    """Whether a twin of net runs on the track just below over an overlapping span."""
+    for twin in wiring.twins(net):
+        placed = plan.tracks.get((twin, channel))
+        if placed and placed[0] == track - 1 and placed[1] < x1 and x0 < placed[2]:
+            return True
+    return False
 
 
 def channel_heights(plan: Plan, placement: Placement, wiring: Wiring) -> list[float]:

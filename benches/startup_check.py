@@ -1,0 +1,139 @@
+"""Start-up current against the sizing"""
+
+import json
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from shivga.benchmath import WaveformError, drift, read_wrdata  # noqa: E402
+
+COLUMNS = ("time", "idd_ua", "iss_ua", "rx_drop", "vdd_half")
+MIN_ROWS = 200
+
+
+@dataclass(frozen=True)
+class Record:
+    min_span_s: float
+    hold_s: float
+    final_window_s: float
+
+
+# The slow ramp reaches full supply at 10 ms and the release starts at full
+# supply. The last hold_s of each record must be at full supply and still.
+RECORDS = {
+    "startup_slow.txt": Record(min_span_s=10.4e-3, hold_s=200e-6, final_window_s=50e-6),
+    "startup_release.txt": Record(min_span_s=50e-6, hold_s=20e-6, final_window_s=5e-6),
+}
+MIN_FINAL_ROWS = 10
+
+# A record whose supply current still moves by more than 1 % of the sized
+# value over the hold has no end state to judge, so it is refused.
+DRIFT_FRACTION = 0.01
+SUPPLY_TOLERANCE_V = 1e-3
+
+
+class CheckError(Exception):
+    pass
+
+
+def sized_current(corner: str | None) -> float:
+    path = ROOT / os.environ.get("SHIVGA_BUILD", "build") / "reports" / "opamp_corners.json"
+    if not corner:
+        raise CheckError("SIGNOFF_CORNER is not set")
+    try:
+        corners = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise CheckError(f"can't read the sizing report {path}: {error}") from None
+    if not isinstance(corners, dict) or not isinstance(corners.get(corner), dict):
+        raise CheckError(f"{path} holds no corner {corner}")
+    value = corners[corner].get("iq_ua")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CheckError(f"{path} gives iq_ua = {value!r} at {corner}")
+    return float(value)
+
+
+def half_supply() -> float:
+    text = os.environ.get("SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except (TypeError, ValueError):
+        raise CheckError(f"SIGNOFF_VDD is {text!r}, not a supply voltage") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise CheckError(f"SIGNOFF_VDD is {text!r}, not a supply voltage")
+    return vdd / 2
+
+
+def find_record(folder: Path) -> tuple[Path, Record]:
+    found = [name for name in RECORDS if (folder / name).exists()]
+    if len(found) != 1:
+        raise CheckError(f"{folder} must hold exactly one of {', '.join(RECORDS)}, "
+                         f"it holds {len(found)}")
+    return folder / found[0], RECORDS[found[0]]
+
+
+def check(folder: Path, corner: str | None) -> float:
+    sized = sized_current(corner)
+    supply = half_supply()
+    path, record = find_record(folder)
+
+    # read the waveforms
+    try:
+        columns = read_wrdata(path, MIN_ROWS)
+    except WaveformError as error:
+        raise CheckError(str(error)) from None
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise CheckError(f"{path} lacks {', '.join(missing)}")
+    times = columns["time"]
+    if np.any(np.diff(times) < 0):
+        raise CheckError(f"{path} has its time points out of order")
+    span = times[-1] - times[0]
+    if span < record.min_span_s:
+        raise CheckError(f"{path} spans {span * 1e3:.4g} ms, at least "
+                         f"{record.min_span_s * 1e3:.4g} ms are needed")
+
+    # insist on full supply over the hold
+    hold = times >= times[-1] - record.hold_s
+    worst = float(np.max(np.abs(columns["vdd_half"][hold] - supply)))
+    if worst > SUPPLY_TOLERANCE_V:
+        raise CheckError(f"VDD is {worst * 1e3:.4g} mV away from {supply:.4g} V "
+                         f"in the last {record.hold_s * 1e6:.4g} us")
+
+    # refuse a current that is still moving
+    moved = drift(times, columns["idd_ua"], record.hold_s)
+    if moved > DRIFT_FRACTION * sized:
+        raise CheckError(f"idd_ua still moves by {moved:.4g} uA over the last "
+                         f"{record.hold_s * 1e6:.4g} us, against {sized:.6g} uA sized")
+
+    # average the end of the record
+    final = times >= times[-1] - record.final_window_s
+    if np.count_nonzero(final) < MIN_FINAL_ROWS:
+        raise CheckError(f"{path} holds {np.count_nonzero(final)} rows in the last "
+                         f"{record.final_window_s * 1e6:.4g} us, at least {MIN_FINAL_ROWS} are needed")
+    ends = {name: float(np.mean(columns[name][final])) for name in ("idd_ua", "iss_ua", "rx_drop")}
+    for name, value in ends.items():
+        print(f"startup_check: {name} ends at {value:.6g}")
+    deviation = (ends["idd_ua"] - sized) / sized * 100
+    print(f"startup_check: {path.name} at {corner}, sized iq_ua {sized:.6g}, deviation {deviation:+.3g} %")
+    return abs(deviation)
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        error_pct = check(folder, os.environ.get("SIGNOFF_CORNER"))
+    except (CheckError, WaveformError) as error:
+        print(f"startup_check: {error}", file=sys.stderr)
+        return 1
+    print(f"iq_error_pct = {error_pct:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,155 @@
+"""Start-up current check"""
+
+import json
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CHECK = ROOT / "benches" / "startup_check.py"
+SIZED = {"tt": {"bias_current_ua": 2.3514, "iq_ua": 136.26},
+         "ss_cold_low": {"bias_current_ua": 1.885, "iq_ua": 107.815}}
+COLUMNS = ("idd_ua", "iss_ua", "rx_drop", "cm", "vdd_half")
+
+
+def tolerance(bench):
+    rows = tomllib.loads((ROOT / "signoff" / "opamp.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["figure"] == f"{bench}.iq_error_pct")
+
+
+def write_record(folder, bench, idd_final, vdd=1.2, stop=None, tau=None, columns=COLUMNS):
+    # slow ramp on a 2 us grid, release on a 20 ns grid
+    if bench == "startup_slow":
+        times = np.linspace(0.0, stop or 10.5e-3, 5251)
+        supply = vdd / 2 * np.minimum(times / 10e-3, 1.0)
+        rise = 1.0 - np.exp(-times / (tau or 0.3e-3))
+    else:
+        times = np.linspace(0.0, stop or 60e-6, 3001)
+        supply = np.full_like(times, vdd / 2)
+        rise = 1.0 - np.exp(-times / (tau or 1e-6))
+    traces = {"idd_ua": idd_final * rise, "iss_ua": 0.98 * idd_final * rise,
+              "rx_drop": 0.36 * rise, "cm": 4e-3 * rise, "vdd_half": supply}
+    rows = np.column_stack([times] + [traces[name] for name in columns])
+    text = " ".join(("time",) + tuple(columns)) + "\n"
+    text += "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
+    path = folder / f"{bench}.txt"
+    path.write_text(text)
+    return path
+
+
+def run_check(folder, corner="tt", vdd="1.2"):
+    (folder / "reports").mkdir(exist_ok=True)
+    (folder / "reports" / "opamp_corners.json").write_text(json.dumps(SIZED))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SHIVGA_BUILD=str(folder))
+    for name, value in (("SIGNOFF_CORNER", corner), ("SIGNOFF_VDD", vdd)):
+        env.pop(name, None)
+        if value is not None:
+            env[name] = value
+    result = subprocess.run([sys.executable, str(CHECK)], env=env, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def figure(result):
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("iq_error_pct = ")]
+    assert len(lines) == 1
+    return float(lines[0].split("=")[1])
+
+
+def refused(result):
+    assert result.returncode != 0
+    assert "iq_error_pct" not in result.stdout
+    assert result.stderr.strip()
+
+
+@pytest.mark.parametrize("bench", ["startup_slow", "startup_release"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tolerance_edges(tmp_path, bench, sign):
+    limit = tolerance(bench)
+    for offset, inside in ((-0.1, True), (0.1, False)):
+        print(f"{bench}, current {sign * (limit + offset):+.1f} % from the sized value")
+        write_record(tmp_path, bench, 136.26 * (1 + sign * (limit + offset) / 100))
+        value = figure(run_check(tmp_path))
+        assert value == pytest.approx(limit + offset, abs=0.01)
+        assert (value <= limit) is inside
+
+
+def test_hand_calculation(tmp_path):
+    # 142.952 uA at tt, from the schematic run of the slow ramp
+    print("slow ramp ending at 142.952 uA against 136.26 uA sized")
+    write_record(tmp_path, "startup_slow", 142.952)
+    expected = abs(142.952 - 136.26) / 136.26 * 100
+    print(f"hand figure {expected:.4f} %")
+    assert figure(run_check(tmp_path)) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["startup_slow", "startup_release"])
+@pytest.mark.parametrize("idd_final", [0.4, 68.13])
+def test_dead_or_half_block_fails_the_row(tmp_path, bench, idd_final):
+    print(f"{bench}, block ending at {idd_final} uA against 136.26 uA sized")
+    write_record(tmp_path, bench, idd_final)
+    assert figure(run_check(tmp_path)) > tolerance(bench)
+
+
+def test_corner_from_the_report(tmp_path):
+    print("ss_cold_low is judged against its own sized current")
+    write_record(tmp_path, "startup_release", 107.815, vdd=1.08)
+    assert figure(run_check(tmp_path, corner="ss_cold_low", vdd="1.08")) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", [
+    "missing", "empty", "garbled", "too few rows", "short span", "no idd_ua", "no vdd_half",
+    "both records", "still moving", "supply low",
+])
+def test_refuses_bad_records(tmp_path, case):
+    print(f"refusing a record: {case}")
+    path = tmp_path / "startup_release.txt"
+    if case == "empty":
+        path.write_text("")
+    elif case == "garbled":
+        write_record(tmp_path, "startup_release", 136.26)
+        lines = path.read_text().splitlines()
+        lines[1500] = lines[1500].replace("e", "#", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif case == "too few rows":
+        lines = write_record(tmp_path, "startup_release", 136.26).read_text().splitlines()
+        path.write_text("\n".join(lines[:1] + lines[-100:]) + "\n")
+    elif case == "short span":
+        write_record(tmp_path, "startup_release", 136.26, stop=40e-6)
+    elif case == "no idd_ua":
+        write_record(tmp_path, "startup_release", 136.26, columns=("iss_ua", "rx_drop", "cm", "vdd_half"))
+    elif case == "no vdd_half":
+        write_record(tmp_path, "startup_release", 136.26, columns=("idd_ua", "iss_ua", "rx_drop", "cm"))
+    elif case == "both records":
+        write_record(tmp_path, "startup_release", 136.26)
+        write_record(tmp_path, "startup_slow", 136.26)
+    elif case == "still moving":
+        write_record(tmp_path, "startup_release", 136.26, tau=20e-6)
+    elif case == "supply low":
+        write_record(tmp_path, "startup_slow", 136.26, vdd=1.19)
+    refused(run_check(tmp_path))
+
+
+@pytest.mark.parametrize("corner, vdd", [(None, "1.2"), ("ss_warm_low", "1.2"), ("tt", None), ("tt", "high")])
+def test_refuses_without_corner_or_supply(tmp_path, corner, vdd):
+    print(f"refusing SIGNOFF_CORNER {corner!r} with SIGNOFF_VDD {vdd!r}")
+    write_record(tmp_path, "startup_release", 136.26)
+    refused(run_check(tmp_path, corner=corner, vdd=vdd))
+
+
+def test_refuses_a_broken_report(tmp_path):
+    print("refusing a sizing report that is not JSON")
+    write_record(tmp_path, "startup_release", 136.26)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SHIVGA_BUILD=str(tmp_path),
+               SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.2")
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "opamp_corners.json").write_text('{"tt": {"iq_ua": ')
+    result = subprocess.run([sys.executable, str(CHECK)], env=env, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    refused(result)
