@@ -54,11 +54,12 @@ class CoreSize:
     out_n: Mos = Mos(2.0, 1.25, 20)
     out_bias_units: int = 1
     out_bias_n: Mos = Mos(2.0, 1.25, 1)
-    r_large: ResistorUnit = ResistorUnit(0.35, 30.0)
-    r_large_count: int = 4
+    r_large: ResistorUnit = ResistorUnit(0.35, 15.0)
+    r_large_count: int = 8
     c_bat: float = 16.0
     c_miller: float = 18.0
-    r_zero: ResistorUnit = ResistorUnit(5.73, 28.0)
+    r_zero: ResistorUnit = ResistorUnit(5.73, 14.0)
+    r_zero_count: int = 2
 
 
 @dataclass(frozen=True)
@@ -68,9 +69,9 @@ class CmfbSize:
     feedforward_cap: float = 8.0
     diode: Mos = Mos(2.0, 0.75, 3)
     trim_tail: Mos = Mos(1.0, 2.0, 1)
-    r_unit: ResistorUnit = ResistorUnit(0.35, 28.0)
-    r_sense_count: int = 5
-    r_pull_count: int = 5
+    r_unit: ResistorUnit = ResistorUnit(0.35, 14.0)
+    r_sense_count: int = 10
+    r_pull_count: int = 10
 
 
 @dataclass(frozen=True)
@@ -168,7 +169,7 @@ def core_cell(size: CoreSize) -> Subckt:
         mim(cell, f"CBAT{side}", first, gate, size.c_bat)
         resistor_chain(cell, f"RL{side}", gate, "nbo", size.r_large, size.r_large_count)
         mim(cell, f"CC{side}", first, f"z{side.lower()}", size.c_miller)
-        resistor_chain(cell, f"RZ{side}", out, f"z{side.lower()}", size.r_zero, 1)
+        resistor_chain(cell, f"RZ{side}", out, f"z{side.lower()}", size.r_zero, size.r_zero_count)
     return cell
 
 

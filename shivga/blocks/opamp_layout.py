@@ -15,16 +15,16 @@ PORTS = (Port("INP", "INPUT", "ANALOG"), Port("INN", "INPUT", "ANALOG"), Port("O
 
 # Each group shares one guard ring, so a group holds one model on one body net.
 # The input pair is two rows of common centroid with end dummies, and the LCCU
-# and CMFB pairs are cross-coupled in two rows as well.
+# and CMFB pairs are interleaved in one row.
 FLOORPLAN = Floorplan(
     groups=(
         Group("n_bias", ("xbias_MN1", "xbias_MN2", "xbias_MS2", "xbias_MS3", "xbias_MX", "xlccu_MDT",
                          "xlccu_MNC")),
         Group("n_batt", ("xbatp_MNT", "xbatn_MNT")),
         Group("n_pair", ("xota_M1A", "xota_M1B"), pattern=("ABBA", "BAAB")),
-        Group("n_lccu", ("xlccu_MD1", "xlccu_MD2"), pattern=("AB", "BA")),
+        Group("n_lccu", ("xlccu_MD1", "xlccu_MD2"), pattern=("ABBA",)),
         Group("n_sink", ("xota_MT", "xota_MKA", "xota_MKB", "xota_MBO", "xcmfb_MCT", "xcmfb_MCK")),
-        Group("n_cmfb", ("xcmfb_MNS", "xcmfb_MNR"), pattern=("AB", "BA")),
+        Group("n_cmfb", ("xcmfb_MNS", "xcmfb_MNR"), pattern=("ABBA",)),
         Group("n_out", ("xota_MONA", "xota_MONB")),
         Group("p_bias", ("xbias_MP1", "xbias_MP2", "xbias_MS1", "xota_MBS", "xcmfb_MPS", "xcmfb_MPR")),
         Group("p_lccu", ("xlccu_MD3", "xlccu_MD4", "xlccu_MPB", "xlccu_MPC")),
@@ -47,7 +47,7 @@ FLOORPLAN = Floorplan(
         ("n_batt", "n_pair", "n_lccu"),
     ),
     capacitors=("xota_CCA", "xota_CCB", "xbatp_CB", "xbatn_CB", "xota_CBATA", "xota_CBATB"),
-    capacitor_columns=4,
+    capacitor_columns=6,
 )
 
 # Wider pitches than the kit needs, and the two halves of each differential net

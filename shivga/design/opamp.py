@@ -185,7 +185,7 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     c_out = (spec.load_cap + spec.cf_g1 * spec.cx / (spec.cf_g1 + spec.cx) + mop.cdd * core.out_p.w
              + mon.cdd * core.out_n.w + wire)
     p2 = gm2 / (2 * math.pi * c_out)
-    rz = rmodel.value(core.r_zero.width, core.r_zero.length)
+    rz = rmodel.value(core.r_zero.width, core.r_zero.length) * core.r_zero_count
     zero = 1 / (2 * math.pi * cc * (rz - 1 / gm2)) if rz > 1 / gm2 else -1 / (2 * math.pi * cc * (1 / gm2 - rz))
 
     # the nulling resistor sees the first-stage node, which sets a third pole
