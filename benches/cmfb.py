@@ -39,7 +39,7 @@ CXP INP 0 150f
 CXN INN 0 150f
 CLP OUTP 0 {{cl}}
 CLN OUTN 0 {{cl}}
-.nodeset v(OUTP)=0 v(OUTN)=0 v(INP)=0 v(INN)=0
+.nodeset v(INP)=0 v(INN)=0
 
 .control
 alter @VPP[acmag]=1

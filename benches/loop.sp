@@ -35,10 +35,10 @@ CXBN INNB 0 {cx}
 CLBP OUTPB 0 {cl}
 CLBN OUTNB 0 {cl}
 
-* Start the operating point search at the outputs' intended common mode. With the
-* CMFB saturated, the loop through RF and the input pair has a second, unstable
-* equilibrium with both outputs above VDD, which gmin stepping can land on.
-.nodeset v(OUTPA)=0 v(OUTNA)=0 v(OUTPB)=0 v(OUTNB)=0 v(INPA)=0 v(INNA)=0 v(INPB)=0 v(INNB)=0
+* Start the operating point search with the summing nodes at GND. With the CMFB
+* saturated, the loop through RF and the input pair has a second equilibrium
+* with both outputs above VDD, which gmin stepping can land on.
+.nodeset v(INPA)=0 v(INNA)=0 v(INPB)=0 v(INNB)=0
 
 .control
 * differential voltage injection

@@ -13,8 +13,8 @@ Cfn OUTN INP 3.2p
 Clp OUTP 0 {cl}
 Cln OUTN 0 {cl}
 
-* start the search at the intended common mode, away from the CMFB's saturated equilibrium
-.nodeset v(OUTP)=0 v(OUTN)=0 v(INP)=0 v(INN)=0
+* start the search with the summing nodes at GND, away from the CMFB's saturated equilibrium
+.nodeset v(INP)=0 v(INN)=0
 
 .control
 op

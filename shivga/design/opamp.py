@@ -140,6 +140,27 @@ def _bias_current(tables: Tables, size: OpampSize, rmodel: passives.ResistorMode
     return _core_currents(n, p, size.bias, rb, vdd)
 
 
+def _cmfb_diode(n, p, size: OpampSize, ib: float) -> Mos:
+    """Diode width of the CMFB for the same VSG as the first-stage loads at the nominal point.
+
+    The loads carry half the tail plus the pull-down sink at about half the
+    supply, while each diode carries half the CMFB tail at its own VSG. Any
+    difference is taken up by the CMFB pair as an offset, which moves the
+    output common mode by 1.5 times that offset through the dividers.
+    """
+    core, cmfb, bias = size.core, size.cmfb, size.bias
+    vgs_nb = headroom._vgs_for(n, bias.core_n.l, ib / bias.core_n.w, 0.5, 0.0)
+    vgs_nb = headroom._vgs_for(n, bias.core_n.l, ib / bias.core_n.w, vgs_nb, 0.0)
+    pull = core.pull_down.w * n.at_vgs(core.pull_down.l, vgs_nb, 0.7, 0.0).id_w
+    trim = cmfb.trim_tail.w * n.at_vgs(cmfb.trim_tail.l, vgs_nb, 0.3, 0.0).id_w
+    load_current = core.tail_units * ib / 2 + pull
+    diode_current = (cmfb.tail_units * ib + trim) / 2
+    vsg = headroom._vgs_for(p, core.load.l, load_current / core.load.w, 0.48, 0.0)
+    density = p.at_vgs(cmfb.diode.l, vsg, vsg, 0.0).id_w
+    finger = round(diode_current / density / cmfb.diode.nf, 2)
+    return Mos(finger, cmfb.diode.l, cmfb.diode.nf)
+
+
 def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: str, temp: float,
             passive: str, vdd: float, corner: str, wire: float = 0.0) -> Prediction:
     """Figures of the block at one corner, with wire farads of wiring on each signal node."""
@@ -230,6 +251,10 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     out_n = Mos(start.core.out_n.finger_w, start.core.out_n.l, spec.output_units)
     sized = replace(start, bias=replace(bias, core_r=core_r),
                     core=replace(start.core, pair=pair, out_p=out_p, out_n=out_n))
+
+    # CMFB diodes at the loads' current density, so that the CMFB pair is balanced at tt
+    sized = replace(sized, cmfb=replace(sized.cmfb, diode=_cmfb_diode(n_tt, tables.get("pfet_01v8_lvt", "tt", 27),
+                                                                        sized, ib)))
 
     # VDDP from the headroom window
     devices = headroom.PairDevices(
