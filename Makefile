@@ -14,13 +14,17 @@ $(BUILD)/gmid/.done:
 	touch $@
 
 views: tables
+	@echo "make: views start at $$(date +%s)"
 	$(PYTHON) -m shivga.cli build --build $(BUILD)
 
 test: views
+	@echo "make: test starts at $$(date +%s)"
 	$(PYTHON) -m pytest -q -rs tests
 
 signoff: views
+	@echo "make: signoff starts at $$(date +%s)"
 	signoff run signoff/opamp.toml
+	@echo "make: signoff ends at $$(date +%s)"
 
 check: test signoff
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. The table keeps each finding, the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item.
+The plan's design review found eleven faults before any design work, and a second reading of the plan added three cases. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S1 is the whole run of ``signoff run signoff/opamp.toml`` on commit 8f52444 (23 December 2026, SIGNOFF PASS), which simulated the extracted op-amp block at all eight corners.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - serious
      - Nothing sets the common mode of X, and the LOTA copy error moves X by 127 to 176 mV at G = 32.
      - XCMFB senses the op-amp gates against VDDP and steers a sink into X and X'.
-     - Not built yet: op.x_cm_mv of the amplifier. Listed as vga:xcmfb. The op-amp block alone showed the same effect as a reduced CMFB loop gain (doc/opamp.rst).
+     - Not built yet: op.x_cm_mv of the amplifier. Listed as vga:xcmfb. The op-amp block alone shows why the loop is needed: with X free, a second common-mode loop through RF and the input pair has a DC gain of about 23 (Op-amp block, section Common-mode loops).
    * - DR3
      - serious
      - The integrator batteries alone give about 7 mV sigma, so about 13 of 40 samples exceed the 10 mV output DC row.
@@ -38,8 +38,8 @@ First review
    * - DR5
      - serious
      - A constant-gm bias lowers the crossover to 7.7 MHz at ss_cold_low while the block draws its whole budget at ff_hot_high.
-     - The op-amp is sized at ss_cold_low, with the ff_hot_high current as a constraint.
-     - tests/test_design.py (sizing against the op and loop benches at tt); loop.ugf_hz and op.iq_ua in every run of signoff/opamp.toml.
+     - The op-amp is sized at ss_cold_low, with the ff_hot_high current as a constraint. The tool solves the constant-gm core with each device at its own VDS, which brought its ff_hot_high prediction from 15 % low to 5 % low.
+     - tests/test_design.py (sizing against the op and loop benches at tt). loop.ugf_hz and op.iq_ua in run S1: 11.85 MHz at ss_cold_low and 212.9 uA at ff_hot_high.
    * - DR6
      - serious
      - ngspice drops the temperature coefficient of res_xhigh_po, so benches miss about 14 % of current drift at 85 C.
@@ -63,8 +63,8 @@ First review
    * - DR10
      - minor
      - A 50 fF C_X budget cannot be reached, and at 150 fF a 10 MHz op-amp has about 59.5 degrees at G = 32.
-     - C_X budget of 150 fF, loaded on each input of the G = 32 loop bench.
-     - benches/loop.sp (G = 32 arrangement with 150 fF on each input), loop.pm_deg in every run of signoff/opamp.toml.
+     - C_X budget of 150 fF, loaded on each input of the G = 32 loop bench. The op-amp's own input capacitance comes on top, so the pair is L = 0.5 um and the layout keeps the two halves of every differential net apart.
+     - benches/loop.sp (G = 32 arrangement with 150 fF on each input), loop.pm_deg in run S1: 62.2 degrees at ff_hot_low.
    * - DR11
      - minor
      - The differential TRA doubles the transresistance, so fL would be near 20 Hz.
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. None of them has been simulated on the amplifier, because the amplifier is not built yet. The op-amp block's part of case 2 was run as stated.
+These cases were found by reading the plan. Cases 1 and 3 need the amplifier and the integrator, which are not built yet. Case 2 holds for the op-amp block and is a binding check of its sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -87,11 +87,11 @@ These cases were found by reading the plan. None of them has been simulated on t
    * - R2.1
      - The XCMFB and the integrator's common-mode loop can oscillate at G = 32 while .op and .ac figures look right.
      - A probe of every common-mode loop of the extracted amplifier at G = 1 and G = 32, and a common-mode step in .tran.
-     - Not built yet. Listed as shivga:review_cases. The op-amp block's own CMFB loop is probed by benches/cmfb.py.
+     - Not built yet. Listed as shivga:review_cases. In the op-amp block, the CMFB probe now breaks both common-mode loops and refuses a return ratio of the wrong sign (tests/test_bench_tools.py, cmfb rows of run S1).
    * - R2.2
      - A 1 us supply ramp can kick a bias core out of its zero-current state through its gate capacitance, which a 10 ms ramp does not.
-     - A start-up run with a 10 ms ramp and one from the forced zero-current state, judged against the sized currents.
-     - The op-amp block's start-up leg does not rely on a capacitor (doc/opamp.rst). The 10 ms ramp run of the op-amp block is reported in doc/opamp.rst; the binding check at every corner is listed as shivga:review_cases.
+     - A start-up run with a 10 ms ramp and one released from the forced zero-current state, both judged against the sized current of each corner.
+     - Rows startup_slow_ramp and startup_release of signoff/opamp.toml, tests/test_startup_check.py. Run S1: at most 5.6 % from the sized current. With the start-up device removed, only the release run fails (Op-amp block, section Start-up).
    * - R2.3
      - An offset trim chosen again at every corner hides its drift over temperature and supply.
      - Choose OT once at 27 C and 1.2 V for each sample and process, and hold it at the corner.

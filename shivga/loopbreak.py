@@ -69,10 +69,12 @@ def _reaches(start: str, neighbour: str, links: dict[str, list[tuple[str, int]]]
              skip: int) -> bool:
     """Whether start ends in neighbour or leads there through resistors other than line skip.
 
+    The walk never passes through a net in avoid, such as a port of the cell.
+
     Extraction renames the inner nodes of a resistor chain, so the walk lets a
     split find the chain's first unit by the named net at its far end.
     """
-    seen = set(avoid)
+    seen: set[str] = set()
     todo = [start]
     while todo:
         node = todo.pop()
@@ -81,6 +83,8 @@ def _reaches(start: str, neighbour: str, links: dict[str, list[tuple[str, int]]]
         seen.add(node)
         if node.endswith(neighbour):
             return True
+        if node in avoid:
+            continue
         todo += [other for other, index in links.get(node, []) if index != skip and other not in seen]
     return False
 
@@ -113,7 +117,7 @@ def split_net(text: str, top: str, net: str, neighbour: str, new_port: str, kind
             if net.lower() not in nodes or nodes[0] == nodes[1]:
                 continue
             other = nodes[1 - nodes.index(net.lower())]
-            if _reaches(other, neighbour.lower(), chain, {net.lower()}, index):
+            if _reaches(other, neighbour.lower(), chain, {net.lower()} | {p.lower() for p in cell.ports}, index):
                 hits.append((cell, index, nodes.index(net.lower())))
     if len(hits) != 1:
         noun = "resistor" if kind == "res" else "capacitor"

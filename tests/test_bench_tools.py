@@ -1,6 +1,9 @@
 """Loop probe, loop break and resistor drift"""
 
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -32,6 +35,42 @@ def test_tian_probe_on_ideal_loop(tmp_path):
     assert values["dc_gain_db"] == pytest.approx(expected_gain, abs=0.05)
     assert values["ugf_hz"] == pytest.approx(1e3 * 1000 * 0.5 * 2 / 12, rel=0.03)
     assert values["pm_deg"] == pytest.approx(90, abs=1.0)
+
+
+def _cmfb_bench(tmp_path, gain: float) -> subprocess.CompletedProcess:
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ideal parts only\n.param cm_gain={gain}\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(ROOT / "tests" / "cases" / "cm_loop_ideal.spice"),
+               SIGNOFF_VDD="1.2", SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "cmfb.py")], env=env, capture_output=True, text=True)
+
+
+def test_cmfb_bench_on_ideal_loop(tmp_path):
+    print("CMFB bench on an ideal common-mode loop of gain 100 behind 1 kOhm")
+    result = _cmfb_bench(tmp_path, -100)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    values = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+    # load side: 1 MOhm at each input through RF, the sense pair in parallel at no current
+    load = 12.5e3 + 1e6
+    expected = 20 * math.log10(100 * load / (load + 1e3))
+    print(f"dc gain {values['dc_gain_db']} dB, hand {expected:.3f} dB")
+    assert float(values["dc_gain_db"]) == pytest.approx(expected, abs=0.05)
+
+    # crossover near 14.6 MHz on the 159 kHz pole, with the 1 kOhm and 5 pF pole at 31.8 MHz behind it
+    margin = 90 - math.degrees(math.atan(14.6 / 31.8))
+    print(f"phase margin {values['pm_deg']} deg, hand {margin:.1f} deg before the feed-forward capacitors' lead")
+    assert float(values["pm_deg"]) == pytest.approx(margin, abs=4)
+
+
+def test_cmfb_bench_refuses_positive_feedback(tmp_path):
+    print("CMFB bench on the same loop with the sign of its gain turned")
+    result = _cmfb_bench(tmp_path, 100)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "positively" in result.stderr
+    assert "dc_gain_db =" not in result.stdout
 
 
 def test_split_net_brings_port_up():

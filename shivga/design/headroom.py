@@ -45,11 +45,11 @@ class Window:
 def _vgs_for(table, l: float, density: float, vds: float, vsb: float) -> float:
     """Gate voltage that carries the density, by bisection on the table."""
     low, high = float(table.vgs[0]) + 0.05, float(table.vgs[-1])
-    if table.at_vgs(l, high, vds, vsb).id_w < density:
+    if table.id_at(l, high, vds, vsb) < density:
         raise HeadroomError(f"{table.label}: {density:.3g} A/um needs more than {high} V")
     for _ in range(40):
         middle = (low + high) / 2
-        if table.at_vgs(l, middle, vds, vsb).id_w < density:
+        if table.id_at(l, middle, vds, vsb) < density:
             low = middle
         else:
             high = middle

@@ -114,7 +114,7 @@ def _core_currents(n, p, bias, rb: float, vdd: float) -> tuple[float, float]:
         for _ in range(4):
             vgs1 = headroom._vgs_for(n, bias.core_n.l, i_nb / w1, 0.5, 0.0)
             vgs1 = headroom._vgs_for(n, bias.core_n.l, i_nb / w1, vgs1, 0.0)
-            ratio = p.at_vgs(bias.core_p.l, vsg, vdd - vgs1, 0.0).id_w / p.at_vgs(bias.core_p.l, vsg, vsg, 0.0).id_w
+            ratio = p.id_at(bias.core_p.l, vsg, vdd - vgs1, 0.0) / p.id_at(bias.core_p.l, vsg, vsg, 0.0)
             i_nb = i_pb * ratio
         vrb = i_pb * rb
         vgs2 = headroom._vgs_for(n, bias.core_n.l, i_pb / w2, max(0.05, vdd - vsg - vrb), vrb)
@@ -227,14 +227,14 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     bias = start.bias
     n_tt = tables.get("nfet_01v8_lvt", "tt", 27)
     p_tt = tables.get("pfet_01v8_lvt", "tt", 27)
+    # The core current falls nearly as 1/RB, so a few scaling steps converge.
     ib = spec.unit_current
-    low, high = 1e3, 1e6
-    for _ in range(50):
-        rb = math.sqrt(low * high)
-        if _core_currents(n_tt, p_tt, bias, rb, 1.2)[0] > ib:
-            low = rb
-        else:
-            high = rb
+    rb = 50e3
+    for _ in range(12):
+        step = _core_currents(n_tt, p_tt, bias, rb, 1.2)[0] / ib
+        rb *= step
+        if abs(step - 1) < 1e-7:
+            break
     core_r = ResistorUnit(bias.core_r.width, round(typical.length_for(bias.core_r.width, rb / bias.core_r_count), 2))
 
     # input pair width from its gm/ID at ss_cold_low
@@ -286,7 +286,8 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
         notes.append(f"design error: {fast.iq * 1e6:.0f} uA at ff_hot_high exceeds the current budget")
     if fast_drift > spec.current_max:
         notes.append(f"with the resistor drift of the model card the ff_hot_high current is "
-                     f"{fast_drift * 1e6:.0f} uA, above {spec.current_max * 1e6:.0f} uA; ngspice shows {fast.iq * 1e6:.0f} uA")
+                     f"{fast_drift * 1e6:.0f} uA, above {spec.current_max * 1e6:.0f} uA; the tables without the drift, "
+                     f"as ngspice simulates it, give {fast.iq * 1e6:.0f} uA")
 
     typical_prediction = predict(tables, sized, spec, rmodels, "tt", 27, "typical", 1.2, "tt")
     return OpampDesign(sized, win, vx, typical_prediction, slow, fast.iq, fast_drift, notes)

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import bisect
 import math
 import os
 import zipfile
@@ -157,6 +158,7 @@ class Table:
     vds: np.ndarray
     vsb: np.ndarray
     values: dict[str, np.ndarray] = field(repr=False)
+    _cache: dict = field(default_factory=dict, repr=False, compare=False)
 
     @property
     def label(self) -> str:
@@ -216,12 +218,15 @@ class Table:
             unit = UNITS[name]
             raise TableError(f"{self.label}: {name} = {x:g} {unit} is outside the table grid "
                              f"{grid[0]:g} to {grid[-1]:g} {unit}")
-        x = min(max(x, grid[0]), grid[-1])
-        i = int(np.clip(np.searchsorted(grid, x, side="right") - 1, 0, grid.size - 2))
+        nodes = self._cache.get(name)
+        if nodes is None:
+            nodes = self._cache[name] = [float(v) for v in grid]
+        x = min(max(x, nodes[0]), nodes[-1])
+        i = min(max(bisect.bisect_right(nodes, x) - 1, 0), len(nodes) - 2)
         if name in LOG_AXES:
-            t = math.log(x / grid[i]) / math.log(grid[i + 1] / grid[i])
+            t = math.log(x / nodes[i]) / math.log(nodes[i + 1] / nodes[i])
         else:
-            t = (x - grid[i]) / (grid[i + 1] - grid[i])
+            t = (x - nodes[i]) / (nodes[i + 1] - nodes[i])
         return i, np.array([1.0 - t, t])
 
     def _blend(self, key: str, cells) -> np.ndarray | float:
@@ -257,6 +262,16 @@ class Table:
         cells = (self._locate("length", self.length, l), self._locate("vgs", self.vgs, vgs),
                  self._locate("vds", self.vds, vds), self._locate("vsb", self.vsb, vsb))
         return self._point(l, vgs, vds, vsb, cells)
+
+    def id_at(self, l: float, vgs: float, vds: float, vsb: float = 0.0) -> float:
+        """Drain current per um of width at a gate-source voltage, without the other values."""
+        (i, wi), (j, wj), (k, wk), (m, wm) = (
+            self._locate("length", self.length, l), self._locate("vgs", self.vgs, vgs),
+            self._locate("vds", self.vds, vds), self._locate("vsb", self.vsb, vsb))
+        if "log_id" not in self._cache:
+            self._cache["log_id"] = np.log(self.values["id_w"].astype(np.float64))
+        block = self._cache["log_id"][i:i + 2, j:j + 2, k:k + 2, m:m + 2]
+        return math.exp(float(np.einsum("abcd,a,b,c,d->", block, wi, wj, wk, wm)))
 
     def at_gmid(self, l: float, gm_id: float, vds: float, vsb: float = 0.0) -> OperatingPoint:
         """Operating point at a gm/ID target, on the strong-inversion side of the gm/ID peak."""

@@ -2,25 +2,25 @@
 
 Shivga sizes a low-voltage variable-gain amplifier on SKY130 from gm/ID tables, writes its SPICE netlist, GDS and LEF, and proves the result with the kit's DRC and LVS, extraction and ngspice testbenches over corners and mismatch. The amplifier is the LOTA-TRA circuit of the reference paper (A CMOS low-voltage amplifier with approximately constant bandwidth and DC rejection). It runs from 1.2 V split as plus and minus 0.6 V around GND.
 
-The first block is the fully differential op-amp with its common-mode feedback, signed off on its own. It contains the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the two-stage free class-AB Miller op-amp and the low-voltage CMFB. Its design notes are in doc/opamp.rst.
+The first block is the fully differential op-amp with its common-mode feedback, signed off on its own. It contains the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the two-stage free class-AB Miller op-amp and the low-voltage CMFB. Its design notes are in doc/opamp.rst, and the findings of the plan's review with the tests that cover them in doc/design_review.rst.
 
 ## Set-up
 
-You need the tools that the `chip` machine carries: ngspice, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`. Python 3.11 with numpy, gdstk, sympy and pytest is installed by `pip install -e ".[test]"`.
+You need the tools that the `chip` machine carries: ngspice, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the sign-off command `signoff`. The Python packages (numpy, gdstk, sympy and pytest) are listed in pyproject.toml, and .ci/run installs them with the package.
 
 ```
 make
 make check
 ```
 
-`make` builds every gm/ID table, netlist, GDS and LEF from source on the default kit (SKY130) into build/. `make check` runs the tests and then `signoff run signoff/opamp.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints.
+`make` builds every gm/ID table, netlist, GDS and LEF from source on the default kit (SKY130) into build/. `make check` runs the tests and then `signoff run signoff/opamp.toml`. The project needs the machine's sign-off command `signoff`, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `shivga tables` | Sweeps nfet_01v8_lvt and pfet_01v8_lvt in ngspice at tt, ss, ff, sf and fs and at 0, 27 and 85 C, and writes build/gmid/ |
-| `shivga build` | Sizes the op-amp block, writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef and build/reports/opamp_sizing.md |
+| `shivga build` | Sizes the op-amp block, writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md and the predicted currents of every corner build/reports/opamp_corners.json |
 | `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys; an unknown or garbled key stops the build before anything is written |
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
 
@@ -29,7 +29,7 @@ make check
 | Folder | Contents |
 |---|---|
 | shivga/ | The tool: kit, gm/ID tables, sizing, netlists, layout primitives, placer and router, LEF |
-| benches/ | ngspice testbenches of the sign-off (op, loop, cmfb, startup, slew) |
+| benches/ | ngspice testbenches of the sign-off (op, loop, cmfb, startup, slew, and the project's own startup_slow and startup_release) |
 | signoff/ | The sign-off configuration, the locked specification copies and the pending list |
 | tests/ | pytest tests; tests/cases holds inputs that the project writes, tests/fixtures files from elsewhere |
 | doc/ | Design notes and the design review table |
