@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan's design review found eleven faults before any design work, and a second reading of the plan added three cases. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S1 is the whole run of ``signoff run signoff/opamp.toml`` on commit 8f52444 (23 December 2026, SIGNOFF PASS), which simulated the extracted op-amp block at all eight corners.
+The plan's design review found eleven faults before any design work, and a second reading of the plan added three cases. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S1 is the whole run of ``signoff run signoff/opamp.toml`` on commit 8f52444 (23 December 2026, SIGNOFF PASS), which simulated the extracted op-amp block at all eight corners. Run C8 repeated it inside .ci/run on a later commit with the same netlist and layout and gave the same figures.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
      - serious
      - About 66 solves per corner for the gain bench do not fit CI on 2 cores.
      - Calibration by a two-point RT fit and a CT bisection, about 36 solves per corner, sized from the first block's measured times.
-     - The CI time report of the op-amp block on 8 and on 2 cores, given in the closing note of its issue.
+     - The CI time report of the op-amp block. Run C8 (.ci/run on a clean clone of commit a05fb3a, 8 cores) took 335 s: 6 s to install, 49 s for the tables, 10 s for the views, 85 s for the tests and 185 s for the sign-off. One operating point of the extracted block takes 1.1 s and the loop bench (two blocks, two AC sweeps) 5.1 s at tt on one thread. The whole run on 2 cores is given in the closing note of the issue.
    * - DR10
      - minor
      - A 50 fF C_X budget cannot be reached, and at 150 fF a 10 MHz op-amp has about 59.5 degrees at G = 32.

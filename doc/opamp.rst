@@ -3,7 +3,7 @@ Op-amp block
 
 The op-amp block is the fully differential two-stage op-amp of the amplifier with everything that it needs to run on its own: the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the free class-AB Miller op-amp and the low-voltage CMFB. It runs from VDD = +vdd/2 and VSS = -vdd/2 with vdd from 1.08 V to 1.32 V, and its inputs sit at GND. The substrate is VSS.
 
-Run S1, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on commit 8f52444 of 23 December 2026. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the eight corners of the specification and ended in SIGNOFF PASS.
+Run S1, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on commit 8f52444 of 23 December 2026. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the eight corners of the specification and ended in SIGNOFF PASS. Run C8, the sign-off inside .ci/run on a clean clone of commit a05fb3a, whose netlist and layout are the same, gave the same figures.
 
 Ports
 -----
@@ -61,25 +61,25 @@ Layout
 
 ``shivga build`` draws the block with the project's own primitives and its row placer and channel router, writes build/gds/opamp.gds and build/lef/opamp.lef, and labels the seven ports on met3 in the top cell. Each group of the floorplan shares one guard ring, a P tap ring tied to VSS around NMOS and resistor groups and an N tap ring tied to VDD around PMOS groups. The input pair is laid out in two rows as ABBA over BAAB with a dummy at each end of each row, and the LCCU and CMFB pairs as ABBA in one row. The MIM capacitors sit above the top row, each with its bottom plate on the node of lower impedance: VDD for the VDDP and LCCU capacitors, the input for the battery capacitors, the output side for the Miller and feed-forward capacitors.
 
-The rows follow the signal path, so that the pair, the batteries and the capacitors are next to each other at the top of the block. The router keeps the two halves of every differential net (INP and INN, the pair's gates, the first-stage nodes, the NMOS output gates, the nulling nodes and the outputs) off neighbouring trunk columns and tracks, and its pitches are wider than the rules need. In the first layout these nets ran side by side for up to 230 um, which put 40 fF between the gates, cut the crossover at ss_cold_low from 10.9 to 7.6 MHz and left 48 degrees at G = 32. Moving the rows and parting the nets brought the coupling between the halves under 7 um of parallel run.
+The rows follow the signal path, so that the pair, the batteries and the capacitors are next to each other at the top of the block. The router keeps the two halves of every differential net (INP and INN, the pair's gates, the first-stage nodes, the NMOS output gates, the nulling nodes and the outputs) off neighbouring trunk columns and tracks, and its pitches are wider than the rules need. In the first layout (the whole sign-off run of commit 7bcefa3) these nets ran side by side for up to 230 um. The extraction put 41 fF between the two gates and 25 fF between the inputs, the crossover at ss_cold_low fell from 10.9 MHz on the schematic to 7.6 MHz, and G = 32 was left with 47.8 degrees at ff_hot_low.
 
 The block is 150.2 um x 244.4 um (36699 um2), which misses the stretch figure of 20000 um2. The rows are of unequal width and the trunks run in one bundle at the left edge, so much of the bounding box is empty. Run S1 gives 1649 fF of wiring capacitance in all.
 
 Common-mode loops
 -----------------
 
-In the transresistance arrangement the summing nodes have no common-mode control of their own, so they follow the output common mode through RF. The input pair's tail then moves with them and changes the first-stage current through the tail's output conductance. That makes a second common-mode loop, from the outputs through RF, the pair and the output stage back to the outputs, which is positive and has a DC gain of about 23 at ss_hot_low. The CMFB loop alone has about 560 there. The block is stable because the CMFB wins, and the common-mode error is suppressed by about 1 - 23 + 560.
+In the transresistance arrangement the summing nodes have no common-mode control of their own, so they follow the output common mode through RF. The input pair's tail then moves with them and changes the first-stage current through the tail's output conductance. That makes a second common-mode loop, from the outputs through RF, the pair and the output stage back to the outputs, which is positive. The CMFB loop must outweigh it, and the common-mode error is suppressed by 1 - P + T, where P is the gain of the second loop and T that of the CMFB loop.
 
-The first CMFB bench broke only the sense path, so its probe read the CMFB loop around the closed positive loop, T/(1 - P), which is about -25 at DC. It printed 27 to 32 dB and a phase margin that meant nothing. Three attempts on the circuit were made before the cause was found: a wider CMFB pair with feed-forward capacitors, a three-unit CMFB tail with a wider diode and longer pull-up strings, and a tail of L = 2 um, each of which left the figure under 30 dB at some corner. The bench now feeds RF from the far side of the probes, so the probes break both loops and read their sum, and it refuses a return ratio of the wrong sign at 10 Hz. tests/test_bench_tools.py runs it on an ideal loop against a hand figure and with the gain's sign turned. Run S1 gives 44.1 to 52.6 dB and 69.2 to 74.4 degrees.
+The figures come from runs on the schematic of the sizing before layout at ss_hot_low, made with scripts that are not kept in the repository. With the CMFB opened at the gate of the loads (its DC level held through a large RC), the return ratio was 117 with the summing nodes held at GND and -22.6 with them free. The stage gains of the same runs give P of about 23 and T of about 560. The first CMFB bench broke only the sense path, so its probe read T/(1 - P) around the closed positive loop. It printed 27 to 32 dB, and its phase margin meant nothing because the ratio had the wrong sign. Three attempts on the circuit were made before the cause was found, each of which left the figure under 30 dB at some corner: a wider CMFB pair with feed-forward capacitors, a three-unit CMFB tail with a wider diode and longer pull-up strings, and a first-stage tail of L = 2 um (28.3 dB at ss_hot_low, because the tail sits at 1.8 times its saturation voltage, where a longer channel gains little). The bench now feeds RF from the far side of the probes, so the probes break both loops and read their sum, and it refuses a return ratio of the wrong sign at 10 Hz. tests/test_bench_tools.py runs it on an ideal loop against a hand figure and with the gain's sign turned. Run S1 gives 44.1 to 52.6 dB and 69.2 to 74.4 degrees.
 
-With the CMFB saturated, the positive loop also makes a second equilibrium with both outputs above VDD. A transient from near that point returns to the normal state, so it is unstable, but gmin stepping found it once in the loop bench at ff_hot_high. The op, loop and CMFB benches therefore start their operating-point search with the summing nodes at GND. A search that starts with the outputs at GND instead found a third solution at ff_cold_high on the schematic, with 48 uA and VDDP 140 mV below VDD, which the start-up runs from 0 V and from the zero-current state never reach. In the amplifier the XCMFB holds the summing nodes, which weakens the positive loop by its own loop gain, and the amplifier's common-mode loops still need the checks of the second review's first case.
+With the CMFB saturated, the positive loop also makes a second equilibrium with both outputs above VDD. On an intermediate layout, gmin stepping landed on it in the loop bench at ff_hot_high, and a transient started near that point returned to the normal state, so the point is unstable. The op, loop and CMFB benches therefore start their operating-point search with the summing nodes at GND. A search that starts with the outputs at GND instead found a third solution at ff_cold_high (the op bench on the schematic of commit 771a093), with 48 uA and VDDP 140 mV below VDD. The start-up runs from 0 V and from the zero-current state end in the normal state at that corner. In the amplifier the XCMFB holds the summing nodes, which weakens the positive loop by its own loop gain, and the amplifier's common-mode loops still need the checks of the second review's first case.
 
 Start-up
 --------
 
 Three benches start the block. The 1 us ramp of the specification settles within 7.0 us at ss_cold_low. The 10 ms ramp and the release from the forced zero-current state (NB at VSS, PB, VDDP and CP at VDD, CN at VSS, with full supplies) are rows of the project's own configuration, each judged against the current that the tool predicts for its corner. Both end within 5.6 % of it at every corner in run S1.
 
-With the kick device of the start-up leg removed from copies of the schematic decks at tt and ss_cold_low, the release run stayed at zero current at both corners and the 1 us ramp either stayed dead or took 24 us, while the 10 ms ramp still started the core. These control runs were made on the sizing that preceded run S1. On this core the slow ramp alone therefore does not catch a missing start-up leg, and the release run does.
+Control runs were made on copies of the schematic decks of the sizing before run S1, with the kick device of the start-up leg removed, at tt and ss_cold_low. The release run stayed at zero current at both corners, and the 1 us ramp stayed dead at ss_cold_low and took 24 us at tt, while the 10 ms ramp still started the core. The copies are not kept. On this core the slow ramp alone therefore does not catch a missing start-up leg, and the release run does.
 
 Results
 -------

@@ -148,3 +148,24 @@ def test_resistor_drift_is_dropped(kit, tmp_path):
     assert values[0] == pytest.approx(values[27], rel=0.002)
     assert values[85] == pytest.approx(values[27], rel=0.002)
     assert card[85] / card[27] < 0.87
+
+
+def _slew_bench(tmp_path, ipos: float, ineg: float) -> dict:
+    deck = (ROOT / "benches" / "slew.sp").read_text().splitlines()
+    body = "\n".join(line for line in deck[1:] if not line.startswith(".include"))
+    model = (ROOT / "tests" / "cases" / "slew_ideal.spice").read_text()
+    text = f"{deck[0]}\n.param vdd=1.2 cl=5e-12 ipos={ipos} ineg={ineg}\n{model}\n{body}\n"
+    return run(text, tmp_path, "slew").values
+
+
+@pytest.mark.parametrize("ipos, ineg", [(5e-6, 8e-6), (8e-6, 5e-6)])
+def test_slew_bench_takes_the_slower_edge(tmp_path, ipos, ineg):
+    print(f"slew bench on an ideal integrator limited to {ipos * 1e6:g} uA and {ineg * 1e6:g} uA into 1 pF")
+    values = _slew_bench(tmp_path, ipos, ineg)
+    rates = sorted((values["rise_v_per_us"], values["fall_v_per_us"]))
+    print(f"rise {values['rise_v_per_us']:.3f} V/us, fall {values['fall_v_per_us']:.3f} V/us, "
+          f"figure {values['sr_v_per_us']:.3f} V/us")
+
+    # 5 uA and 8 uA into 1 pF slew at 5 and 8 V/us
+    assert rates == [pytest.approx(5.0, rel=0.03), pytest.approx(8.0, rel=0.03)]
+    assert values["sr_v_per_us"] == pytest.approx(5.0, rel=0.03)
