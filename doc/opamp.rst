@@ -45,8 +45,8 @@ Sizing
 
 - RB is solved for a unit current of 2.35 uA at tt. The core is solved with each device at its own VDS, because MP1 and MN2 see most of the supply while MN1 and MP2 are diodes. At one VDS for all four, the prediction at ff_hot_high was 15 % low, and now it is 5 % low (202 uA against 212.9 uA in run S1).
 - The pair's width comes from its gm/ID of 23.5 at ss_cold_low, rounded to a multiple of four fingers for the common-centroid pattern.
-- The Miller capacitor is chosen at ss_cold_low for a crossover of 1.32 times 10 MHz, with 70 fF of wiring on every signal node of the loop. That budget comes from the first extractions, which put 55 to 75 fF on the gates, the inputs, the first-stage nodes and the outputs.
-- The CMFB diodes are sized to the density of the first-stage loads, so that the CMFB pair is balanced when the outputs sit at GND. Before that, the output common mode sat 5 to 10 mV high at every corner.
+- The Miller capacitor is chosen at ss_cold_low for a crossover of 1.32 times 10 MHz, with 70 fF of wiring on every signal node of the loop. That budget is a round figure below what an intermediate extraction found on the gates, the inputs, the first-stage nodes and the outputs (67 to 143 fF), part of which lies between nodes that move together.
+- The CMFB diodes are sized to the density of the first-stage loads, so that the CMFB pair is balanced when the outputs sit at GND. Before that, the output common mode sat 5 to 10 mV high at every corner (the sign-off of commit 771a093).
 - Vx is the middle of the window that both headroom conditions allow at the five processes and at 0 and 85 C. The window is 282 to 322 mV, so the tool reports it as a design error because it is narrower than 60 mV. The block still meets every row, and the item stays on the pending list.
 
 At tt the tool predicts 134 uA, a crossover of 22.1 MHz, 68.8 degrees and 55.8 dB without the wiring budget. tests/test_design.py holds these predictions against the op and loop benches on the schematic.
@@ -72,7 +72,7 @@ In the transresistance arrangement the summing nodes have no common-mode control
 
 The figures come from runs on the schematic of the sizing before layout at ss_hot_low, made with scripts that are not kept in the repository. With the CMFB opened at the gate of the loads (its DC level held through a large RC), the return ratio was 117 with the summing nodes held at GND and -22.6 with them free. The stage gains of the same runs give P of about 23 and T of about 560. The first CMFB bench broke only the sense path, so its probe read T/(1 - P) around the closed positive loop. It printed 27 to 32 dB, and its phase margin meant nothing because the ratio had the wrong sign. Three attempts on the circuit were made before the cause was found, each of which left the figure under 30 dB at some corner: a wider CMFB pair with feed-forward capacitors, a three-unit CMFB tail with a wider diode and longer pull-up strings, and a first-stage tail of L = 2 um (28.3 dB at ss_hot_low, because the tail sits at 1.8 times its saturation voltage, where a longer channel gains little). The bench now feeds RF from the far side of the probes, so the probes break both loops and read their sum, and it refuses a return ratio of the wrong sign at 10 Hz. tests/test_bench_tools.py runs it on an ideal loop against a hand figure and with the gain's sign turned. Run S1 gives 44.1 to 52.6 dB and 69.2 to 74.4 degrees.
 
-With the CMFB saturated, the positive loop also makes a second equilibrium with both outputs above VDD. On an intermediate layout, gmin stepping landed on it in the loop bench at ff_hot_high, and a transient started near that point returned to the normal state, so the point is unstable. The op, loop and CMFB benches therefore start their operating-point search with the summing nodes at GND. A search that starts with the outputs at GND instead found a third solution at ff_cold_high (the op bench on the schematic of commit 771a093), with 48 uA and VDDP 140 mV below VDD. The start-up runs from 0 V and from the zero-current state end in the normal state at that corner. In the amplifier the XCMFB holds the summing nodes, which weakens the positive loop by its own loop gain, and the amplifier's common-mode loops still need the checks of the second review's first case.
+With the CMFB saturated, the positive loop also makes a second equilibrium with both outputs above VDD. On an intermediate layout, gmin stepping landed on it in the loop bench at ff_hot_high, and a transient started near that point returned to the normal state, so the point is unstable. The op, loop and CMFB benches therefore start their operating-point search with the summing nodes at GND. A search that starts with the outputs at GND instead found a third solution at ff_cold_high (the op bench on the schematic of commit 771a093), with 48 uA and VDDP 140 mV below VDD. A transient started from its node voltages through .ic reached the normal state of 167.7 uA within 40 us, so it is unstable too, and the start-up runs from 0 V and from the zero-current state end in the normal state at that corner. That transient was run from a copy of the bench's folder, which is not kept. In the amplifier the XCMFB holds the summing nodes, which weakens the positive loop by its own loop gain, and the amplifier's common-mode loops still need the checks of the second review's first case.
 
 Start-up
 --------

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import time
 
 import gdstk
@@ -12,7 +13,7 @@ from shivga.layout.block import BlockReport, draw_block
 from shivga.layout.layers import DRAWING
 from shivga.layout.lef import Port, rectangles, supply_port, write_lef
 from shivga.layout.place import Floorplan, Group, PlaceError
-from shivga.layout.route import ConnectivityError, Rect, check_connectivity
+from shivga.layout.route import ConnectivityError, Rect, Wiring, check_connectivity
 from shivga.netlist.circuit import Device, Library, Subckt
 
 PORTS = (Port("INP", "INPUT"), Port("INN", "INPUT"), Port("OUT", "OUTPUT"), supply_port("VDD"),
@@ -209,3 +210,29 @@ def test_toy_is_drc_clean(toy, tmp_path):
         print(f"  {count} {reason}")
     assert not violations
     assert magic.count == 0
+
+
+def _closest_run(report: BlockReport, a: str, b: str) -> float:
+    """Least gap between wires of nets a and b that run side by side on one layer."""
+    gaps = [math.inf]
+    for wa in (w for w in report.labels if w.net == a):
+        for wb in (w for w in report.labels if w.net == b and w.rect.layer == wa.rect.layer):
+            ra, rb = wa.rect, wb.rect
+            if min(ra.x1, rb.x1) - max(ra.x0, rb.x0) > 1.0:
+                gaps.append(max(ra.y0 - rb.y1, rb.y0 - ra.y1))
+            if min(ra.y1, rb.y1) - max(ra.y0, rb.y0) > 1.0:
+                gaps.append(max(ra.x0 - rb.x1, rb.x0 - ra.x1))
+    return min(gaps)
+
+
+def test_twin_nets_keep_apart():
+    print("the inputs and the pair's drains routed as twins")
+    plain, apart = BlockReport("toy_ota"), BlockReport("toy_ota")
+    draw_block(toy_library(), TOY_PLAN, report=plain)
+    wiring = Wiring(apart=(("INP", "INN"), ("x", "OUT")))
+    draw_block(toy_library(), TOY_PLAN, wiring=wiring, report=apart)
+    for a, b in (("INP", "INN"), ("x", "OUT")):
+        before, after = _closest_run(plain, a, b), _closest_run(apart, a, b)
+        print(f"{a} and {b}: closest parallel run {before:.2f} um apart, {after:.2f} um as twins")
+        assert after > wiring.track_pitch - wiring.track_width + 1e-6
+        assert after > wiring.trunk_pitch - wiring.trunk_width + 1e-6
