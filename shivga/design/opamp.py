@@ -102,7 +102,7 @@ def _core_currents(n, p, bias, rb: float, vdd: float) -> tuple[float, float]:
 
     MN1 and MP2 are diodes, while MP1 and MN2 see most of the supply, so the
     PMOS mirror passes more current into NB than it takes from PB and MN2 sits
-    lower in threshold. Taking both at one VDS reads the core 20 % low at ff
+    lower in threshold. Taking both at one VDS reads the core about 17 % low at ff
     and 85 C.
     """
     w1, w2, wp = bias.core_n.w, bias.core_n.w * bias.core_ratio, bias.core_p.w
