@@ -54,7 +54,7 @@ At tt the tool predicts 134 uA, a crossover of 22.1 MHz, 68.8 degrees and 55.8 d
 Resistor drift
 --------------
 
-ngspice drops the temperature coefficient of res_xhigh_po. tests/test_bench_tools.py records the simulated resistance of a 1.41 um unit as 29591, 29591 and 29581 Ohm at 0, 27 and 85 C, where the model card's tc1 of -2.47e-3 gives 31624, 29591 and 25619 Ohm. Every bias current of the block is set by such a resistor, so at 85 C the real block draws about 16 % more than any bench shows. The sizing report adds that drift by hand and gives 234 uA at ff_hot_high, which is above the 220 uA of the specification. The supply current row is met only as ngspice simulates it, and the drift-inclusive figure stands on the pending list. At 0 C the drift lowers the bias by 6 %, which would bring the crossover of run S1 at ss_cold_low from 11.85 MHz to about 11.1 MHz.
+ngspice drops the temperature coefficient of res_xhigh_po. tests/test_bench_tools.py records the simulated resistance of a 1.41 um unit as 29591, 29591 and 29581 Ohm at 0, 27 and 85 C, where the model card's tc1 of -2.47e-3 gives 31624, 29591 and 25619 Ohm. Every bias current of the block is set by such a resistor, so at 85 C the real block draws about 16 % more than any bench shows. The sizing tool adds that drift to its current budget and reports 234 uA at ff_hot_high, which is above the 220 uA of the specification. The supply current row is met only as ngspice simulates it, and the drift-inclusive figure stands on the pending list. At 0 C the drift lowers the bias by 6 %, which would bring the crossover of run S1 at ss_cold_low from 11.85 MHz to about 11.1 MHz.
 
 Layout
 ------
