@@ -103,3 +103,11 @@ def test_unknown_kit():
 def test_headroom_window_reported(design):
     print(f"Vx window {design.window.low:.3f} to {design.window.high:.3f} V, Vx {design.vx:.3f} V")
     assert design.window.low <= design.vx <= design.window.high
+
+
+def test_core_without_solution_fails(tables):
+    from shivga.design.opamp import OpampSize, _core_currents
+    print("constant-gm core with a 1 Ohm RB, whose current would lie far above the bracket")
+    n, p = tables.get("nfet_01v8_lvt", "tt", 27), tables.get("pfet_01v8_lvt", "tt", 27)
+    with pytest.raises(SizingError, match="no solution"):
+        _core_currents(n, p, OpampSize().bias, 1.0, 1.2)

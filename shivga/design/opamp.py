@@ -128,6 +128,10 @@ def _core_currents(n, p, bias, rb: float, vdd: float) -> tuple[float, float]:
         else:
             high = middle
     i_pb = math.sqrt(low * high)
+
+    # refuse a solution pinned to the bracket, which means none inside it
+    if i_pb < 1.01e-8 or i_pb > 0.99 * 50e-6:
+        raise SizingError(f"constant-gm core has no solution between 10 nA and 50 uA with RB = {rb:.4g} Ohm")
     return solve(i_pb)[0], i_pb
 
 
@@ -235,6 +239,8 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
         rb *= step
         if abs(step - 1) < 1e-7:
             break
+    else:
+        raise SizingError(f"bias resistor for {ib * 1e6:.3g} uA did not converge (last step {step:.6g})")
     core_r = ResistorUnit(bias.core_r.width, round(typical.length_for(bias.core_r.width, rb / bias.core_r_count), 2))
 
     # input pair width from its gm/ID at ss_cold_low
