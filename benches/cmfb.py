@@ -104,18 +104,20 @@ def main() -> int:
     except SimulationError as error:
         print(f"cmfb: {error}", file=sys.stderr)
         return 1
-    missing = [name for name in ("dc_gain_db", "dc_real", "pm_deg") if name not in result.values]
-    if missing:
-        print(f"cmfb: no {', '.join(missing)} in the ngspice output", file=sys.stderr)
-        return 1
+    for name in ("dc_gain_db", "dc_real", "pm_deg"):
+        count = len(result.printed.get(name, []))
+        if count != 1:
+            print(f"cmfb: the ngspice output holds {count} values of {name}, one is expected", file=sys.stderr)
+            return 1
+    values = result.values
 
     # refuse a return ratio of the wrong sign, whose magnitude would still read as gain
-    if result.values["dc_real"] <= 0:
-        print(f"cmfb: the return ratio at 10 Hz is {result.values['dc_real']:.4g}, so the loop feeds back "
+    if values["dc_real"] <= 0:
+        print(f"cmfb: the return ratio at 10 Hz is {values['dc_real']:.4g}, so the loop feeds back "
               f"positively there", file=sys.stderr)
         return 1
-    print(f"dc_gain_db = {result.values['dc_gain_db']:.6g}")
-    print(f"pm_deg = {result.values['pm_deg']:.6g}")
+    print(f"dc_gain_db = {values['dc_gain_db']:.6g}")
+    print(f"pm_deg = {values['pm_deg']:.6g}")
     return 0
 
 

@@ -56,21 +56,65 @@ def header_for(kit: Kit, corner: Corner) -> str:
     return corner_header(kit, corner.process, corner.temp, corner.res, corner.cap)
 
 
+class Values(dict):
+    """Names printed exactly once, with their value."""
+
+    def __init__(self, printed: dict[str, list[float]]):
+        super().__init__({name: found[0] for name, found in printed.items() if len(found) == 1})
+        self.repeated = {name: len(found) for name, found in printed.items() if len(found) > 1}
+
+    def __missing__(self, name: str) -> float:
+        if name in self.repeated:
+            raise KeyError(f"{name} is printed {self.repeated[name]} times, read it from Result.printed")
+        raise KeyError(name)
+
+
 @dataclass
 class Result:
     log: str
-    values: dict[str, float]
+    printed: dict[str, list[float]]
     folder: Path
 
+    @property
+    def values(self) -> Values:
+        return Values(self.printed)
 
-_VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#@:]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+_ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#@:]*)\s*=(.*)$")
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
+
+# meas appends the points that it found after its result, as in "tr = 1e-9 targ= 3e-9 trig= 2e-9"
+_VALUE = re.compile(rf"^\s*({_NUMBER})(?:\s+(?:targ|trig|at|from|to)=\s*(?:{_NUMBER}))*\s*$", re.IGNORECASE)
+_NUMERIC_START = re.compile(r"^\s*(?:[-+.\d]|$)")
+
+
+def parse_values(log: str) -> dict[str, list[float]]:
+    """Every 'name = number' line of a log, each name's values in print order.
+
+    A line of that form whose value starts like a number but can't be read,
+    is empty or is complex is refused, so that a figure is never lost
+    without notice. Text after the equals sign, as an echo prints it, is not
+    a value and is passed over.
+    """
+    printed: dict[str, list[float]] = {}
+    for line in log.splitlines():
+        assignment = _ASSIGNMENT.match(line)
+        if not assignment:
+            continue
+        name, rest = assignment.group(1).lower(), assignment.group(2)
+        value = _VALUE.match(rest)
+        if value:
+            printed.setdefault(name, []).append(float(value.group(1)))
+        elif _NUMERIC_START.match(rest):
+            raise SimulationError(f"can't read the value of {name} in the line '{line.strip()}'")
+    return printed
 
 
 _FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|no convergence|simulation\(s\) aborted|failed!")
 
 
 def run(deck: str, folder: Path, name: str = "run", timeout_s: int = 900) -> Result:
-    """Run one deck in its own folder on one thread and collect 'name = value' lines."""
+    """Run one deck in its own folder on one thread and collect its 'name = value' lines."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise SimulationError("ngspice not found on PATH")
@@ -91,9 +135,4 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: int = 900) -> Res
     if proc.returncode != 0 or fatal:
         tail = "\n".join((fatal or log.splitlines())[-8:])
         raise SimulationError(f"ngspice failed on {path} (exit {proc.returncode}):\n{tail}")
-    values = {}
-    for line in log.splitlines():
-        match = _VALUE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return Result(log, values, folder)
+    return Result(log, parse_values(log), folder)

@@ -11,16 +11,16 @@ from shivga.design import compare
 from shivga.design.opamp import OpampSpec, SizingError, size
 from shivga.kit import KitError, SIGNOFF_CORNERS, get_kit
 from shivga.netlist.writer import write
-from shivga.spice import header_for, run
+from shivga.spice import Result, header_for, run
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def _bench(kit, deck: Path, netlist: Path, folder: Path) -> dict:
+def _bench(kit, deck: Path, netlist: Path, folder: Path) -> Result:
     corner = next(c for c in SIGNOFF_CORNERS if c.name == "tt")
     body = "\n".join(line for line in deck.read_text().splitlines()[1:] if not line.startswith(".include"))
     text = "* bench\n" + header_for(kit, corner) + f".param vdd={corner.vdd} cl=5e-12\n" + netlist.read_text() + body
-    return run(text, folder, deck.stem).values
+    return run(text, folder, deck.stem)
 
 
 @pytest.fixture(scope="module")
@@ -34,11 +34,16 @@ def test_prediction_against_benches(kit, design, tmp_path):
     netlist = write(library(design.size), tmp_path / "opamp.spice", "test netlist")
     op = _bench(kit, ROOT / "benches" / "op.sp", netlist, tmp_path / "op")
     loop = _bench(kit, ROOT / "benches" / "loop.sp", netlist, tmp_path / "loop")
+
+    # the loop bench prints the margin of G = 1 first, then that of G = 32
+    margins = loop.printed["pm_deg"]
+    print(f"phase margins {', '.join(f'{margin:.2f}' for margin in margins)} deg")
+    assert len(margins) == 2
     checks = [
-        compare.relative("quiescent current", design.tt.iq * 1e6, op["iq_ua"], 0.15),
-        compare.relative("loop crossover", design.tt.ugf, loop["ugf_hz"], 0.30),
-        compare.absolute("DC loop gain", design.tt.dc_gain_db, loop["dc_gain_db"], 3.0),
-        compare.absolute("phase margin", design.tt.pm, loop["pm_deg"], 15.0),
+        compare.relative("quiescent current", design.tt.iq * 1e6, op.values["iq_ua"], 0.15),
+        compare.relative("loop crossover", design.tt.ugf, loop.values["ugf_hz"], 0.30),
+        compare.absolute("DC loop gain", design.tt.dc_gain_db, loop.values["dc_gain_db"], 3.0),
+        compare.absolute("phase margin at G = 1", design.tt.pm, margins[0], 15.0),
     ]
     for check in checks:
         print(check.line())
