@@ -74,17 +74,28 @@ let ta = (-tva*ida-ila)/(tva*ila-ida+2*ila)
 let tb = (-tvb*idb-ilb)/(tvb*ilb-idb+2*ilb)
 let tdba = db(ta)
 let tpha = 180/pi*cph(ta)
+let trea = real(ta)
 let tdbb = db(tb)
 let tphb = 180/pi*cph(tb)
+let treb = real(tb)
 
-meas ac dc_gain_db find tdba at=10
-meas ac ugf_hz when tdba=0 fall=1
-meas ac pha find tpha when tdba=0 fall=1
-meas ac ugf32 when tdbb=0 fall=1
-meas ac phb find tphb when tdbb=0 fall=1
-let pm_deg = 180+pha
-print pm_deg
-let pm_deg = 180+phb
-print pm_deg
+* Refuse a loop of the wrong sign, whose magnitude would still read as gain.
+* Neither loop then prints a figure, so every row of the bench fails, and the
+* error line voids the run.
+meas ac dc_real find trea at=10
+meas ac dc_real32 find treb at=10
+if dc_real > 0 & dc_real32 > 0
+  meas ac dc_gain_db find tdba at=10
+  meas ac ugf_hz when tdba=0 fall=1
+  meas ac pha find tpha when tdba=0 fall=1
+  meas ac ugf32 when tdbb=0 fall=1
+  meas ac phb find tphb when tdbb=0 fall=1
+  let pm_deg = 180+pha
+  print pm_deg
+  let pm_deg = 180+phb
+  print pm_deg
+else
+  echo "Error: the return ratio at 10 Hz is $&dc_real at G = 1 and $&dc_real32 at G = 32, a loop feeds back positively"
+end
 .endc
 .end

@@ -10,7 +10,7 @@ import pytest
 
 from shivga.design import passives
 from shivga.loopbreak import LoopBreakError, split_net
-from shivga.spice import corner_header, run
+from shivga.spice import SimulationError, corner_header, parse_values, run
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,6 +35,48 @@ def test_tian_probe_on_ideal_loop(tmp_path):
     assert values["dc_gain_db"] == pytest.approx(expected_gain, abs=0.05)
     assert values["ugf_hz"] == pytest.approx(1e3 * 1000 * 0.5 * 2 / 12, rel=0.03)
     assert values["pm_deg"] == pytest.approx(90, abs=1.0)
+
+
+def _loop_bench(tmp_path, sign_g1: int, sign_g32: int):
+    deck = (ROOT / "benches" / "loop.sp").read_text().splitlines()
+    body = "\n".join(line for line in deck[1:] if not line.startswith(".include"))
+    model = (ROOT / "tests" / "cases" / "loop_ideal.spice").read_text()
+    text = f"{deck[0]}\n.param vdd=1.2 cl=5e-12\n{model}\n{body}\n"
+
+    # set the polarity of each of the two op-amps
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(("XA ", "XB ")):
+            assert line.endswith(" opamp")
+            line += f" sign={sign_g1 if line.startswith('XA ') else sign_g32}"
+        lines.append(line)
+    return run("\n".join(lines) + "\n", tmp_path, "loop")
+
+
+def test_loop_bench_on_ideal_loops(tmp_path):
+    print("loop bench on an ideal op-amp of gain 1000, 1k out and 100k in, at G = 1 and G = 32")
+    printed = _loop_bench(tmp_path, 1, 1).printed
+    print(printed)
+    hand = {"G = 1": 1000 * 100e3 / (1e3 + 12.5e3 + 100e3), "G = 32": 1000 * 100e3 / (1e3 + 400e3 + 100e3)}
+    print(f"hand return ratios {hand['G = 1']:.2f} and {hand['G = 32']:.2f}")
+    assert printed["dc_real"] == [pytest.approx(hand["G = 1"], rel=0.002)]
+    assert printed["dc_real32"] == [pytest.approx(hand["G = 32"], rel=0.002)]
+    assert printed["dc_gain_db"] == [pytest.approx(20 * math.log10(hand["G = 1"]), abs=0.05)]
+
+    # one pole at 1 kHz: crossover at T(0) kHz, margin near 90 degrees in print order G = 1, G = 32
+    assert printed["ugf_hz"] == [pytest.approx(hand["G = 1"] * 1e3, rel=0.03)]
+    assert printed["ugf32"] == [pytest.approx(hand["G = 32"] * 1e3, rel=0.03)]
+    assert printed["pm_deg"] == [pytest.approx(90, abs=3), pytest.approx(90, abs=3)]
+
+
+@pytest.mark.parametrize("sign_g1, sign_g32", [(-1, 1), (1, -1), (-1, -1)])
+def test_loop_bench_refuses_positive_feedback(tmp_path, sign_g1, sign_g32):
+    print(f"loop bench with the op-amp's sign {sign_g1:+d} at G = 1 and {sign_g32:+d} at G = 32")
+    with pytest.raises(SimulationError, match="feeds back positively"):
+        _loop_bench(tmp_path, sign_g1, sign_g32)
+    printed = parse_values((tmp_path / "loop.out").read_text())
+    print(printed)
+    assert not {"dc_gain_db", "ugf_hz", "pm_deg"} & printed.keys()
 
 
 def _cmfb_bench(tmp_path, gain: float) -> subprocess.CompletedProcess:
