@@ -19,6 +19,10 @@ Cln OUTN 0 {cl}
 Iinp 0 INP pulse({-istep} {istep} 1u 1n 1n 3u 6u)
 Iinn 0 INN pulse({istep} {-istep} 1u 1n 1n 3u 6u)
 
+* Start the operating point search with the summing nodes at GND. Without it,
+* gmin stepping at ss_cold_low can overflow in a resistor body, which voids the run.
+.nodeset v(INP)=0 v(INN)=0
+
 .control
 tran 1n 7u 0 1n
 let vd = v(OUTP)-v(OUTN)
