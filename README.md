@@ -29,7 +29,7 @@ make check
 | Folder | Contents |
 |---|---|
 | shivga/ | The tool: kit, gm/ID tables, sizing, netlists, layout primitives, placer and router, LEF |
-| benches/ | ngspice testbenches of the sign-off (op, loop, cmfb, startup, slew, and the project's own startup_slow and startup_release) |
+| benches/ | ngspice testbenches of the sign-off (op, loop, cmfb, startup, slew, and the project's own startup_slow, startup_release and swing) |
 | signoff/ | The sign-off configuration, the locked specification copies and the pending list |
 | tests/ | pytest tests; tests/cases holds inputs that the project writes, tests/fixtures files from elsewhere |
 | doc/ | Design notes and the design review table |
