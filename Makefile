@@ -3,7 +3,7 @@ PYTHON ?= python3
 WORKERS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all tables views check test signoff clean
+.PHONY: all tables views check test signoff crossing clean
 
 all: views
 
@@ -25,6 +25,12 @@ signoff: views
 	@echo "make: signoff starts at $$(date +%s)"
 	signoff run signoff/opamp.toml
 	@echo "make: signoff ends at $$(date +%s)"
+
+# Corner crossing, kept out of check and CI
+crossing: views
+	@echo "make: crossing starts at $$(date +%s)"
+	signoff run -j $(WORKERS) signoff/opamp_crossing.toml
+	@echo "make: crossing ends at $$(date +%s)"
 
 check: test signoff
 
