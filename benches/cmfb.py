@@ -39,7 +39,10 @@ CXP INP 0 150f
 CXN INN 0 150f
 CLP OUTP 0 {{cl}}
 CLN OUTN 0 {{cl}}
-.nodeset v(INP)=0 v(INN)=0
+.nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={{0.22*vdd}}
+
+* operating point by source stepping alone, as in the op bench
+.option noopiter gminsteps=0
 
 .control
 alter @VPP[acmag]=1

@@ -37,8 +37,15 @@ CLBN OUTNB 0 {cl}
 
 * Start the operating point search with the summing nodes at GND. With the CMFB
 * saturated, the loop through RF and the input pair has a second equilibrium
-* with both outputs above VDD, which gmin stepping can land on.
-.nodeset v(INPA)=0 v(INNA)=0 v(INPB)=0 v(INNB)=0
+* with both outputs above VDD, which gmin stepping can land on. VDDP starts
+* near its level of about 0.22 vdd.
+.nodeset v(INPA)=0 v(INNA)=0 v(INPB)=0 v(INNB)=0 v(xa.vddp)={0.22*vdd} v(xb.vddp)={0.22*vdd}
+
+* Find the operating point by source stepping alone, which brings the supplies
+* up as a start-up does. A plain Newton start or gmin stepping can swing a
+* resistor body so far that the kit's voltage-coefficient term overflows, and
+* ngspice prints an error even where it then finds the operating point.
+.option noopiter gminsteps=0
 
 .control
 * differential voltage injection

@@ -19,9 +19,14 @@ Cln OUTN 0 {cl}
 Iinp 0 INP pulse({-istep} {istep} 1u 1n 1n 3u 6u)
 Iinn 0 INN pulse({istep} {-istep} 1u 1n 1n 3u 6u)
 
-* Start the operating point search with the summing nodes at GND. Without it,
-* gmin stepping at ss_cold_low can overflow in a resistor body, which voids the run.
-.nodeset v(INP)=0 v(INN)=0
+* start the search with the summing nodes at GND and VDDP near 0.22 vdd
+.nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={0.22*vdd}
+
+* Find the operating point by source stepping alone, which brings the supplies
+* up as a start-up does. A plain Newton start or gmin stepping can swing a
+* resistor body so far that the kit's voltage-coefficient term overflows, and
+* ngspice prints an error even where it then finds the operating point.
+.option noopiter gminsteps=0
 
 .control
 tran 1n 7u 0 1n

@@ -42,20 +42,66 @@ class CheckError(Exception):
     pass
 
 
+# signoff's names of the passive corners, against the tool's
+PASSIVES = {"": "typical", "typ": "typical", "typical": "typical", "low": "low", "high": "high"}
+
+
+def _point_key() -> tuple | None:
+    """Process, passives, temperature and supply of this run, or None where signoff gives no point."""
+    names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    if not all(os.environ.get(name) for name in names):
+        return None
+    try:
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise CheckError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} or SIGNOFF_VDD "
+                         f"{os.environ['SIGNOFF_VDD']!r} is not a number") from None
+    res = PASSIVES.get(os.environ.get("SIGNOFF_RES", ""), os.environ.get("SIGNOFF_RES"))
+    cap = PASSIVES.get(os.environ.get("SIGNOFF_CAP", ""), os.environ.get("SIGNOFF_CAP"))
+    return os.environ["SIGNOFF_PROCESS"], res, cap, temp, vdd
+
+
+def _current(entry, where: str) -> float:
+    value = entry.get("iq_ua") if isinstance(entry, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CheckError(f"the sizing report gives iq_ua = {value!r} at {where}")
+    return float(value)
+
+
 def sized_current(corner: str | None) -> float:
+    """The tool's predicted supply current at this run's process, passives, temperature and supply.
+
+    A crossing point has only its setting's name as SIGNOFF_CORNER, so the
+    prediction is looked up by the point itself wherever signoff gives it, and
+    by the corner's name otherwise.
+    """
     path = ROOT / os.environ.get("SHIVGA_BUILD", "build") / "reports" / "opamp_corners.json"
-    if not corner:
-        raise CheckError("SIGNOFF_CORNER is not set")
     try:
         corners = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise CheckError(f"can't read the sizing report {path}: {error}") from None
-    if not isinstance(corners, dict) or not isinstance(corners.get(corner), dict):
+    if not isinstance(corners, dict):
+        raise CheckError(f"{path} is not a table of corners")
+
+    # look the point up where signoff names it
+    key = _point_key()
+    if key is not None and "points" in corners:
+        process, res, cap, temp, vdd = key
+        for point in corners["points"]:
+            if not isinstance(point, dict):
+                raise CheckError(f"{path} holds a garbled point {point!r}")
+            if ((point.get("process"), point.get("res"), point.get("cap")) == (process, res, cap)
+                    and abs(point.get("temp", math.nan) - temp) < 1e-6 and abs(point.get("vdd", math.nan) - vdd) < 1e-6):
+                return _current(point, f"{process}, resistors {res}, capacitors {cap}, {temp:g} C, {vdd:g} V")
+        raise CheckError(f"{path} holds no prediction for {process}, resistors {res}, capacitors {cap}, "
+                         f"{temp:g} C, {vdd:g} V")
+
+    # else by the corner's name
+    if not corner:
+        raise CheckError("SIGNOFF_CORNER is not set")
+    if not isinstance(corners.get(corner), dict):
         raise CheckError(f"{path} holds no corner {corner}")
-    value = corners[corner].get("iq_ua")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CheckError(f"{path} gives iq_ua = {value!r} at {corner}")
-    return float(value)
+    return _current(corners[corner], corner)
 
 
 def half_supply() -> float:

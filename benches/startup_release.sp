@@ -21,6 +21,10 @@ Cln OUTN 0 {cl}
 .ic v(xdut.nb)={-vdd/2} v(xdut.pb)={vdd/2} v(xdut.vddp)={vdd/2}
 .ic v(xdut.cp)={vdd/2} v(xdut.cn)={-vdd/2}
 
+* Gear integration, because the trapezoidal rule leaves the capacitor currents
+* in the supply current alternating from step to step once the block has settled.
+.option method=gear
+
 .control
 * released at t = 0, no operating point
 tran 10n 60u 0 20n uic

@@ -14,6 +14,10 @@ Cfn OUTN INP 3.2p
 Clp OUTP 0 {cl}
 Cln OUTN 0 {cl}
 
+* Gear integration, because the trapezoidal rule leaves the capacitor currents
+* in the supply current alternating from step to step once the block has settled.
+.option method=gear
+
 .control
 * every node starts at 0 V, no operating point
 * The step is capped at 2 us, which resolves the ramp and leaves about 100

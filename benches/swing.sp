@@ -53,8 +53,14 @@ XDN DN drive VDD VSS swing_drive sign=-1
 VSP DP INP 0
 VSN DN INN 0
 
-* start the operating point search with the summing nodes at GND
-.nodeset v(INP)=0 v(INN)=0
+* start the operating point search with the summing nodes at GND and VDDP near 0.22 vdd
+.nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={0.22*vdd}
+
+* Find the operating point by source stepping alone, which brings the supplies
+* up as a start-up does. A plain Newton start or gmin stepping can swing a
+* resistor body so far that the kit's voltage-coefficient term overflows, and
+* ngspice prints an error even where it then finds the operating point.
+.option noopiter gminsteps=0
 
 .control
 * The sweep is a slow ramp in .tran, not a .dc. With ngbehavior=hsa, under

@@ -8,7 +8,9 @@ import os
 import sys
 from pathlib import Path
 
-from .kit import KitError, get_kit
+from .kit import KitError, get_kit, load_corners
+
+CROSSING_SUPPLIES = (1.08, 1.2, 1.32)
 
 
 def _tables(args) -> int:
@@ -35,6 +37,7 @@ def _build(args) -> int:
     except SizingError as error:
         print(f"shivga: {error}", file=sys.stderr)
         return 2
+    specified = load_corners(Path(args.limits))
     build = Path(args.build)
     tables = Tables(build / "gmid", kit)
     resistors = passives.characterise(kit, build / "gmid")
@@ -44,20 +47,35 @@ def _build(args) -> int:
     design = size(tables, spec, resistors)
     for note in design.notes:
         print(f"build: {note}", flush=True)
-    report = write_report(design, build / "reports" / "opamp_sizing.md")
-    print(f"build: sizing report {report}", flush=True)
 
-    # predicted currents at every sign-off corner, for the start-up checks
-    from .design.opamp import predict
+    # predicted currents at every corner of the specification, for the start-up checks
+    from .design.opamp import battery_residual, predict
     corners = {}
-    for corner in kit.corners:
+    for corner in specified:
         figures = predict(tables, design.size, spec, resistors, corner.process, corner.temp, corner.res,
-                          corner.vdd, corner.name)
+                          corner.vdd, corner.name, cap=corner.cap)
+        residual = battery_residual(tables, design.size, resistors[corner.res], corner.process, corner.temp,
+                                    corner.vdd)
         corners[corner.name] = {"bias_current_ua": round(figures.bias_current * 1e6, 4),
-                                "iq_ua": round(figures.iq * 1e6, 3)}
+                                "iq_ua": round(figures.iq * 1e6, 3),
+                                "battery_residual_na": round(residual * 1e9, 3)}
+
+    # and at every point of the corner crossing and of the specification, by its settings
+    points = {(c.process, c.res, c.cap, c.temp, c.vdd) for c in specified}
+    points |= {(process, passive, passive, temp, vdd) for process in kit.processes
+               for passive in ("typical", "low", "high") for temp in kit.temperatures for vdd in CROSSING_SUPPLIES}
+    corners["points"] = []
+    for process, res, cap, temp, vdd in sorted(points):
+        figures = predict(tables, design.size, spec, resistors, process, temp, res, vdd, process, cap=cap)
+        corners["points"].append({"process": process, "res": res, "cap": cap, "temp": temp, "vdd": vdd,
+                                  "bias_current_ua": round(figures.bias_current * 1e6, 4),
+                                  "iq_ua": round(figures.iq * 1e6, 3)})
     path = build / "reports" / "opamp_corners.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(corners, indent=1) + "\n")
     print(f"build: predicted corner currents {path}", flush=True)
+    report = write_report(design, build / "reports" / "opamp_sizing.md", corners)
+    print(f"build: sizing report {report}", flush=True)
 
     # netlist
     from .blocks.opamp import library
@@ -87,6 +105,8 @@ def main(argv: list[str] | None = None) -> int:
     build.add_argument("--build", default="build")
     build.add_argument("--no-layout", action="store_true")
     build.add_argument("--spec", help="TOML file with an [opamp] table of specification keys")
+    build.add_argument("--limits", default="signoff/opamp.limits.toml",
+                       help="limits file of the specification, whose corners the predictions cover")
     build.set_defaults(run=_build)
 
     args = parser.parse_args(argv)

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 
@@ -41,7 +41,6 @@ class Kit:
     pfet_min_length: float = 0.35
     nfet_min_length: float = 0.15
     native_length: float = 0.9
-    corners: tuple[Corner, ...] = field(default_factory=tuple)
 
     def resistor_model(self, width: float) -> str:
         for w in self.resistor_widths:
@@ -55,17 +54,23 @@ class Kit:
         return process
 
 
-# the signoff corners of the specification
-SIGNOFF_CORNERS = (
-    Corner("tt", "tt", 1.20, 27),
-    Corner("ss_cold_low", "ss", 1.08, 0, "high", "high"),
-    Corner("ss_hot_low", "ss", 1.08, 85, "high", "high"),
-    Corner("ff_hot_high", "ff", 1.32, 85, "low", "low"),
-    Corner("ff_cold_high", "ff", 1.32, 0, "low", "low"),
-    Corner("sf_cold_low", "sf", 1.08, 0),
-    Corner("fs_cold_low", "fs", 1.08, 0),
-    Corner("ff_hot_low", "ff", 1.08, 85, "high", "low"),
-)
+def load_corners(path: Path) -> tuple[Corner, ...]:
+    """The [[corner]] tables of a limits file of the specification."""
+    import tomllib
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"can't read the corners of {path}: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
+                                  float(entry["temp"]), entry.get("res", "typical"), entry.get("cap", "typical")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"{path}: corner {entry!r} is incomplete or garbled ({error})") from None
+    if not corners:
+        raise KitError(f"{path} names no [[corner]]")
+    return tuple(corners)
 
 
 def _sky130(pdk_root: Path) -> Kit:
@@ -78,7 +83,6 @@ def _sky130(pdk_root: Path) -> Kit:
         magic_tech=tech / "magic" / "sky130A.tech",
         klayout_drc=tech / "klayout" / "drc" / "sky130A_mr.drc",
         netgen_setup=tech / "netgen" / "sky130A_setup.tcl",
-        corners=SIGNOFF_CORNERS,
     )
 
 

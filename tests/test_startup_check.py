@@ -42,11 +42,12 @@ def write_record(folder, bench, idd_final, vdd=1.2, stop=None, tau=None, columns
     return path
 
 
-def run_check(folder, corner="tt", vdd="1.2"):
+def run_check(folder, corner="tt", vdd="1.2", point=None, report=None):
     (folder / "reports").mkdir(exist_ok=True)
-    (folder / "reports" / "opamp_corners.json").write_text(json.dumps(SIZED))
+    (folder / "reports" / "opamp_corners.json").write_text(json.dumps(report or SIZED))
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SHIVGA_BUILD=str(folder))
-    for name, value in (("SIGNOFF_CORNER", corner), ("SIGNOFF_VDD", vdd)):
+    settings = dict(zip(("SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP"), point or (None,) * 4))
+    for name, value in (("SIGNOFF_CORNER", corner), ("SIGNOFF_VDD", vdd), *settings.items()):
         env.pop(name, None)
         if value is not None:
             env[name] = value
@@ -153,3 +154,35 @@ def test_refuses_a_broken_report(tmp_path):
     result = subprocess.run([sys.executable, str(CHECK)], env=env, capture_output=True, text=True)
     print(result.stdout + result.stderr)
     refused(result)
+
+
+POINTS = dict(SIZED, points=[
+    {"process": "ss", "res": "high", "cap": "high", "temp": 85.0, "vdd": 1.32, "iq_ua": 150.0},
+    {"process": "ss", "res": "typical", "cap": "typical", "temp": 85.0, "vdd": 1.32, "iq_ua": 140.0}])
+
+
+def test_crossing_point_from_the_report(tmp_path):
+    print("a crossing point is judged against its own prediction, whatever its setting's name")
+    write_record(tmp_path, "startup_release", 150.0, vdd=1.32)
+    value = figure(run_check(tmp_path, corner="ss_rc_high", vdd="1.32", point=("ss", "high", "high", "85"),
+                             report=POINTS))
+    assert value == pytest.approx(0.0, abs=1e-3)
+    print("signoff's typ names the typical passives")
+    write_record(tmp_path, "startup_release", 140.0, vdd=1.32)
+    value = figure(run_check(tmp_path, corner="ss_rc_typical", vdd="1.32", point=("ss", "typ", "typ", "85"),
+                             report=POINTS))
+    assert value == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("point", [("ss", "low", "low", "85"), ("ss", "high", "high", "27"), ("ff", "high", "high", "85")])
+def test_crossing_point_missing_from_the_report(tmp_path, point):
+    print(f"no prediction for {point} at 1.32 V: refused")
+    write_record(tmp_path, "startup_release", 150.0, vdd=1.32)
+    refused(run_check(tmp_path, corner="ss_rc_high", vdd="1.32", point=point, report=POINTS))
+
+
+def test_garbled_point_refused(tmp_path):
+    print("a point that is not a table is refused")
+    write_record(tmp_path, "startup_release", 150.0, vdd=1.32)
+    refused(run_check(tmp_path, corner="ss_rc_high", vdd="1.32", point=("ss", "high", "high", "85"),
+                      report=dict(SIZED, points=["ss high high 85"])))

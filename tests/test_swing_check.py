@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from shivga.benchmath import read_wrdata
-from shivga.kit import SIGNOFF_CORNERS
+from shivga.kit import load_corners
 from shivga.spice import header_for, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -177,7 +177,7 @@ def test_refuses_bad_records(tmp_path, case):
 @pytest.mark.slow
 def test_bench_on_ideal_op_amp(kit, tmp_path):
     print("swing bench at tt on an ideal op-amp clipped at +-0.45 V behind 100 Ohm, with the kit's mirrors")
-    corner = next(c for c in SIGNOFF_CORNERS if c.name == "tt")
+    corner = next(c for c in load_corners(ROOT / "signoff" / "opamp.limits.toml") if c.name == "tt")
     deck = (ROOT / "benches" / "swing.sp").read_text().splitlines()
     body = "\n".join(line for line in deck[1:] if not line.startswith(".include"))
     model = (ROOT / "tests" / "cases" / "swing_ideal.spice").read_text()

@@ -20,22 +20,25 @@ class BiasSize:
     start_pull: Mos = Mos(0.42, 20.0, 1)
     start_sense: Mos = Mos(1.0, 1.0, 1)
     start_kick: Mos = Mos(1.0, 1.0, 1)
-    sink: Mos = Mos(2.0, 1.0, 2)
-    source: Mos = Mos(2.0, 1.0, 2)
-    vx_r: ResistorUnit = ResistorUnit(0.35, 10.4)
-    vx_r_count: int = 2
+    vx_r: ResistorUnit = ResistorUnit(1.41, 8.45)
+    vx_r_count: int = 10
     vddp_cap: float = 10.0
+    cascode_ratio: int = 4
+    cascode_r_count: int = 7
 
 
 @dataclass(frozen=True)
 class LccuSize:
-    pair: Mos = Mos(2.0, 1.0, 4)
-    load: Mos = Mos(2.0, 1.0, 4)
+    pair: Mos = Mos(2.0, 2.0, 4)
+    load: Mos = Mos(4.0, 1.0, 4)
+    tail: Mos = Mos(2.0, 1.0, 2)
     tail_units: int = 2
-    bat_p: Mos = Mos(4.0, 2.0, 4)
-    bat_n: Mos = Mos(2.0, 2.0, 2)
-    r_unit: ResistorUnit = ResistorUnit(1.41, 8.45)
-    r_count: int = 8
+    bat_p: Mos = Mos(8.0, 2.0, 4)
+    sink: Mos = Mos(4.0, 4.0, 4)
+    sink_cascode: Mos = Mos(2.0, 1.0, 2)
+    source_cascode: Mos = Mos(8.0, 0.35, 4)
+    r_unit: ResistorUnit = ResistorUnit(0.69, 3.96)
+    r_count: int = 16
     comp_cap: float = 10.0
 
 
@@ -47,10 +50,11 @@ class BatterySize:
 @dataclass(frozen=True)
 class CoreSize:
     pair: Mos = Mos(4.0, 0.5, 4)
+    tail: Mos = Mos(2.0, 4.0, 4)
     tail_units: int = 4
-    load: Mos = Mos(2.0, 0.75, 4)
+    load: Mos = Mos(4.0, 1.25, 8)
     pull_down: Mos = Mos(1.0, 2.0, 1)
-    out_p: Mos = Mos(6.0, 0.6, 20)
+    out_p: Mos = Mos(7.0, 0.7, 20)
     out_n: Mos = Mos(2.0, 1.25, 20)
     out_bias_units: int = 1
     out_bias_n: Mos = Mos(2.0, 1.25, 1)
@@ -58,18 +62,24 @@ class CoreSize:
     r_large_count: int = 8
     c_bat: float = 16.0
     c_miller: float = 18.0
-    r_zero: ResistorUnit = ResistorUnit(5.73, 14.0)
+    r_zero: ResistorUnit = ResistorUnit(5.73, 18.2)
     r_zero_count: int = 2
+    sense: Mos = Mos(1.2, 0.6, 1)
+    sense_mirror: Mos = Mos(1.0, 1.0, 1)
+    sense_sink: Mos = Mos(1.0, 1.0, 4)
+    threshold: Mos = Mos(0.84, 1.0, 1)
+    booster: Mos = Mos(4.0, 0.5, 4)
 
 
 @dataclass(frozen=True)
 class CmfbSize:
-    pair: Mos = Mos(8.0, 1.0, 4)
-    tail_units: int = 3
-    feedforward_cap: float = 8.0
-    diode: Mos = Mos(2.0, 0.75, 3)
+    pair: Mos = Mos(8.0, 1.0, 8)
+    tail: Mos = Mos(2.0, 4.0, 4)
+    tail_units: int = 4
+    feedforward_cap: float = 10.0
+    diode: Mos = Mos(5.0, 2.0, 8)
     trim_tail: Mos = Mos(1.0, 2.0, 1)
-    r_unit: ResistorUnit = ResistorUnit(0.35, 14.0)
+    r_unit: ResistorUnit = ResistorUnit(0.69, 28.0)
     r_sense_count: int = 10
     r_pull_count: int = 10
 
@@ -83,9 +93,9 @@ class OpampSize:
     cmfb: CmfbSize = field(default_factory=CmfbSize)
 
 
-def bias_cell(size: BiasSize) -> Subckt:
-    """Constant-gm core with start-up, mirror outputs and VDDP."""
-    cell = Subckt("shv_bias", ("VDD", "VSS", "NB", "PB", "VDDP"))
+def bias_cell(size: BiasSize, lccu: LccuSize) -> Subckt:
+    """Constant-gm core with start-up, mirror outputs, VDDP and the cascode gates."""
+    cell = Subckt("shv_bias", ("VDD", "VSS", "NB", "PB", "CP", "CN", "VDDP", "VCP", "VCN"))
 
     # core
     nmos(cell, "MN1", "NB", "NB", "VSS", size.core_n)
@@ -99,16 +109,27 @@ def bias_cell(size: BiasSize) -> Subckt:
     nmos(cell, "MS2", "st", "NB", "VSS", size.start_sense)
     nmos(cell, "MS3", "PB", "st", "NB", size.start_kick)
 
-    # VDDP below VDD
+    # VDDP below VDD by a copy of the LCCU current through RX, so that Vx is a
+    # fixed fraction of the supply. A quarter copy through a PMOS diode sets the
+    # gate of the PMOS cascodes one VSG below VDDP at the density of those cascodes.
     resistor_chain(cell, "RX", "VDD", "VDDP", size.vx_r, size.vx_r_count)
-    nmos(cell, "MX", "VDDP", "NB", "VSS", size.sink)
+    nmos(cell, "MXK", "VDDP", "VCN", "xs", lccu.sink_cascode)
+    nmos(cell, "MX", "xs", "CN", "VSS", lccu.sink)
+    pmos(cell, "MPD", "VCP", "VCP", "VDDP", lccu.source_cascode.divided(size.cascode_ratio))
+    nmos(cell, "MXD", "VCP", "CN", "VSS", lccu.sink.divided(size.cascode_ratio))
     mim(cell, "CX", "VDDP", "VDD", size.vddp_cap)
+
+    # Gate of the low-voltage NMOS cascodes: a diode at the cascodes' density plus
+    # the drop of an LCCU copy across RCS, which is a fixed fraction of VDDP.
+    pmos(cell, "MCS", "VCN", "CP", "VDD", lccu.bat_p)
+    resistor_chain(cell, "RCS", "VCN", "cq", lccu.r_unit, size.cascode_r_count)
+    nmos(cell, "MCQ", "cq", "cq", "VSS", lccu.sink_cascode)
     return cell
 
 
 def lccu_cell(size: LccuSize, name: str = "shv_lccu") -> Subckt:
     """Linear current control unit with its R from VA to the input VIN."""
-    cell = Subckt(name, ("VDD", "VSS", "VDDP", "VIN", "NB", "CP", "CN"))
+    cell = Subckt(name, ("VDD", "VSS", "VDDP", "VIN", "NB", "VCP", "VCN", "CP", "CN"))
 
     # differential amplifier
     nmos(cell, "MD1", "da", "VA", "dt", size.pair)
@@ -116,24 +137,30 @@ def lccu_cell(size: LccuSize, name: str = "shv_lccu") -> Subckt:
     pmos(cell, "MD3", "da", "da", "VDD", size.load)
     pmos(cell, "MD4", "CP", "da", "VDD", size.load)
     for i in range(size.tail_units):
-        nmos(cell, f"MDT{i}", "dt", "NB", "VSS", Mos(2.0, 1.0, 2))
+        nmos(cell, f"MDT{i}", "dt", "NB", "VSS", size.tail)
     mim(cell, "CC", "CP", "VDD", size.comp_cap)
 
-    # current into R and its sinking copy
+    # current into R
     pmos(cell, "MPB", "VA", "CP", "VDD", size.bat_p)
     resistor_chain(cell, "R", "VA", "VIN", size.r_unit, size.r_count)
-    pmos(cell, "MPC", "nc", "CP", "VDD", size.bat_p)
-    resistor_chain(cell, "RC", "nc", "CN", size.r_unit, size.r_count)
-    nmos(cell, "MNC", "CN", "CN", "VSS", size.bat_n)
+
+    # Master of the sinking copies, fed by a source copy whose cascode holds it at
+    # the VSD of MPB. The master's own cascode holds its drain at the level that
+    # every cascoded sink also sees.
+    pmos(cell, "MPC", "pc", "CP", "VDD", size.bat_p)
+    pmos(cell, "MPK", "CN", "VCP", "pc", size.source_cascode)
+    nmos(cell, "MNK", "CN", "VCN", "nm", size.sink_cascode)
+    nmos(cell, "MNC", "nm", "CN", "VSS", size.sink)
     return cell
 
 
 def battery_cell(lccu: LccuSize, size: BatterySize) -> Subckt:
     """Floating battery: TOP sits VDDP above BOT."""
-    cell = Subckt("shv_battery", ("VDD", "VSS", "CP", "CN", "BOT", "TOP"))
+    cell = Subckt("shv_battery", ("VDD", "VSS", "CP", "CN", "VCN", "BOT", "TOP"))
     pmos(cell, "MPT", "TOP", "CP", "VDD", lccu.bat_p)
     resistor_chain(cell, "RBAT", "TOP", "BOT", lccu.r_unit, lccu.r_count)
-    nmos(cell, "MNT", "BOT", "CN", "VSS", lccu.bat_n)
+    nmos(cell, "MNTK", "BOT", "VCN", "nt", lccu.sink_cascode)
+    nmos(cell, "MNT", "nt", "CN", "VSS", lccu.sink)
     mim(cell, "CB", "TOP", "BOT", size.bypass_cap)
     return cell
 
@@ -146,7 +173,7 @@ def core_cell(size: CoreSize) -> Subckt:
     nmos(cell, "M1A", "a1", "GP", "tail", size.pair)
     nmos(cell, "M1B", "a2", "GN", "tail", size.pair)
     for i in range(size.tail_units):
-        nmos(cell, f"MT{i}", "tail", "NB", "VSS", Mos(2.0, 1.0, 2))
+        nmos(cell, f"MT{i}", "tail", "NB", "VSS", size.tail)
 
     # loads steered by the CMFB
     pmos(cell, "M3A", "a1", "VCMFB", "VDD", size.load)
@@ -170,6 +197,20 @@ def core_cell(size: CoreSize) -> Subckt:
         resistor_chain(cell, f"RL{side}", gate, "nbo", size.r_large, size.r_large_count)
         mim(cell, f"CC{side}", first, f"z{side.lower()}", size.c_miller)
         resistor_chain(cell, f"RZ{side}", out, f"z{side.lower()}", size.r_zero, size.r_zero_count)
+
+    # Sink boosters. At DC the output NMOS only sees its bias through the large
+    # resistors, so an output that must sink more than that bias would let its
+    # summing node rise and fold the output back. A small copy of each output PMOS
+    # is compared with a threshold current, and once the PMOS falls below about a
+    # quarter of its quiescent current the comparison node turns on an NMOS that
+    # sinks from the same output.
+    for side, first, out in (("A", "a1", "OUTP"), ("B", "a2", "OUTN")):
+        low = side.lower()
+        pmos(cell, f"MSP{side}", f"sp{low}", first, "VDD", size.sense)
+        nmos(cell, f"MSD{side}", f"sp{low}", f"sp{low}", "VSS", size.sense_mirror)
+        nmos(cell, f"MSN{side}", f"y{low}", f"sp{low}", "VSS", size.sense_sink)
+        pmos(cell, f"MST{side}", f"y{low}", "PB", "VDD", size.threshold)
+        nmos(cell, f"MSB{side}", out, f"y{low}", "VSS", size.booster)
     return cell
 
 
@@ -194,7 +235,7 @@ def cmfb_cell(size: CmfbSize) -> Subckt:
     pmos(cell, "MPS", "VCMFB", "VCMFB", "VDD", size.diode)
     pmos(cell, "MPR", "dr", "dr", "VDD", size.diode)
     for i in range(size.tail_units):
-        nmos(cell, f"MCT{i}", "ct", "NB", "VSS", Mos(2.0, 1.0, 2))
+        nmos(cell, f"MCT{i}", "ct", "NB", "VSS", size.tail)
 
     # extra tail that matches the first stage's pull-down sinks
     nmos(cell, "MCK", "ct", "NB", "VSS", size.trim_tail)
@@ -204,17 +245,17 @@ def cmfb_cell(size: CmfbSize) -> Subckt:
 def library(size: OpampSize | None = None) -> Library:
     size = size or OpampSize()
     lib = Library("opamp")
-    bias = lib.add(bias_cell(size.bias))
+    bias = lib.add(bias_cell(size.bias, size.lccu))
     lccu = lib.add(lccu_cell(size.lccu))
     battery = lib.add(battery_cell(size.lccu, size.battery))
     core = lib.add(core_cell(size.core))
     cmfb = lib.add(cmfb_cell(size.cmfb))
 
     top = lib.add(Subckt("opamp", PORTS))
-    top.place("bias", bias, ("VDD", "VSS", "nb", "pb", "vddp"))
-    top.place("lccu", lccu, ("VDD", "VSS", "vddp", "GND", "nb", "cp", "cn"))
-    top.place("batp", battery, ("VDD", "VSS", "cp", "cn", "INP", "gp"))
-    top.place("batn", battery, ("VDD", "VSS", "cp", "cn", "INN", "gn"))
+    top.place("bias", bias, ("VDD", "VSS", "nb", "pb", "cp", "cn", "vddp", "vcp", "vcn"))
+    top.place("lccu", lccu, ("VDD", "VSS", "vddp", "GND", "nb", "vcp", "vcn", "cp", "cn"))
+    top.place("batp", battery, ("VDD", "VSS", "cp", "cn", "vcn", "INP", "gp"))
+    top.place("batn", battery, ("VDD", "VSS", "cp", "cn", "vcn", "INN", "gn"))
     top.place("ota", core, ("VDD", "VSS", "gp", "gn", "OUTP", "OUTN", "nb", "pb", "vcmfb"))
     top.place("cmfb", cmfb, ("VDD", "VSS", "GND", "OUTP", "OUTN", "nb", "vcmfb"))
     return lib

@@ -24,6 +24,12 @@ class Mos:
     def times(self, factor: int) -> "Mos":
         return Mos(self.finger_w, self.l, self.nf * factor)
 
+    def divided(self, factor: int) -> "Mos":
+        """The same finger in 1/factor of the count, for a scaled copy."""
+        if self.nf % factor:
+            raise ValueError(f"{self.nf} fingers do not divide by {factor}")
+        return Mos(self.finger_w, self.l, self.nf // factor)
+
 
 @dataclass(frozen=True)
 class ResistorUnit:

@@ -7,17 +7,31 @@ from pathlib import Path
 from . import passives
 
 
-def write_report(design, path: Path) -> Path:
+def _mv(value: float) -> str:
+    return f"{value * 1e3:.0f}" if abs(value) < 10 else "none"
+
+
+def write_report(design, path: Path, corners: dict | None = None) -> Path:
     lines = ["# Op-amp block sizing", "", "Written by `shivga build` from the gm/ID tables.", ""]
 
     # headroom
     w = design.window
-    if not design.notes or "window" not in " ".join(design.notes):
-        lines.append(f"VDDP offset Vx = {design.vx * 1e3:.0f} mV, the middle of the window "
-                     f"{w.low * 1e3:.0f} to {w.high * 1e3:.0f} mV (pair limit at {w.worst_low}, tail limit at {w.worst_high}).")
-    else:
-        lines.append(f"VDDP offset Vx = {design.vx * 1e3:.0f} mV, the middle of a window from "
-                     f"{w.low * 1e3:.0f} to {w.high * 1e3:.0f} mV that is too narrow (see Open points).")
+    lines.append(f"Vx = VDD - VDDP is {design.vx * 1e3:.0f} mV at the lowest supply, a fixed fraction of the supply "
+                 f"set by RX against the LCCU resistor. The window that every pair and stack allows there is "
+                 f"{w.low * 1e3:.0f} to {w.high * 1e3:.0f} mV, bounded below by the {w.worst_low} and above by the "
+                 f"{w.worst_high}.")
+    lines.append("")
+    lines += ["| Pair or stack | Lowest Vx (mV) | Highest Vx (mV) | Worst corner |", "|---|---|---|---|"]
+    for name in dict.fromkeys(bound.name for bound in design.bounds):
+        own = [bound for bound in design.bounds if bound.name == name]
+        low = max(own, key=lambda bound: bound.low / bound.scale)
+        high = min(own, key=lambda bound: bound.high / bound.scale)
+        worst = low if design.vx - low.low / low.scale < high.high / high.scale - design.vx else high
+        lines.append(f"| {name} | {_mv(low.low / low.scale)} | {_mv(high.high / high.scale)} | {worst.corner} |")
+    lines += ["", "| Stack | Least margin beyond saturation (mV) | Corner |", "|---|---|---|"]
+    for name in dict.fromkeys(stack.name for stack in design.stacks):
+        worst = min((stack for stack in design.stacks if stack.name == name), key=lambda stack: stack.margin)
+        lines.append(f"| {name} | {worst.margin * 1e3:.0f} | {worst.corner} |")
     lines.append("")
 
     # predictions
@@ -37,6 +51,14 @@ def write_report(design, path: Path) -> Path:
                  f"At 0 C the resistors are x{passives.drift_factor(0):.3f}, which lowers the crossover at ss_cold_low "
                  f"by the same factor on the bias.")
     lines.append("")
+    # battery residual at each corner
+    if corners:
+        lines += ["Current that each input battery leaves in its summing node at GND, source less sink, which the "
+                  "summing-node common-mode loop of the amplifier must absorb:", "",
+                  "| Corner | Residual (nA) |", "|---|---|"]
+        lines += [f"| {name} | {figures['battery_residual_na']:.1f} |" for name, figures in corners.items()
+                  if name != "points"]
+        lines.append("")
     if design.notes:
         lines += ["## Open points", ""] + [f"- {note}" for note in design.notes] + [""]
     path.parent.mkdir(parents=True, exist_ok=True)

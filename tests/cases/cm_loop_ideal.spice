@@ -15,4 +15,6 @@ RO1 drive OUTP 1k
 RO2 drive OUTN 1k
 RI1 INP 0 1meg
 RI2 INN 0 1meg
+* a VDDP net for the benches' operating-point start
+RVDDP vddp 0 1meg
 .ends opamp

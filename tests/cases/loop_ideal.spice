@@ -11,4 +11,6 @@ En on 0 p2 0 -0.5
 Ron on OUTN 1k
 RIP INP 0 100k
 RIN INN 0 100k
+* a VDDP net for the benches' operating-point start
+RVDDP vddp 0 1meg
 .ends opamp

@@ -7,4 +7,6 @@ Ep OUTP 0 node 0 0.5
 En OUTN 0 node 0 -0.5
 RIP INP 0 1G
 RIN INN 0 1G
+* a VDDP net for the benches' operating-point start
+RVDDP vddp 0 1meg
 .ends opamp

@@ -7,4 +7,6 @@ En on 0 d 0 -1
 Ron on OUTN 100
 RIP INP 0 1G
 RIN INN 0 1G
+* a VDDP net for the benches' operating-point start
+RVDDP vddp 0 1meg
 .ends opamp
