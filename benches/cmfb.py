@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Common-mode loop gain of the op-amp block"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -39,12 +40,20 @@ CXP INP 0 150f
 CXN INN 0 150f
 CLP OUTP 0 {{cl}}
 CLN OUTN 0 {{cl}}
-.nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={{0.22*vdd}}
+{start}
 
 * operating point by source stepping alone, as in the op bench
 .option noopiter gminsteps=0
 
 .control
+* the operating point that both sweeps start from
+op
+let start_outp = v(OUTP)
+let start_outn = v(OUTN)
+let start_inp = v(INP)
+let start_inn = v(INN)
+print start_outp start_outn start_inp start_inn
+
 alter @VPP[acmag]=1
 alter @VPN[acmag]=1
 ac dec 40 1 1e9
@@ -75,6 +84,22 @@ print pm_deg
 """
 
 
+# Starts of the operating point search, tried in turn. Source stepping can end
+# on one of the block's far solutions, with the summing nodes tens of volts
+# past the rails, and the outputs held at GND as well lead it back.
+STARTS = (".nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={0.22*vdd}",
+          ".nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={0.22*vdd} v(OUTP)=0 v(OUTN)=0")
+MARGIN_V = 0.1
+
+
+def plausible(values: dict, vdd: float) -> bool:
+    """True when the outputs and summing nodes of the operating point lie within the rails."""
+    names = ("start_outp", "start_outn", "start_inp", "start_inn")
+    if any(name not in values for name in names):
+        return False
+    return all(abs(values[name]) <= vdd / 2 + MARGIN_V for name in names)
+
+
 def main() -> int:
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -98,14 +123,28 @@ def main() -> int:
     broken = folder / "opamp_broken.spice"
     broken.write_text(text)
 
-    # run the probe
+    # run the probe from each start until the operating point lies within the rails
     print(f"cmfb: corner {os.environ.get('SIGNOFF_CORNER', '?')}, netlist {netlist}")
     try:
-        deck = DECK.format(header=Path(header).resolve(), netlist=broken.resolve(),
-                          vdd=os.environ["SIGNOFF_VDD"], cl=os.environ.get("SIGNOFF_CL", "5e-12"))
-        result = run(deck, folder, "cmfb")
-    except SimulationError as error:
-        print(f"cmfb: {error}", file=sys.stderr)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        print(f"cmfb: SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        return 2
+    result = None
+    for attempt, start in enumerate(STARTS, 1):
+        try:
+            deck = DECK.format(header=Path(header).resolve(), netlist=broken.resolve(), start=start,
+                               vdd=os.environ["SIGNOFF_VDD"], cl=os.environ.get("SIGNOFF_CL", "5e-12"))
+            result = run(deck, folder / f"start_{attempt}", "cmfb")
+        except SimulationError as error:
+            print(f"cmfb: {error}", file=sys.stderr)
+            return 1
+        if plausible(result.values, vdd):
+            break
+        where = ", ".join(f"{name} {result.values.get(name, math.nan):.3g} V" for name in ("start_outp", "start_inp"))
+        print(f"cmfb: start {attempt} ended beyond the rails ({where})")
+    else:
+        print("cmfb: every start of the operating point ended beyond the rails", file=sys.stderr)
         return 1
     for name in ("dc_gain_db", "dc_real", "pm_deg"):
         count = len(result.printed.get(name, []))

@@ -3,7 +3,7 @@ Op-amp block
 
 The op-amp block is the fully differential two-stage op-amp of the amplifier with everything that it needs to run on its own: the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the free class-AB Miller op-amp and the low-voltage CMFB. It runs from VDD = +vdd/2 and VSS = -vdd/2 with vdd from 1.08 V to 1.32 V, and its inputs sit at GND. The substrate is VSS.
 
-Run S1, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on commit 8f52444 of 23 December 2026. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the eight corners of the specification and ended in SIGNOFF PASS. Run C8, the sign-off inside .ci/run on a clean clone of commit a05fb3a, whose netlist and layout are the same, gave the same figures.
+Run S2, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 7a24e6c of 23 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name. It ended in SIGNOFF FAIL on one row, output_common_mode_mismatch, which stands on the pending list. The closing run inside .ci/run on a clean clone is named in the review table (Design review).
 
 Ports
 -----
@@ -25,61 +25,120 @@ Ports
      - +vdd/2 and -vdd/2. VSS is the substrate and the body of every NMOS.
    * - GND
      - reference
-     - Signal ground and the CMFB reference. It never taps the substrate.
+     - Signal ground, the CMFB reference and the bottom of LCCU3's resistor. It never taps the substrate.
 
 Circuit
 -------
 
-The bias core is a constant-gm cell (MN1, MN2 with RB, MP1, MP2) that sets NB and PB. Its start-up leg (MS1, MS2, MS3) is a long PMOS that pulls a sense node up, a small NMOS on NB that pulls it down once the core runs, and a kick device that injects current from PB into NB while the sense node is high. It works by DC current and needs no capacitor. VDDP is VDD less the drop of one bias unit across RX, with the offset Vx chosen by the tool from the headroom window.
+The bias core is a constant-gm cell (MN1, MN2 with RB, MP1, MP2) that sets NB and PB. Its start-up leg (MS1, MS2, MS3) is a long PMOS that pulls a sense node up, a small NMOS on NB that pulls it down once the core runs, and a kick device that injects current from PB into NB while the sense node is high.
 
-LCCU3 forces VDDP across its resistor string and mirrors that current into the two batteries. Each battery is an RBat string between INP and the pair's gate, fed by a sourcing PMOS and a sinking NMOS and bypassed by a 20 um x 20 um MIM capacitor.
+LCCU3 forces VDDP across its resistor R of 16 units (200 kOhm) to GND, so its current IR is VDDP/R. The sourcing PMOS (MPB) drives R, and every source copy (MPC, the two battery sources MPT, MCS) shares its gate CP. The sinks are low-voltage cascode mirrors: the master MNC is fed by MPC through its PMOS cascode MPK, and its own cascode MNK holds its drain at about 0.2 V above VSS, the level that every cascoded copy (the battery sinks MNT with MNTK) sees too. Each battery's sink therefore carries the current of the source path that feeds the master, and MPC runs at the VSD of MPB because MPK's gate sits one VSG below VDDP at the same current density.
 
-The first stage is an NMOS pair (L = 0.5 um, 4 fingers) with a four-unit tail and PMOS loads whose gates the CMFB drives. The output stage drives each output with a PMOS from the first-stage node and an NMOS whose gate is coupled to the same node through Cbat and biased from a diode through large resistors, which makes the stage class AB. Miller capacitors with nulling resistors compensate both sides.
+VDDP is not set by the bias current. A copy of IR and a quarter copy flow through RX from VDD, so Vx = VDD - VDDP is the fraction 1.25 RX/(1.25 RX + R) of vdd/2, fixed by unit counts (Vx is 300 mV at 1.08 V and 333 mV at 1.2 V). The quarter copy flows through the PMOS diode MPD, which sets the gate VCP of the PMOS cascodes. The gate VCN of the NMOS cascodes is a diode at the cascodes' density plus the drop of an IR copy across RCS.
 
-The CMFB senses the output common mode through resistor dividers that are pulled up towards VDD, so that an NMOS pair can compare it with the same divider on GND. The pair's diode loads set VCMFB. A feed-forward MIM capacitor across each sense divider keeps the loop's phase at high frequency.
+Each battery is an RBat string of 16 units between INP and the pair's gate, fed by MPT and the cascoded sink, and bypassed by a 20 um x 20 um MIM capacitor.
+
+The first stage is an NMOS pair (L = 0.5 um, 4 fingers) with a four-unit tail of L = 4 um and PMOS loads of L = 1.25 um whose gates the CMFB drives. The loads run at a gm/ID near 12, because at fs and 85 C the output PMOS's VSG, which is all the VSD that they get, falls to about 0.25 V. The output stage drives each output with a PMOS from the first-stage node and an NMOS whose gate is coupled to the same node through Cbat and biased from a diode through large resistors, which makes the stage class AB. Miller capacitors with nulling resistors compensate both sides.
+
+Below about 0.2 MHz the output NMOS only sees its bias, so an output that has to sink more than that bias lets its summing node rise and the output fold back. Each side therefore has a sink booster: a 1/100 copy of the output PMOS is compared with a threshold current of about a quarter of the copy's quiescent current, and once the PMOS falls below it, the comparison node swings up and turns on an NMOS (MSB) from the output to VSS. At quiescence the node sits at VSS and the booster carries nothing.
+
+The CMFB senses the output common mode through 0.69 um resistor dividers that are pulled up towards VDD, so that an NMOS pair can compare it with the same divider on GND. The pair's diode loads set VCMFB. The diode MPS is the same finger and length as the first-stage loads and carries the same current, and the tool sizes a small trim tail so that the pair is balanced with the outputs at GND. A feed-forward MIM capacitor across each sense divider keeps the loop's phase at high frequency.
 
 Sizing
 ------
 
-``shivga build`` sizes the block from the gm/ID tables and writes build/reports/opamp_sizing.md. The main choices are these.
+``shivga build`` sizes the block from the gm/ID tables and writes build/reports/opamp_sizing.md and build/reports/opamp_corners.json.
 
-- RB is solved for a unit current of 2.35 uA at tt. The core is solved with each device at its own VDS, because MP1 and MN2 see most of the supply while MN1 and MP2 are diodes. At one VDS for all four, the prediction at ff_hot_high was 15 % low, and now it is 5 % low (202 uA against 212.9 uA in run S1).
+- RB is solved for a unit current of 2.35 uA at tt, with each device of the core at its own VDS.
 - The pair's width comes from its gm/ID of 23.5 at ss_cold_low, rounded to a multiple of four fingers for the common-centroid pattern.
-- The Miller capacitor is chosen at ss_cold_low for a crossover of 1.32 times 10 MHz, with 70 fF of wiring on every signal node of the loop. That budget is a round figure below what an intermediate extraction found on the gates, the inputs, the first-stage nodes and the outputs (67 to 143 fF), part of which lies between nodes that move together.
-- The CMFB diodes are sized to the density of the first-stage loads, so that the CMFB pair is balanced when the outputs sit at GND. Before that, the output common mode sat 5 to 10 mV high at every corner (the sign-off of commit 771a093).
-- Vx is the middle of the window that both headroom conditions allow at the five processes and at 0 and 85 C. The window is 282 to 322 mV, so the tool reports it as a design error because it is narrower than 60 mV. The block still meets every row, and the item stays on the pending list.
+- The Miller capacitor is found by bisection, for a crossover of 1.0 times 10 MHz at ss_cold_low as the tool predicts it with 70 fF of wiring on every signal node of the loop. The nulling zero lies near the crossover, where the loop gain is close to 0 dB over a range of frequencies. The tool's crossover model reads about a third low at tt (tests/test_design.py keeps that case as a listed miss), and the extracted crossover at sf_cold_low is 12.1 MHz.
+- The CMFB diodes and trim tail are sized to balance the CMFB pair at tt. Mirror devices keep the finger width of their master, because the kit's threshold depends on finger width and a mirror of 1.9 um fingers against 7 um fingers was off by 40 % in an exploration run.
+- The RX count puts Vx nearest the middle of the headroom window, and the RCS count holds the cascoded sinks' drains nearest 0.2 V.
 
-At tt the tool predicts 134 uA, a crossover of 22.1 MHz, 68.8 degrees and 55.8 dB without the wiring budget. tests/test_design.py holds these predictions against the op and loop benches on the schematic.
+The headroom study covers every pair whose gates sit near the upper rail, each with its own load: the op-amp pair under the output PMOS's VSG, the LCCU amplifier under the larger of its diode's and MPB's VSG, and the CMFB pair at its sense level. It also covers the sources at a VSD of Vx, the feed of the sink master, the VCP reference and every stack from a summing node at GND to VSS (the battery sink and its cascode) and the first-stage loads, each with 50 mV beyond saturation, where saturation is taken as 2 ID/gm. It runs at 1.08 V over the five processes, 0 and 85 C and the three resistor corners. The window is 297 to 315 mV, 18 mV wide, with both sides set by the op-amp pair (at sf and fs, 0 C), so the tool reports a design error and the item stands on the pending list. An exploration run of the operating point of the present netlist on the schematic, with a script that is not kept, found every device of these pairs and stacks at least 91 mV beyond BSIM's own saturation voltage at the nine corners (least for the op-amp tail at fs_cold_low), against -1 mV for LCCU3's amplifier device at sf_cold_low in the landed block.
+
+The report also gives the current that each battery leaves in its summing node, source less sink. The tool predicts -3.9 nA at tt against -3.1 nA from the op bench on the schematic (tests/test_design.py, factor 2 and sign), and -16 nA at ff_hot_high. With mismatch the residual spreads much wider: in run S2, 48 nA sigma at tt (from -112 to +92 nA) and 35 nA sigma at fs_hot_low, which the amplifier's summing-node common-mode loop will have to absorb.
 
 Resistor drift
 --------------
 
-ngspice drops the temperature coefficient of res_xhigh_po. tests/test_bench_tools.py records the simulated resistance of a 1.41 um unit as 29591, 29591 and 29581 Ohm at 0, 27 and 85 C, where the model card's tc1 of -2.47e-3 gives 31624, 29591 and 25619 Ohm. Every bias current of the block is set by such a resistor, so at 85 C the real block draws about 16 % more than any bench shows. The sizing tool adds that drift to its current budget and reports 234 uA at ff_hot_high, which is above the 220 uA of the specification. The supply current row is met only as ngspice simulates it, and the drift-inclusive figure stands on the pending list. At 0 C the drift lowers the bias by 6 %, which would bring the crossover of run S1 at ss_cold_low from 11.85 MHz to about 11.1 MHz.
+ngspice drops the temperature coefficient of res_xhigh_po. tests/test_bench_tools.py records the simulated resistance of a 1.41 um unit as 29591, 29591 and 29581 Ohm at 0, 27 and 85 C, where the model card's tc1 of -2.47e-3 gives 31624, 29591 and 25619 Ohm. The sizing tool adds that drift to its current budget and reports 234 uA at ff_hot_high, which is above the 220 uA of the specification. The supply current row is met only as ngspice simulates it, and the drift-inclusive figure stands on the pending list. Vx is a ratio of resistors and does not drift.
 
 Layout
 ------
 
-``shivga build`` draws the block with the project's own primitives and its row placer and channel router, writes build/gds/opamp.gds and build/lef/opamp.lef, and labels the seven ports on met3 in the top cell. Each group of the floorplan shares one guard ring, a P tap ring tied to VSS around NMOS and resistor groups and an N tap ring tied to VDD around PMOS groups. The input pair is laid out in two rows as ABBA over BAAB with a dummy at each end of each row, and the LCCU and CMFB pairs as ABBA in one row. The MIM capacitors sit above the top row, each with its bottom plate on the node of lower impedance: VDD for the VDDP and LCCU capacitors, the input for the battery capacitors, the output side for the Miller and feed-forward capacitors.
+``shivga build`` draws the block with the project's own primitives and its row placer and channel router, writes build/gds/opamp.gds and build/lef/opamp.lef, and labels the seven ports on met3 in the top cell. Each group of the floorplan shares one guard ring. The input pair is laid out in two rows as ABBA over BAAB with a dummy at each end of each row, and the LCCU and CMFB pairs as ABBA in one row. The MIM capacitors sit above the top row, each with its bottom plate on the node of lower impedance. The booster's sensing devices sit with the output PMOS and its sinks with the output NMOS, to keep the first-stage nodes short. The router keeps the two halves of every differential net off neighbouring trunk columns and tracks.
 
-The rows follow the signal path, so that the pair, the batteries and the capacitors are next to each other at the top of the block. The router keeps the two halves of every differential net (INP and INN, the pair's gates, the first-stage nodes, the NMOS output gates, the nulling nodes and the outputs) off neighbouring trunk columns and tracks, and its pitches are wider than the rules need. In the first layout (the whole sign-off run of commit 7bcefa3) these nets ran side by side for up to 230 um. The extraction put 41 fF between the two gates and 25 fF between the inputs, the crossover at ss_cold_low fell from 10.9 MHz on the schematic to 7.6 MHz, and G = 32 was left with 47.8 degrees at ff_hot_low.
-
-The block is 150.2 um x 244.4 um (36699 um2), which misses the stretch figure of 20000 um2. The rows are of unequal width and the trunks run in one bundle at the left edge, so much of the bounding box is empty. Run S1 gives 1649 fF of wiring capacitance in all.
+The block is 328.4 um x 284.7 um (93493 um2), which misses the stretch figure of 20000 um2. Run S2 gives 2689 fF of wiring capacitance in all, about 80 fF on each summing node and on each pair gate, and 170 fF on each first-stage node.
 
 Common-mode loops
 -----------------
 
-In the transresistance arrangement the summing nodes have no common-mode control of their own, so they follow the output common mode through RF. The input pair's tail then moves with them and changes the first-stage current through the tail's output conductance. That makes a second common-mode loop, from the outputs through RF, the pair and the output stage back to the outputs, which is positive. The CMFB loop must outweigh it, and the common-mode error is suppressed by 1 - P + T, where P is the gain of the second loop and T that of the CMFB loop.
+In the transresistance arrangement the summing nodes have no common-mode control of their own, so they follow the output common mode through RF. The input pair's tail then moves with them, which makes a second, positive common-mode loop from the outputs through RF, the pair and the output stage back to the outputs. The CMFB bench feeds RF from the far side of its probes, so the probes break both loops and read their sum, and it refuses a return ratio of the wrong sign at 10 Hz. The loop bench refuses the same for both of its loops. In the amplifier the XCMFB holds the summing nodes.
 
-The figures come from runs on the schematic of the sizing before layout at ss_hot_low, made with scripts that are not kept in the repository. With the CMFB opened at the gate of the loads (its DC level held through a large RC), the return ratio was 117 with the summing nodes held at GND and -22.6 with them free. The stage gains of the same runs give P of about 23 and T of about 560. The first CMFB bench broke only the sense path, so its probe read T/(1 - P) around the closed positive loop. It printed 27 to 32 dB, and its phase margin meant nothing because the ratio had the wrong sign. Three attempts on the circuit were made before the cause was found, each of which left the figure under 30 dB at some corner: a wider CMFB pair with feed-forward capacitors, a three-unit CMFB tail with a wider diode and longer pull-up strings, and a first-stage tail of L = 2 um (28.3 dB at ss_hot_low, because the tail sits at 1.8 times its saturation voltage, where a longer channel gains little). The bench now feeds RF from the far side of the probes, so the probes break both loops and read their sum, and it refuses a return ratio of the wrong sign at 10 Hz. tests/test_bench_tools.py runs it on an ideal loop against a hand figure and with the gain's sign turned. Run S1 gives 44.1 to 52.6 dB and 69.2 to 74.4 degrees.
+During a slow supply ramp the CMFB loop passes through low supplies where most devices are out of saturation. An exploration run held vdd at 0.65 V and 0.7 V at ff, 85 C: with a CMFB pair of 64 um x 2 um the loop oscillated at 0.7 MHz with 0.28 V peak to peak and a return ratio of -27 degrees of phase margin, while a pair of 64 um x 1 um (the present size) was stable from 0.6 to 0.75 V. In the 10 ms ramp the oscillation once sent ngspice to a state with nodes volts beyond the rails.
 
-With the CMFB saturated, the positive loop also makes a second equilibrium with both outputs above VDD. On an intermediate layout, gmin stepping landed on it in the loop bench at ff_hot_high, and a transient started near that point returned to the normal state, so the point is unstable. The op, loop and CMFB benches therefore start their operating-point search with the summing nodes at GND. A search that starts with the outputs at GND instead found a third solution at ff_cold_high (the op bench on the schematic of commit 771a093), with 48 uA and VDDP 140 mV below VDD. A transient started from its node voltages through .ic reached the normal state of 167.7 uA within 40 us, so it is unstable too, and the start-up runs from 0 V and from the zero-current state end in the normal state at that corner. That transient was run from a copy of the bench's folder, which is not kept. In the amplifier the XCMFB holds the summing nodes, which weakens the positive loop by its own loop gain, and the amplifier's common-mode loops still need the checks of the second review's first case.
+Operating points of the benches
+-------------------------------
+
+The kit's res_xhigh_po body has a voltage-dependent term that overflows when a Newton step swings a node far past the rails, and the block with its free summing nodes has solutions, some of them unphysical, at such voltages. Several mismatch samples of the op and loop benches printed an overflow error in their first Newton steps or in gmin stepping, which voids the run, and one converged on a point with VDDP at -1.5 V. The op, loop, CMFB, slew and swing benches therefore start with the summing nodes at GND and VDDP near 0.22 vdd, and find the operating point by source stepping alone. The start-up benches use Gear integration, because the trapezoidal rule left the supply current alternating by 2.2 uA from step to step after settling at ff_cold_high, which the start-up check read as drift.
 
 Start-up
 --------
 
-Three benches start the block. The 1 us ramp of the specification settles within 7.0 us at ss_cold_low. The 10 ms ramp and the release from the forced zero-current state (NB at VSS, PB, VDDP and CP at VDD, CN at VSS, with full supplies) are rows of the project's own configuration, each judged against the current that the tool predicts for its corner. Both end within 5.6 % of it at every corner in run S1.
+Three benches start the block. The 1 us ramp of the specification settles within 9.9 us at ss_cold_low. The 10 ms ramp and the release from the forced zero-current state (NB at VSS, PB, VDDP and CP at VDD, CN at VSS, with full supplies) are rows of the project's own configuration, each judged against the current that the tool predicts for its corner, or for its point of the corner crossing. Both end within 6.8 % of it at every corner in run S2.
 
-Control runs were made on copies of the schematic decks of the sizing before run S1, with the kick device of the start-up leg removed, at tt and ss_cold_low. The release run stayed at zero current at both corners, and the 1 us ramp stayed dead at ss_cold_low and took 24 us at tt, while the 10 ms ramp still started the core. The copies are not kept. On this core the slow ramp alone therefore does not catch a missing start-up leg, and the release run does.
+The fault no_kick of signoff/opamp.toml removes the kick device MS3 in a copy (tests/faults/no_kick.patch) and must fail the release row. Run S2 shows that it does. Earlier control runs on copies of the schematic decks, which are not kept, had shown that the 10 ms ramp still started the core without the kick device, so only the release row is expected to catch it.
+
+Output swing
+------------
+
+The swing bench drives the summing nodes of the G = 1 arrangement with cascoded mirrors, whose compliance is no wider than that of the LOTA's output branches, and ramps the differential input current from -3 to +3 times the full-swing current vdd/2/RF. Its own row allows 25 mV of fold-back. Without the boosters the output folded back by 451 mV at tt and 527 mV at ss_cold_low (the swing bench on the schematic of the landed block). With them the worst fold-back in run S2 is 5.4 mV at fs_cold_low, and the output clips at about plus and minus 1.05 V at ss_cold_low.
+
+Mismatch
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Nominal worst
+     - Mismatch worst
+     - Mean and sigma at that corner
+     - Margin in sigma
+   * - Loop gain, at least 50 dB
+     - 54.13 dB (fs_hot_low)
+     - 53.09 dB (fs_hot_low)
+     - 54.07 dB, 0.45 dB
+     - 9.1
+   * - Phase margin G = 1, at least 60 deg
+     - 66.6 deg (sf_cold_low)
+     - 60.77 deg (fs_hot_low)
+     - 77.9 deg, 9.2 deg
+     - 1.9
+   * - Phase margin G = 32, at least 60 deg
+     - 66.6 deg (sf_cold_low)
+     - 60.37 deg (ff_hot_low)
+     - 67.6 deg, 3.1 deg
+     - 2.4
+   * - Output common mode, at most 10 mV
+     - 2.46 mV (ss_cold_low)
+     - 10.13 mV (fs_hot_low)
+     - -1.1 mV, 3.8 mV
+     - 2.4
+
+The margin in sigma is the distance of the sample mean from the limit over the sample sigma. The phase margin rows are met in every sample, but with less than three sigma, because the nulling zero sits near the crossover and the crossover moves with the output stage's bias mismatch (from 12.5 to 21.8 MHz over the samples at ff_hot_low in an exploration run). The output common-mode row misses in one sample of 80.
+
+Attempts
+--------
+
+The runs named here by E are exploration runs of ``signoff run signoff/opamp.toml`` on intermediate work trees that are not kept, and the schematic runs are exploration too. Only run S2 is evidence.
+
+Loop gain. The landed block gave 46.6 dB at fs_hot_low because the first-stage loads (8 um x 0.75 um) were 56 mV from triode at fs, 85 C, where the output PMOS leaves them 0.25 V. Attempt 1, loads of 56 um x 2 um, gave 55.2 dB there on the schematic but left the CMFB loop with 17 degrees of phase margin. Attempt 2, loads of 40 um x 1.5 um, gave 53.4 dB with 44 to 55 degrees of CMFB margin. Attempt 3, loads of 32 um x 1.25 um with the output PMOS at L = 0.7 um, is the present design: 54.13 dB in run S2 and 53.09 dB over the mismatch samples.
+
+Phase margin. Run E1 (Miller capacitor of 18.9 um) missed at sf_cold_low with 56.8 degrees at G = 32, with the layout's wiring. Run E2, with narrower battery resistor units and the booster's sensing devices moved next to the output stage, reached 59.7 degrees nominally and 55.7 degrees over the samples. Run E3 raised the Miller capacitor to 23.6 um: 65.5 degrees nominally. Run S2, with 25.6 um, gives 66.6 degrees nominally and 60.37 degrees over the samples. A shorter nulling resistor (15.4 um instead of 18.2 um) lowered the sample minimum to 59.4 degrees at fs_hot_low and the crossover to 10.7 MHz at ss_cold_low.
+
+Output common mode. The landed block gave 9.9 mV sigma at tt and 27.95 mV in one sample. The spread is the CMFB's input-referred offset times 1.5, and that offset is 2 delta/(gm/ID) of the CMFB pair for a relative error delta of the current balance of the first stage. Exploration Monte Carlo runs on the schematic at tt, with the kit's mismatch switched on one group of devices at a time, gave the shares: CMFB diodes 6.6 mV, CMFB tail 4.2 mV, first-stage loads 4.0 mV, CMFB resistors 2.4 mV and CMFB pair 2.0 mV of sigma. Attempt 1 made the tails long (L = 4 um), the CMFB pair 64 um x 2 um and the divider units 0.69 um wide, and ran the CMFB diode at a quarter of the loads' current: 3.1 mV sigma, but the quarter current put the VCMFB pole below the CMFB loop's crossover. Attempt 2 ran the diode at the loads' full current (3.1 mV sigma with loads of 40 um x 1.5 um) and had 44 to 55 degrees of CMFB margin. Attempt 3, the present design with loads of 32 um x 1.25 um and a CMFB pair of 64 um x 1 um, has 3.8 mV sigma at tt and fs_hot_low in run S2, 76 degrees of CMFB margin, and 10.13 mV in one sample. The CMFB diode alone gives 2.8 mV of that sigma. Meeting three sigma would take a diode and loads of about 250 um2 each, whose gate capacitance on VCMFB lowers the CMFB loop's second pole below its crossover, as attempt 1 showed. The row stays on the pending list with its best figure.
 
 Results
 -------
@@ -89,55 +148,71 @@ Results
 
    * - Row
      - Limit
-     - Worst in run S1
+     - Worst in run S2
      - Corner
    * - Differential loop gain at 10 Hz, G = 1
      - at least 50 dB
-     - 50.17 dB
-     - ff_hot_low
+     - 54.13 dB
+     - fs_hot_low
    * - Loop crossover, G = 1
      - at least 10 MHz
-     - 11.85 MHz
-     - ss_cold_low
+     - 12.11 MHz
+     - sf_cold_low
    * - Phase margin, G = 1 and G = 32
      - at least 60 degrees
-     - 62.2 degrees (G = 32)
-     - ff_hot_low
+     - 66.6 degrees
+     - sf_cold_low
    * - CMFB phase margin
      - at least 45 degrees
-     - 69.2 degrees
+     - 76.2 degrees
      - ff_hot_high
    * - CMFB loop gain at 10 Hz
      - at least 30 dB
-     - 44.1 dB
-     - ff_hot_low
+     - 49.8 dB
+     - fs_hot_low
    * - Output common mode
      - at most 10 mV
-     - 3.3 mV
-     - ff_hot_high
+     - 2.46 mV
+     - ss_cold_low
    * - Supply current
      - at most 220 uA
-     - 212.9 uA
+     - 214.4 uA
      - ff_hot_high
    * - Start-up from a 1 us ramp
      - at most 20 us
-     - 7.0 us
+     - 9.9 us
      - ss_cold_low
+   * - Loop gain over 40 samples
+     - at least 50 dB
+     - 53.09 dB
+     - fs_hot_low
+   * - Phase margin over 40 samples
+     - at least 60 degrees
+     - 60.37 degrees
+     - ff_hot_low
+   * - Output common mode over 40 samples
+     - at most 10 mV
+     - 10.13 mV (missed)
+     - fs_hot_low
    * - Slew rate (stretch)
      - at least 5 V/us
-     - 6.48 V/us
+     - 3.99 V/us (missed)
      - ss_cold_low
    * - Area (stretch)
      - at most 20000 um2
-     - 36699 um2
+     - 93493 um2 (missed)
      - layout
    * - Current after a 10 ms ramp, from the sized value (own row)
      - at most 10 %
-     - 5.6 %
-     - ff_hot_high
+     - 6.8 %
+     - fs_hot_low
    * - Current after release from zero current, from the sized value (own row)
      - at most 10 %
-     - 5.6 %
-     - ff_hot_high
+     - 6.8 %
+     - fs_hot_low
+   * - Fold-back of the output swing (own row)
+     - at most 25 mV
+     - 5.4 mV
+     - fs_cold_low
 
-The DC loop gain has 0.17 dB of margin at ff_hot_low and 0.68 dB at sf_cold_low, where the pair sits 60 mV above the edge of saturation. A longer output PMOS raises the gain and costs phase margin at G = 32, and a wider one widens the headroom window and costs gain, so the present sizes sit between the two. Mismatch was not simulated, because no row of the specification asks for samples.
+The supply current has 2.5 % of margin at ff_hot_high. The larger Miller capacitor that the phase margin needed costs slew rate, which misses the stretch figure at ss_cold_low.

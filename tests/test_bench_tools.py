@@ -211,3 +211,17 @@ def test_slew_bench_takes_the_slower_edge(tmp_path, ipos, ineg):
     # 5 uA and 8 uA into 1 pF slew at 5 and 8 V/us
     assert rates == [pytest.approx(5.0, rel=0.03), pytest.approx(8.0, rel=0.03)]
     assert values["sr_v_per_us"] == pytest.approx(5.0, rel=0.03)
+
+
+def test_cmfb_start_plausibility():
+    sys.path.insert(0, str(ROOT / "benches"))
+    from cmfb import MARGIN_V, plausible
+    print("an operating point just inside and just past the rails plus the margin, and one with a node missing")
+    vdd = 1.08
+    inside = {"start_outp": 0.54 + MARGIN_V - 1e-3, "start_outn": -0.2, "start_inp": 0.0, "start_inn": 0.0}
+    assert plausible(inside, vdd)
+    for name in inside:
+        for sign in (1, -1):
+            past = dict(inside, **{name: sign * (0.54 + MARGIN_V + 1e-3)})
+            assert not plausible(past, vdd)
+    assert not plausible({"start_outp": 0.0, "start_outn": 0.0, "start_inp": 0.0}, vdd)

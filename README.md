@@ -20,9 +20,10 @@ make check
 | Command | What it does |
 |---|---|
 | `shivga tables` | Sweeps nfet_01v8_lvt and pfet_01v8_lvt in ngspice at tt, ss, ff, sf and fs and at 0, 27 and 85 C, and writes build/gmid/ |
-| `shivga build` | Sizes the op-amp block, writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md and the predicted currents of every corner build/reports/opamp_corners.json |
+| `shivga build` | Sizes the op-amp block, writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md (headroom study, predictions, battery residual) and build/reports/opamp_corners.json, the predicted currents at every corner of the specification and every point of the corner crossing |
 | `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys; an unknown or garbled key stops the build before anything is written |
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
+| `make crossing` | Runs the corner crossing of the op-amp block (signoff/opamp_crossing.toml) over 15 process and passive settings, 0, 27 and 85 C and 1.08, 1.2 and 1.32 V. It takes about half an hour on 8 cores and is not part of `make check` or CI; doc/crossing.rst gives its figures |
 
 ## Layout of the repository
 
@@ -36,4 +37,4 @@ make check
 
 ## Packages
 
-The request names gdstk for the layout and sympy or lcapy for the derivation of equation (9). gdstk and sympy are served and used.
+The layout is written with gdstk, and sympy is installed for the derivation of equation (9) (lcapy would serve too). Both are served by PyPI.
