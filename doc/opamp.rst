@@ -3,7 +3,7 @@ Op-amp block
 
 The op-amp block is the fully differential two-stage op-amp of the amplifier with everything that it needs to run on its own: the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the free class-AB Miller op-amp and the low-voltage CMFB. It runs from VDD = +vdd/2 and VSS = -vdd/2 with vdd from 1.08 V to 1.32 V, and its inputs sit at GND. The substrate is VSS.
 
-Run S2, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 7a24e6c of 23 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name. It ended in SIGNOFF FAIL on one row, output_common_mode_mismatch, which stands on the pending list. The closing run inside .ci/run on a clean clone is named in the review table (Design review).
+Run S2, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 7a24e6c of 23 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name. It ended in SIGNOFF FAIL on one row, output_common_mode_mismatch, which stands on the pending list. Runs C9 (8 cores) and C2b (2 cores), the sign-off inside .ci/run on clean clones of commit 4065b9b, gave the same figures.
 
 Ports
 -----
