@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan's design review found eleven faults before any design work, a second reading of the plan added three cases, and a review of the next steps after the first block found five more. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S2 is the whole run of ``signoff run signoff/opamp.toml`` described in the design notes of the op-amp block (section Op-amp block), at the nine corners of the specification with its mismatch samples. Runs C9 and C2b repeated it inside .ci/run on clean clones of commit 4065b9b and gave the same figures.
+The design review found eleven faults before any design work, a second reading of the design added three cases, and a review of the next steps after the first block found five more. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S2 is the whole run of ``signoff run signoff/opamp.toml`` described in the design notes of the op-amp block (section Op-amp block), at the nine corners of the specification with its mismatch samples. Runs C9 and C2b repeated it inside .ci/run on clean clones of commit 4065b9b and gave the same figures.
 
 First review
 ------------
@@ -74,7 +74,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. Cases 1 and 3 need the amplifier and the integrator, which are not built yet. Case 2 holds for the op-amp block and is a binding check of its sign-off.
+These cases were found by a second reading of the design. Cases 1 and 3 need the amplifier and the integrator, which are not built yet. Case 2 holds for the op-amp block and is a binding check of its sign-off.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 Shivga sizes a low-voltage variable-gain amplifier on SKY130 from gm/ID tables, writes its SPICE netlist, GDS and LEF, and proves the result with the kit's DRC and LVS, extraction and ngspice testbenches over corners and mismatch. The amplifier is the LOTA-TRA circuit of the reference paper (A CMOS low-voltage amplifier with approximately constant bandwidth and DC rejection). It runs from 1.2 V split as plus and minus 0.6 V around GND.
 
-The first block is the fully differential op-amp with its common-mode feedback, signed off on its own. It contains the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the two-stage free class-AB Miller op-amp and the low-voltage CMFB. Its design notes are in doc/opamp.rst, and the findings of the plan's review with the tests that cover them in doc/design_review.rst.
+The first block is the fully differential op-amp with its common-mode feedback, signed off on its own. It contains the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the two-stage free class-AB Miller op-amp and the low-voltage CMFB. Its design notes are in doc/opamp.rst, and the findings of the design review with the tests that cover them in doc/design_review.rst.
 
 ## Set-up
 
