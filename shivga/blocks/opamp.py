@@ -77,7 +77,7 @@ class CmfbSize:
     tail: Mos = Mos(2.0, 4.0, 4)
     tail_units: int = 4
     feedforward_cap: float = 10.0
-    diode: Mos = Mos(5.0, 2.0, 8)
+    diode: Mos = Mos(4.0, 1.25, 8)
     trim_tail: Mos = Mos(1.0, 2.0, 1)
     r_unit: ResistorUnit = ResistorUnit(0.69, 28.0)
     r_sense_count: int = 10

@@ -16,20 +16,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 class SizingError(ValueError):
     pass
 
+
 PASSIVES = ("typical", "low", "high")
-
-
-@dataclass(frozen=True)
-class HeadroomCorner:
-    """One corner of the headroom study, at the lowest supply."""
-
-    process: str
-    temp: float
-    passive: str
-
-    @property
-    def label(self) -> str:
-        return f"{self.process} {self.temp:g} C, resistors {self.passive}"
 
 
 def _nb_copy(n, bias, device: Mos, ib: float, vds: float = 0.3) -> float:
@@ -42,9 +30,9 @@ def headroom_study(tables: Tables, size: OpampSize, rmodels, vdd: float, temps,
                    processes=PROCESSES) -> tuple[headroom.Window, list[headroom.Bound], list[headroom.Stack]]:
     """Bounds of every pair near the upper rail and every stack to a rail, at each corner.
 
-    Vx at each corner is the NB current through RX there, so each bound is carried
-    back to the typical Vx through that corner's Vx over the typical one. Every
-    table that a corner needs must exist, or the study fails.
+    Vx is a ratio of resistors, so its scale from corner to corner stays near 1
+    and comes only from the heads of the units. Every table that a corner needs
+    must exist, or the study fails.
     """
     bias, lccu, core, cmfb = size.bias, size.lccu, size.core, size.cmfb
     typical_vx = _vx(tables, size, rmodels["typical"], "tt", 27.0, vdd)
@@ -53,14 +41,13 @@ def headroom_study(tables: Tables, size: OpampSize, rmodels, vdd: float, temps,
     for process in processes:
         for temp in temps:
             for passive in PASSIVES:
-                corner = HeadroomCorner(process, temp, passive)
                 n = tables.get("nfet_01v8_lvt", process, temp)
                 p = tables.get("pfet_01v8_lvt", process, temp)
                 rmodel = rmodels[passive]
                 ib, ib_p = _bias_current(tables, size, rmodel, process, temp, vdd)
                 vx = _vx(tables, size, rmodel, process, temp, vdd)
                 scale = vx / typical_vx
-                label = corner.label
+                label = f"{process} {temp:g} C, resistors {passive}"
                 r_lccu = rmodel.value(lccu.r_unit.width, lccu.r_unit.length) * lccu.r_count
                 battery = max(vdd / 2 - vx, 1e-9) / r_lccu
                 out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * ib_p
@@ -176,8 +163,7 @@ def battery_residual(tables: Tables, size: OpampSize, rmodel, process: str, temp
         vsg_diode = headroom._vgs_for(p, diode.l, current / diode.w, vsg_diode, vx)
 
     # MPC under MPK, which carries the full battery current down to the master's gate
-    vgs_gate = headroom._vgs_for(n, lccu.sink.l, battery / lccu.sink.w, HELD_SINK, 0.0)
-    vsd_cascode = max(vdd - vx - vgs_gate, 0.05)
+    vsd_cascode = max(vdd - vx - vgs_master, 0.05)
     vsg_cascode = headroom._vgs_for(p, lccu.source_cascode.l, battery / lccu.source_cascode.w, vsd_cascode, vx)
     vsd_copy = max(vx + vsg_diode - vsg_cascode, 0.05)
     copy = battery * p.id_at(lccu.bat_p.l, vsg_source, vsd_copy, 0.0) / p.id_at(lccu.bat_p.l, vsg_source, vx, 0.0)
