@@ -28,6 +28,7 @@ def _build(args) -> int:
     from .netlist.writer import write
 
     from .design.opamp import SizingError
+    from .design.opamp_loop import LoopError
     from .design.specfile import load_opamp_spec
 
     # read every input before anything is written
@@ -42,9 +43,13 @@ def _build(args) -> int:
     tables = Tables(build / "gmid", kit)
     resistors = passives.characterise(kit, build / "gmid")
 
-    # size the op-amp block
+    # size the op-amp block; a design that misses its targets stops here
     print("build: sizing the op-amp block", flush=True)
-    design = size(tables, spec, resistors)
+    try:
+        design = size(tables, spec, resistors, specified)
+    except (SizingError, LoopError) as error:
+        print(f"shivga: design error: {error}", file=sys.stderr)
+        return 2
     for note in design.notes:
         print(f"build: {note}", flush=True)
 

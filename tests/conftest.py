@@ -30,3 +30,17 @@ def tables(kit):
 def resistors(kit):
     from shivga.design import passives
     return passives.characterise(kit, ROOT / "build" / "gmid")
+
+
+@pytest.fixture(scope="session")
+def corners():
+    from shivga.kit import load_corners
+    return load_corners(ROOT / "signoff" / "opamp.limits.toml")
+
+
+@pytest.fixture(scope="session")
+def design(tables, resistors, corners):
+    """The op-amp block sized for the default specification."""
+    from shivga.design.opamp import OpampSpec, size
+    print("sizing the op-amp block for the default specification")
+    return size(tables, OpampSpec(), resistors, corners)

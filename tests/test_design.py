@@ -1,7 +1,9 @@
 """Op-amp sizing against simulation"""
 
+import os
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -16,16 +18,11 @@ from shivga.spice import Result, header_for, run
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def _bench(kit, deck: Path, netlist: Path, folder: Path) -> Result:
-    corner = next(c for c in load_corners(ROOT / "signoff" / "opamp.limits.toml") if c.name == "tt")
+def _bench(kit, deck: Path, netlist: Path, folder: Path, corner: str = "tt", load: float = 5e-12) -> Result:
+    found = next(c for c in load_corners(ROOT / "signoff" / "opamp.limits.toml") if c.name == corner)
     body = "\n".join(line for line in deck.read_text().splitlines()[1:] if not line.startswith(".include"))
-    text = "* bench\n" + header_for(kit, corner) + f".param vdd={corner.vdd} cl=5e-12\n" + netlist.read_text() + body
+    text = "* bench\n" + header_for(kit, found) + f".param vdd={found.vdd} cl={load}\n" + netlist.read_text() + body
     return run(text, folder, deck.stem)
-
-
-@pytest.fixture(scope="module")
-def design(tables, resistors):
-    return size(tables, OpampSpec(), resistors)
 
 
 @pytest.fixture(scope="module")
@@ -41,14 +38,17 @@ def benches(kit, design, tmp_path_factory):
 def test_prediction_against_benches(design, benches, tables, resistors):
     op, loop = benches
 
-    # the loop bench prints the margin of G = 1 first, then that of G = 32
+    # the loop bench prints G = 1 first, then G = 32
     margins = loop.printed["pm_deg"]
     print(f"phase margins {', '.join(f'{margin:.2f}' for margin in margins)} deg")
     assert len(margins) == 2
     checks = [
         compare.relative("quiescent current", design.tt.iq * 1e6, op.values["iq_ua"], 0.15),
-        compare.absolute("DC loop gain", design.tt.dc_gain_db, loop.values["dc_gain_db"], 3.0),
-        compare.absolute("phase margin at G = 1", design.tt.pm, margins[0], 15.0),
+        compare.absolute("DC loop gain", design.tt.dc_gain_db, loop.values["dc_gain_db"], 2.0),
+        compare.relative("loop crossover at G = 1", design.tt.ugf, loop.values["ugf_hz"], 0.15),
+        compare.relative("loop crossover at G = 32", design.tt.ugf32, loop.values["ugf32"], 0.15),
+        compare.absolute("phase margin at G = 1", design.tt.pm, margins[0], 6.0),
+        compare.absolute("phase margin at G = 32", design.tt.pm32, margins[1], 6.0),
     ]
 
     # battery residual into each summing node, the op bench carrying it off through RF
@@ -60,16 +60,81 @@ def test_prediction_against_benches(design, benches, tables, resistors):
     assert all(c.ok for c in checks)
 
 
-# The nulling zero sits near the crossover, where the loop gain is nearly flat
-# at 0 dB, so the crossover depends on the second and third poles, which the
-# model places too low. This case fails and is kept as a listed miss.
+def _resized(load: float):
+    """Size the block for another load in a process of its own, with the tables of the build."""
+    from shivga.design import passives
+    from shivga.gmid import Tables
+    kit = get_kit()
+    tables = Tables(ROOT / "build" / "gmid", kit)
+    resistors = passives.characterise(kit, ROOT / "build" / "gmid")
+    return size(tables, OpampSpec(load_cap=load), resistors, load_corners(ROOT / "signoff" / "opamp.limits.toml"))
+
+
+# Two loads that the block can drive, and one that it cannot within its current budget
+LOADS = (3e-12, 4e-12)
+HEAVY_LOAD = 10e-12
+
+
+@pytest.fixture(scope="module")
+def resized(tables):
+    print(f"sizing the block for {', '.join(f'{load * 1e12:g} pF' for load in LOADS + (HEAVY_LOAD,))}")
+    with ProcessPoolExecutor(max_workers=min(3, os.cpu_count() or 1)) as pool:
+        jobs = {load: pool.submit(_resized, load) for load in LOADS + (HEAVY_LOAD,)}
+        found = {}
+        for load, job in jobs.items():
+            try:
+                found[load] = job.result()
+            except SizingError as error:
+                found[load] = error
+    return found
+
+
+def _changes(before, after) -> list[str]:
+    core, other = before.core, after.core
+    names = ("out_p", "out_n", "r_zero", "c_miller")
+    return [f"{name} {getattr(core, name)} -> {getattr(other, name)}" for name in names
+            if getattr(core, name) != getattr(other, name)]
+
+
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="crossover model reads about a third low at tt (listed miss)")
-def test_crossover_prediction(design, benches):
-    _, loop = benches
-    check = compare.relative("loop crossover", design.tt.ugf, loop.values["ugf_hz"], 0.30)
-    print(check.line())
-    assert check.ok
+@pytest.mark.parametrize("load", LOADS)
+@pytest.mark.parametrize("corner", ["tt", "ss_cold_low"])
+def test_resized_loop_holds_its_rows(kit, design, resized, load, corner, tmp_path):
+    sized = resized[load]
+    assert not isinstance(sized, Exception), sized
+    print(f"{load * 1e12:g} pF: {'; '.join(_changes(design.size, sized.size)) or 'no device changed'}")
+    netlist = write(library(sized.size), tmp_path / "opamp.spice", "test netlist")
+    loop = _bench(kit, ROOT / "benches" / "loop.sp", netlist, tmp_path / "loop", corner, load)
+    margins = loop.printed["pm_deg"]
+    print(f"  {corner}: loop gain {loop.values['dc_gain_db']:.1f} dB, crossover {loop.values['ugf_hz'] / 1e6:.2f} MHz, "
+          f"phase margins {margins[0]:.1f} and {margins[1]:.1f} degrees")
+    assert loop.values["ugf_hz"] >= 10e6
+    assert len(margins) == 2 and min(margins) >= 60.0
+    assert loop.values["dc_gain_db"] >= 50.0
+
+
+@pytest.mark.slow
+def test_heavy_load_refused(resized):
+    error = resized[HEAVY_LOAD]
+    print(f"{HEAVY_LOAD * 1e12:g} pF: {error}")
+    assert isinstance(error, SizingError)
+    assert "current budget" in str(error)
+
+
+@pytest.mark.slow
+def test_refused_load_writes_nothing(tmp_path):
+    print(f"shivga build with a {HEAVY_LOAD * 1e12:g} pF load stops before writing")
+    spec = tmp_path / "spec.toml"
+    spec.write_text(f"[opamp]\nload_cap = {HEAVY_LOAD}\n")
+    build = tmp_path / "build"
+    (build / "gmid").parent.mkdir(parents=True)
+    (build / "gmid").symlink_to(ROOT / "build" / "gmid")
+    result = subprocess.run([sys.executable, "-m", "shivga.cli", "build", "--build", str(build), "--spec", str(spec)],
+                            capture_output=True, text=True, cwd=ROOT)
+    print(result.stderr.strip().splitlines()[-1] if result.stderr.strip() else "(no message)")
+    assert result.returncode != 0
+    assert "current budget" in result.stderr
+    assert sorted(path.name for path in build.iterdir()) == ["gmid"]
 
 
 def test_factor_comparison():
@@ -136,6 +201,13 @@ def test_unknown_kit():
     result = subprocess.run([sys.executable, "-m", "shivga.cli", "--kit", "nokit", "build", "--no-layout"],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 2 and "nokit" in result.stderr
+
+
+def test_spec_rejects_odd_unit_count():
+    print("an odd or fractional output unit count is refused with its key")
+    for value in (7, 8.0, 0):
+        with pytest.raises(SizingError, match="min_output_units"):
+            OpampSpec(min_output_units=value)
 
 
 def test_headroom_window_reported(design):

@@ -73,10 +73,9 @@ def test_nan_margin_is_short():
     assert headroom.problem(result) is not None
 
 
-def test_study_of_the_sized_block(tables, resistors):
-    from shivga.design.opamp import OpampSpec, headroom_study, size
+def test_study_of_the_sized_block(tables, resistors, design):
+    from shivga.design.opamp import headroom_study
     print("headroom study of the sized op-amp block at the lowest supply")
-    design = size(tables, OpampSpec(), resistors)
     result, bounds, stacks = headroom_study(tables, design.size, resistors, 1.08, (0.0, 85.0))
     names = {bound.name for bound in bounds} | {stack.name.rsplit(" ", 1)[0] for stack in stacks}
     print(f"  window {result.low * 1e3:.0f} to {result.high * 1e3:.0f} mV, Vx {design.vx * 1e3:.0f} mV")
@@ -85,11 +84,10 @@ def test_study_of_the_sized_block(tables, resistors):
     assert len({bound.corner for bound in bounds}) == 30
 
 
-def test_missing_table_for_one_process_fails(tables, resistors, tmp_path):
-    from shivga.design.opamp import OpampSpec, headroom_study, size
+def test_missing_table_for_one_process_fails(tables, resistors, design, tmp_path):
+    from shivga.design.opamp import headroom_study
     from shivga.gmid import TableError, Tables
     print("a copy of the tables without fs at 0 C makes the study fail")
-    design = size(tables, OpampSpec(), resistors)
     for path in tables.folder.glob("*.npz"):
         if "_fs_0C" not in path.name:
             shutil.copy(path, tmp_path / path.name)

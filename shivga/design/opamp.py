@@ -8,9 +8,28 @@ from dataclasses import dataclass, field, replace
 from ..blocks.opamp import CmfbSize, OpampSize
 from ..blocks.parts import Mos, ResistorUnit
 from ..gmid import Tables
-from . import headroom, passives
+from . import headroom, opamp_loop, passives
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# Parts that the sizing leaves as drawn, each with the reason
+FIXED_CHOICES = (
+    ("bias core fingers and ratio (MN2 = 4 MN1)", "the unit of every NB and PB mirror; RB is sized for the unit current"),
+    ("start-up leg", "judged by the start-up, ramp and release benches, not by the tables"),
+    ("LCCU3 resistor (16 units of 0.69 um x 3.96 um)", "sets IBat = VDDP/R, and the amplifier's LCCUs use the same unit"),
+    ("LCCU amplifier, battery sources, sinks and cascodes", "drawn for the headroom study at the lowest supply, "
+     "which the tool runs and reports on every corner"),
+    ("VDDP, LCCU and battery capacitors", "drawn for the LCCU loop, which no bench checks yet"),
+    ("first-stage tail and loads", "the tail is a unit mirror of NB, and the loads' density is set by the headroom "
+     "under the output PMOS, which the headroom study checks"),
+    ("output finger sizes and the output bias diode", "the unit count is sized, and the finger keeps the output "
+     "PMOS's VSG, the first-stage loads' headroom, the same for every count"),
+    ("Cbat and the large resistors", "set the class-AB coupling corner near 0.2 MHz"),
+    ("RZ width (two units of 5.73 um)", "the widest res_xhigh_po unit, whose length is sized"),
+    ("sink boosters", "judged by the output swing bench"),
+    ("CMFB pair, tail, dividers and feed-forward capacitor", "judged by the CMFB loop and output common-mode "
+     "benches; the diodes and trim tail are sized"),
+)
 
 
 class SizingError(ValueError):
@@ -18,6 +37,10 @@ class SizingError(ValueError):
 
 
 PASSIVES = ("typical", "low", "high")
+
+# smallest Miller capacitor side and the nulling resistor lengths that the search tries, in um
+MILLER_MIN_SIDE = 4.0
+RZ_LENGTHS = tuple(float(length) for length in range(6, 41, 4))
 
 
 def _nb_copy(n, bias, device: Mos, ib: float, vds: float = 0.3) -> float:
@@ -204,8 +227,10 @@ class OpampSpec:
     cx: float = 150e-15
     cf_g1: float = 3.2e-12
     rf_g1: float = 12.5e3
+    cf_g32: float = 100e-15
+    rf_g32: float = 400e3
     ugf_min: float = 10e6
-    ugf_margin: float = 1.0
+    ugf_margin: float = 1.2
     pm_min: float = 60.0
     current_max: float = 220e-6
     current_margin: float = 0.97
@@ -214,7 +239,21 @@ class OpampSpec:
     pair_finger_w: float = 4.0
     # wiring capacitance that the layout adds to each signal node of the loop
     wire_cap: float = 70e-15
-    output_units: int = 20
+
+    # phase margin kept beyond pm_min for the loop model's error, and the
+    # mismatch spread in sigmas of the pair and output-stage currents
+    pm_margin: float = 3.0
+    mismatch_sigmas: float = 3.0
+    pair_current_sigma: float = 0.065
+    output_current_sigma: float = 0.08
+    loop_gain_min: float = 50.0
+    loop_gain_margin: float = 2.0
+
+    # Beyond this side the nulling zero falls so far below the crossover that the
+    # parasitic poles, which the wiring budget only estimates, set the crossover.
+    miller_max_side: float = 40.0
+    min_output_units: int = 8
+    max_output_units: int = 60
     temps: tuple[float, ...] = (0.0, 85.0)
 
     def __post_init__(self):
@@ -226,6 +265,23 @@ class OpampSpec:
             raise SizingError(f"specification key 'wire_cap' must be zero or a positive number, got {self.wire_cap!r}")
         if self.vdd_max < self.vdd_min:
             raise SizingError("specification key 'vdd_max' is below 'vdd_min'")
+        for name in ("min_output_units", "max_output_units"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 2 or value % 2:
+                raise SizingError(f"specification key '{name}' must be an even whole number of 2 or more, "
+                                  f"got {value!r}")
+        if self.max_output_units < self.min_output_units:
+            raise SizingError("specification key 'max_output_units' is below 'min_output_units'")
+        if not self.miller_max_side > MILLER_MIN_SIDE:
+            raise SizingError(f"specification key 'miller_max_side' must exceed {MILLER_MIN_SIDE:g} um")
+
+    @property
+    def feedback_g1(self) -> opamp_loop.Feedback:
+        return opamp_loop.Feedback("G = 1", self.rf_g1, self.cf_g1)
+
+    @property
+    def feedback_g32(self) -> opamp_loop.Feedback:
+        return opamp_loop.Feedback("G = 32", self.rf_g32, self.cf_g32)
 
 
 @dataclass(frozen=True)
@@ -238,8 +294,9 @@ class Prediction:
     cc: float
     ugf: float
     p2: float
-    zero: float
     pm: float
+    ugf32: float
+    pm32: float
     dc_gain_db: float
 
 
@@ -255,6 +312,8 @@ class OpampDesign:
     notes: list[str] = field(default_factory=list)
     bounds: list[headroom.Bound] = field(default_factory=list)
     stacks: list[headroom.Stack] = field(default_factory=list)
+    worst: Worst | None = None
+    trials: list[str] = field(default_factory=list)
 
 
 def _units_current(size: OpampSize) -> float:
@@ -366,6 +425,22 @@ def _cmfb_balance(n, p, size: OpampSize, ib: float) -> CmfbSize:
     return replace(cmfb, diode=diode, trim_tail=Mos(width, cmfb.trim_tail.l, 1))
 
 
+def quiescent_current(tables: Tables, size: OpampSize, rmodel, process: str, temp: float, vdd: float) -> float:
+    """Current from VDD with the outputs at GND: bias units, dividers, batteries and boosters."""
+    ib, ib_p = _bias_current(tables, size, rmodel, process, temp, vdd)
+    core, cmfb = size.core, size.cmfb
+    vx = _vx(tables, size, rmodel, process, temp, vdd)
+    r_lccu = rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count
+    battery = max(vdd / 2 - vx, 0.0) / r_lccu
+    r_sense = rmodel.value(cmfb.r_unit.width, cmfb.r_unit.length)
+    divider = 2 * (vdd / 2) / (r_sense * (cmfb.r_pull_count + cmfb.r_sense_count / 2))
+    out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * ib_p
+    units_p = core.out_bias_units * (1 + 2 * core.out_n.w / core.out_bias_n.w) + 1 + _p_units(size)
+    booster = 2 * out_current * core.sense.w / core.out_p.w
+    return ((_units_current(size) - units_p) * ib + units_p * ib_p + divider
+            + (6 + 1 / size.bias.cascode_ratio) * battery + booster)
+
+
 def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: str, temp: float,
             passive: str, vdd: float, corner: str, wire: float = 0.0, cap: str | None = None) -> Prediction:
     """Figures of the block at one corner, with wire farads of wiring on each signal node.
@@ -379,88 +454,238 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     p = tables.get("pfet_01v8_lvt", process, temp)
 
     # VDDP and the battery currents
-    cmfb = size.cmfb
     vx = _vx(tables, size, rmodel, process, temp, vdd)
     r_lccu = rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count
     battery = max(vdd / 2 - vx, 0.0) / r_lccu
+    iq = quiescent_current(tables, size, rmodel, process, temp, vdd)
 
-    # current
-    r_sense = rmodel.value(cmfb.r_unit.width, cmfb.r_unit.length)
-    divider = 2 * (vdd / 2) / (r_sense * (cmfb.r_pull_count + cmfb.r_sense_count / 2))
-    out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * ib_p
-    units_p = core.out_bias_units * (1 + 2 * core.out_n.w / core.out_bias_n.w) + 1 + _p_units(size)
-    booster = 2 * out_current * core.sense.w / core.out_p.w
-    iq = (_units_current(size) - units_p) * ib + units_p * ib_p + divider + (6 + 1 / size.bias.cascode_ratio) * battery + booster
-
-    # output stage
-    mop = p.at_vgs(core.out_p.l, headroom._vgs_for(p, core.out_p.l, out_current / core.out_p.w, vdd / 2, 0.0), vdd / 2, 0.0)
-    vsg_out = headroom._vgs_for(p, core.out_p.l, out_current / core.out_p.w, vdd / 2, 0.0)
-    mon = n.at_vgs(core.out_n.l, headroom._vgs_for(n, core.out_n.l, out_current / core.out_n.w, vdd / 2, 0.0), vdd / 2, 0.0)
-
-    # first stage, the loads at the VSD that the output PMOS leaves them
-    pair_current = core.tail_units * _nb_copy(n, size.bias, core.tail, ib) / 2
-    vgs_pair = headroom._vgs_for(n, core.pair.l, pair_current / core.pair.w, 0.35, 0.3)
-    vds_pair = max(vx + vgs_pair - vsg_out, 0.05)
-    pair = n.at_vgs(core.pair.l, headroom._vgs_for(n, core.pair.l, pair_current / core.pair.w, vds_pair, 0.3),
-                    vds_pair, 0.3)
-    load_current = pair_current + core.pull_down.w * n.at_vgs(core.pull_down.l, 0.5, 0.7, 0.0).id_w
-    load = p.at_vgs(core.load.l, headroom._vgs_for(p, core.load.l, load_current / core.load.w, vsg_out, 0.0),
-                    vsg_out, 0.0)
-    gm1 = pair.gm_id * pair_current
-    g_first = pair_current * pair.gm_id / pair.gm_gds + load_current * load.gm_id / load.gm_gds
-
+    # operating points of the signal path
+    operating = opamp_loop.operating_points(
+        n, p, size, ib, ib_p, lambda device: _nb_copy(n, size.bias, device, ib), vx, battery, r_lccu, vdd)
+    mop, mon, pair = operating["upper"], operating["lower"], operating["pair"]
+    out_current = operating["out_current"]
+    gm1 = pair.gm_id * operating["pair_current"]
     cap_corner = cap or passive
     cbat = passives.mim_value(core.c_bat, core.c_bat, cap_corner)
     cgs_n = mon.cgg * core.out_n.w
     gm2 = mop.gm_id * out_current + mon.gm_id * out_current * cbat / (cbat + cgs_n)
-    g_out = out_current * (mop.gm_id / mop.gm_gds + mon.gm_id / mon.gm_gds) + 1 / (r_sense * cmfb.r_sense_count)
-    dc_gain = 20 * math.log10((gm1 / g_first) * (mop.gm_id * out_current / g_out))
 
-    # crossover and phase, the input battery dividing the signal onto the pair's gates
-    cc = passives.mim_value(core.c_miller, core.c_miller, cap_corner)
-    cb = passives.mim_value(size.battery.bypass_cap, size.battery.bypass_cap, cap_corner)
-    gate = pair.cgg * core.pair.w + wire
-    through = cb * gate / (cb + gate)
-    beta = spec.cf_g1 / (spec.cf_g1 + spec.cx + wire + through)
-    gbw = gm1 / (2 * math.pi * cc) * beta * cb / (cb + gate)
+    # second pole of the output node with the load and the G = 1 network
     c_out = (spec.load_cap + spec.cf_g1 * spec.cx / (spec.cf_g1 + spec.cx) + mop.cdd * core.out_p.w
              + mon.cdd * core.out_n.w + wire)
     p2 = gm2 / (2 * math.pi * c_out)
-    rz = rmodel.value(core.r_zero.width, core.r_zero.length) * core.r_zero_count
-    zero = 1 / (2 * math.pi * cc * (rz - 1 / gm2)) if rz > 1 / gm2 else -1 / (2 * math.pi * cc * (1 / gm2 - rz))
 
-    # the nulling resistor sees the first-stage node, which sets a third pole
-    c_first = mop.cgg * core.out_p.w + cbat * cgs_n / (cbat + cgs_n) + wire
-    p3 = 1 / (2 * math.pi * rz * c_first)
-    ugf = _crossover(gbw, zero, p2, p3)
-    pm = (90 - math.degrees(math.atan(ugf / p2)) + math.degrees(math.atan(ugf / zero))
-          - math.degrees(math.atan(ugf / p3)))
-    return Prediction(corner, ib, iq, gm1, gm2, cc, ugf, p2, zero, pm, dc_gain)
+    # loop margins of the half circuit, once for each gain code
+    circuit = opamp_loop.half_circuit(tables, size, rmodel, process, temp, vdd, cap_corner, wire, operating)
+    unity = opamp_loop.margins(circuit, spec.feedback_g1, spec.load_cap, spec.cx)
+    high = opamp_loop.margins(circuit, spec.feedback_g32, spec.load_cap, spec.cx)
+    return Prediction(corner, ib, iq, gm1, gm2, core_cc(size, cap_corner), unity.crossover, p2, unity.phase_margin,
+                      high.crossover, high.phase_margin, unity.dc_gain_db)
 
 
-def _crossover(gbw: float, zero: float, p2: float, p3: float) -> float:
-    """Frequency where the loop gain falls through 1.
+def core_cc(size: OpampSize, cap: str = "typical") -> float:
+    return passives.mim_value(size.core.c_miller, size.core.c_miller, cap)
 
-    The nulling zero sits near the crossover, where it flattens the gain, so
-    the crossover lies above GBW and no longer scales with 1/Cc alone.
+
+@dataclass(frozen=True)
+class Worst:
+    """Least crossover, phase margins and loop gain over the corners, and the most current.
+
+    pm and pm32 are nominal, pm_held and pm32_held are the least of the nominal
+    margin less the spread that mismatch of the bias currents predicts.
     """
-    def gain(f: float) -> float:
-        return (gbw / f * math.hypot(1, f / zero) / (math.hypot(1, f / p2) * math.hypot(1, f / p3)))
 
-    low, high = 1e3, 1e10
-    if gain(low) < 1 or gain(high) > 1:
-        raise SizingError(f"loop gain does not fall through 1 between {low:g} and {high:g} Hz")
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if gain(middle) > 1:
+    ugf: float
+    ugf_corner: str
+    pm: float
+    pm_corner: str
+    pm32: float
+    pm32_corner: str
+    pm_held: float
+    pm_held_corner: str
+    pm32_held: float
+    pm32_held_corner: str
+    gain_db: float
+    gain_corner: str
+    current: float = 0.0
+    current_corner: str = ""
+
+    @property
+    def margin(self) -> float:
+        return min(self.pm_held, self.pm32_held)
+
+
+# operating points under mismatch: (output current, pair current) as multiples of their sigma
+_SHIFTS = ((0, 0), (1, 0), (-1, 0), (0, 1), (0, -1))
+
+
+class _Loops:
+    """Operating points of the signal path at each corner for one output stage, nominal and shifted."""
+
+    def __init__(self, tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, corners):
+        self.tables = tables
+        self.entries = []
+        for corner in corners:
+            n = tables.get("nfet_01v8_lvt", corner.process, corner.temp)
+            p = tables.get("pfet_01v8_lvt", corner.process, corner.temp)
+            rmodel = rmodels[corner.res]
+            ib, ib_p = _bias_current(tables, size, rmodel, corner.process, corner.temp, corner.vdd)
+            vx = _vx(tables, size, rmodel, corner.process, corner.temp, corner.vdd)
+            r_lccu = rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count
+            battery = max(corner.vdd / 2 - vx, 0.0) / r_lccu
+            shifted = []
+            for output, pair in _SHIFTS:
+                shifted.append(opamp_loop.operating_points(
+                    n, p, size, ib, ib_p, lambda device, n=n, ib=ib: _nb_copy(n, size.bias, device, ib), vx,
+                    battery, r_lccu, corner.vdd, 1 + output * spec.output_current_sigma,
+                    1 + pair * spec.pair_current_sigma))
+            self.entries.append((corner, rmodel, shifted))
+
+    def _circuit(self, size: OpampSize, spec: OpampSpec, corner, rmodel, operating):
+        return opamp_loop.half_circuit(self.tables, size, rmodel, corner.process, corner.temp, corner.vdd,
+                                       corner.cap, spec.wire_cap, operating)
+
+    def least_crossover(self, size: OpampSize, spec: OpampSpec) -> float:
+        return min(opamp_loop.margins(self._circuit(size, spec, corner, rmodel, shifted[0]), spec.feedback_g1,
+                                      spec.load_cap, spec.cx).crossover
+                   for corner, rmodel, shifted in self.entries)
+
+    def worst(self, size: OpampSize, spec: OpampSpec) -> Worst:
+        found = {"ugf": [], "pm": [], "pm32": [], "pm_held": [], "pm32_held": [], "gain": []}
+        for corner, rmodel, shifted in self.entries:
+            circuits = [self._circuit(size, spec, corner, rmodel, operating) for operating in shifted]
+            for feedback, key in ((spec.feedback_g1, "pm"), (spec.feedback_g32, "pm32")):
+                figures = [opamp_loop.margins(circuit, feedback, spec.load_cap, spec.cx) for circuit in circuits]
+                nominal = figures[0].phase_margin
+
+                # spread of each current by its larger one-sigma swing, the two added in quadrature
+                output = max(abs(figure.phase_margin - nominal) for figure in figures[1:3])
+                pair = max(abs(figure.phase_margin - nominal) for figure in figures[3:5])
+                spread = math.hypot(output, pair)
+                found[key].append((nominal, corner.name))
+                found[key + "_held"].append((nominal - spec.mismatch_sigmas * spread, corner.name))
+                if key == "pm":
+                    found["ugf"].append((figures[0].crossover, corner.name))
+                    found["gain"].append((figures[0].dc_gain_db, corner.name))
+        least = {key: min(values) for key, values in found.items()}
+        return Worst(*least["ugf"], *least["pm"], *least["pm32"], *least["pm_held"], *least["pm32_held"],
+                     *least["gain"])
+
+
+def _most_current(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, corners) -> tuple[float, str]:
+    currents = [(quiescent_current(tables, size, rmodels[corner.res], corner.process, corner.temp, corner.vdd),
+                 corner.name) for corner in corners]
+    return max(currents)
+
+
+def _miller_for(loops: _Loops, size: OpampSize, spec: OpampSpec, target: float) -> float | None:
+    """Largest Miller capacitor side up to spec.miller_max_side that keeps the least crossover at the target."""
+    def crossover(side: float) -> float:
+        return loops.least_crossover(replace(size, core=replace(size.core, c_miller=side)), spec)
+
+    low, high = MILLER_MIN_SIDE, spec.miller_max_side
+    if crossover(low) < target:
+        return None
+    if crossover(high) >= target:
+        return high
+    while high - low > 0.02:
+        middle = (low + high) / 2
+        if crossover(middle) >= target:
             low = middle
         else:
             high = middle
-    return math.sqrt(low * high)
+    return math.floor(low * 100) / 100
 
 
-def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorModel],
+def _best_miller(loops: _Loops, size: OpampSize, spec: OpampSpec, largest: float) -> tuple[float, Worst]:
+    """Miller capacitor side up to largest with the largest held margin, by golden-section search."""
+    def worst(side: float) -> Worst:
+        return loops.worst(replace(size, core=replace(size.core, c_miller=round(side, 2))), spec)
+
+    ratio = (math.sqrt(5) - 1) / 2
+    low, high = MILLER_MIN_SIDE, largest
+    inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+    at_low, at_high = worst(inner_low), worst(inner_high)
+    while high - low > 0.5:
+        if at_low.margin >= at_high.margin:
+            high, inner_high, at_high = inner_high, inner_low, at_low
+            inner_low = high - ratio * (high - low)
+            at_low = worst(inner_low)
+        else:
+            low, inner_low, at_low = inner_low, inner_high, at_high
+            inner_high = low + ratio * (high - low)
+            at_high = worst(inner_high)
+    candidates = [(round(inner_low, 2), at_low), (round(inner_high, 2), at_high),
+                  (round(largest, 2), worst(largest))]
+    return max(candidates, key=lambda candidate: candidate[1].margin)
+
+
+def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, corners):
+    """Output units, nulling resistor and Miller capacitor that hold the margins at the least current.
+
+    Output units cost current at every corner, so the counts are tried from the
+    least up and the first that holds the targets is kept. For each count, RZ
+    runs over its lengths; the largest Cc that keeps the least crossover at its
+    target bounds the Miller capacitor, and below that bound the Cc of the
+    largest held phase margin is taken. The pair of the largest held margin
+    wins. A count whose current exceeds the budget ends the search.
+    """
+    pm_target = spec.pm_min + spec.pm_margin
+    ugf_target = spec.ugf_min * spec.ugf_margin
+    gain_target = spec.loop_gain_min + spec.loop_gain_margin
+    budget = spec.current_max * spec.current_margin
+    core = sized.core
+    trials = []
+    best_seen = None
+    for units in range(spec.min_output_units, spec.max_output_units + 1, 2):
+        trial = replace(sized, core=replace(core, out_p=Mos(core.out_p.finger_w, core.out_p.l, units),
+                                            out_n=Mos(core.out_n.finger_w, core.out_n.l, units)))
+        current, current_corner = _most_current(tables, trial, spec, rmodels, corners)
+        if current > budget:
+            found = (f"; the best held margin found was {best_seen[1]:.1f} degrees with {best_seen[0]} units"
+                     if best_seen else "")
+            raise SizingError(f"the op-amp cannot hold a phase margin of {pm_target:.0f} degrees over mismatch "
+                              f"with {spec.load_cap * 1e12:.3g} pF within the current budget: {units} output units "
+                              f"draw {current * 1e6:.0f} uA at {current_corner}, above {budget * 1e6:.0f} uA{found}")
+        loops = _Loops(tables, trial, spec, rmodels, corners)
+        best = None
+        for length in RZ_LENGTHS:
+            shaped = replace(trial, core=replace(trial.core, r_zero=ResistorUnit(core.r_zero.width, length)))
+            try:
+                largest = _miller_for(loops, shaped, spec, ugf_target)
+                if largest is None:
+                    continue
+                side, worst = _best_miller(loops, shaped, spec, largest)
+            except opamp_loop.LoopError as error:
+                trials.append(f"{units} output units, RZ {core.r_zero_count} x {length:g} um: {error}")
+                continue
+            if worst.gain_db < gain_target:
+                continue
+            if best is None or worst.margin > best[1].margin:
+                best = (replace(shaped, core=replace(shaped.core, c_miller=side)), worst)
+        if best is None:
+            trials.append(f"{units} output units: no nulling resistor keeps the crossover at "
+                          f"{ugf_target / 1e6:.3g} MHz with the loop gain at {gain_target:.0f} dB")
+            continue
+        shaped, worst = best
+        if best_seen is None or worst.margin > best_seen[1]:
+            best_seen = (units, worst.margin)
+        trials.append(f"{units} output units: RZ {core.r_zero_count} x {shaped.core.r_zero.length:g} um, Cc side "
+                      f"{shaped.core.c_miller:g} um, least phase margin {worst.pm:.1f} degrees at G = 1 "
+                      f"({worst.pm_corner}) and {worst.pm32:.1f} at G = 32 ({worst.pm32_corner}), held over "
+                      f"mismatch {worst.pm_held:.1f} and {worst.pm32_held:.1f}, {current * 1e6:.0f} uA at "
+                      f"{current_corner}")
+        if worst.margin >= pm_target:
+            return shaped, replace(worst, current=current, current_corner=current_corner), trials
+    raise SizingError(f"the op-amp cannot hold a phase margin of {pm_target:.0f} degrees over mismatch with "
+                      f"{spec.load_cap * 1e12:.3g} pF with up to {spec.max_output_units} output units"
+                      + (f"; the best held margin found was {best_seen[1]:.1f} degrees with {best_seen[0]} units"
+                         if best_seen else ""))
+
+
+def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorModel], corners,
          start: OpampSize | None = None) -> OpampDesign:
+    """Size the block for the specification, its margins held at each of the corners."""
     start = start or OpampSize()
     notes: list[str] = []
     typical = rmodels["typical"]
@@ -490,11 +715,7 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     fingers = 4 * max(1, round(width / (4 * spec.pair_finger_w)))
     pair = Mos(round(width / fingers, 2), start.core.pair.l, fingers)
 
-    # output stage by the unit count
-    out_p = Mos(start.core.out_p.finger_w, start.core.out_p.l, spec.output_units)
-    out_n = Mos(start.core.out_n.finger_w, start.core.out_n.l, spec.output_units)
-    sized = replace(start, bias=replace(bias, core_r=core_r),
-                    core=replace(start.core, pair=pair, out_p=out_p, out_n=out_n))
+    sized = replace(start, bias=replace(bias, core_r=core_r), core=replace(start.core, pair=pair))
 
     # CMFB diodes at the loads' current density, so that the CMFB pair is balanced at tt
     sized = replace(sized, cmfb=_cmfb_balance(n_tt, tables.get("pfet_01v8_lvt", "tt", 27), sized, ib))
@@ -517,38 +738,18 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     if headroom.problem(win):
         notes.append(f"design error: {headroom.problem(win)}")
 
-    # Miller capacitor for the crossover at ss_cold_low, with the wiring budget. The
-    # crossover falls slowly with Cc once the nulling zero sits below it, so the
-    # side is found by bisection rather than by scaling.
-    target = spec.ugf_min * spec.ugf_margin
-    low, high = 4.0, 60.0
+    # output stage, nulling resistor and Miller capacitor from the load and the margins
+    sized, worst, trials = _size_output(tables, sized, spec, rmodels, corners)
 
-    def slow_for(side: float) -> Prediction:
-        trial = replace(sized, core=replace(sized.core, c_miller=side))
-        return predict(tables, trial, spec, rmodels, "ss", 0, "high", spec.vdd_min, "ss_cold_low", spec.wire_cap)
-
-    if slow_for(low).ugf < target:
-        raise SizingError(f"the crossover at ss_cold_low stays below {target / 1e6:.3g} MHz with the smallest "
-                          f"Miller capacitor")
-    for _ in range(30):
-        middle = (low + high) / 2
-        if slow_for(middle).ugf >= target:
-            low = middle
-        else:
-            high = middle
-    sized = replace(sized, core=replace(sized.core, c_miller=round(low, 2)))
-    slow = slow_for(round(low, 2))
-
-    # current at the corner that draws most, with the resistor drift that ngspice drops
-    fast = predict(tables, sized, spec, rmodels, "ff", 85, "low", spec.vdd_max, "ff_hot_high")
+    # resistor drift that ngspice drops, at the corner that draws most
     drift = 1 / passives.drift_factor(85)
-    fast_drift = fast.iq * drift
-    if fast.iq > spec.current_max * spec.current_margin:
-        notes.append(f"design error: {fast.iq * 1e6:.0f} uA at ff_hot_high exceeds the current budget")
+    fast_drift = worst.current * drift
     if fast_drift > spec.current_max:
-        notes.append(f"with the resistor drift of the model card the ff_hot_high current is "
-                     f"{fast_drift * 1e6:.0f} uA, above {spec.current_max * 1e6:.0f} uA; the tables without the drift, "
-                     f"as ngspice simulates it, give {fast.iq * 1e6:.0f} uA")
+        notes.append(f"with the resistor drift of the model card the current at {worst.current_corner} is "
+                     f"{fast_drift * 1e6:.0f} uA, above {spec.current_max * 1e6:.0f} uA; the tables without the "
+                     f"drift, as ngspice simulates it, give {worst.current * 1e6:.0f} uA")
 
+    slow = predict(tables, sized, spec, rmodels, "ss", 0, "high", spec.vdd_min, "ss_cold_low", spec.wire_cap)
     typical_prediction = predict(tables, sized, spec, rmodels, "tt", 27, "typical", 1.2, "tt")
-    return OpampDesign(sized, win, vx, typical_prediction, slow, fast.iq, fast_drift, notes, bounds, stacks)
+    return OpampDesign(sized, win, vx, typical_prediction, slow, worst.current, fast_drift, notes, bounds, stacks,
+                       worst, trials)

@@ -5,6 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import passives
+from .opamp import FIXED_CHOICES
 
 
 def _mv(value: float) -> str:
@@ -34,15 +35,40 @@ def write_report(design, path: Path, corners: dict | None = None) -> Path:
         lines.append(f"| {name} | {worst.margin * 1e3:.0f} | {worst.corner} |")
     lines.append("")
 
+    # output stage and compensation
+    worst = design.worst
+    core = design.size.core
+    lines += ["## Output stage and compensation", "",
+              f"The output stage has {core.out_p.nf} units, RZ is {core.r_zero_count} units of "
+              f"{core.r_zero.width:g} um x {core.r_zero.length:g} um and the Miller capacitor is "
+              f"{core.c_miller:g} um x {core.c_miller:g} um. These hold the following least figures over the corners "
+              f"of the specification, with the wiring budget on every signal node of the loop. The held phase "
+              f"margin is the nominal one less the spread that mismatch of the pair and output currents predicts.",
+              "", "| Figure | Least | Corner |", "|---|---|---|",
+              f"| loop crossover at G = 1 (MHz) | {worst.ugf * 1e-6:.2f} | {worst.ugf_corner} |",
+              f"| phase margin at G = 1 (deg) | {worst.pm:.1f} | {worst.pm_corner} |",
+              f"| phase margin at G = 32 (deg) | {worst.pm32:.1f} | {worst.pm32_corner} |",
+              f"| held phase margin at G = 1 (deg) | {worst.pm_held:.1f} | {worst.pm_held_corner} |",
+              f"| held phase margin at G = 32 (deg) | {worst.pm32_held:.1f} | {worst.pm32_held_corner} |",
+              f"| DC loop gain (dB) | {worst.gain_db:.1f} | {worst.gain_corner} |",
+              f"| quiescent current, most (uA) | {worst.current * 1e6:.0f} | {worst.current_corner} |", ""]
+    if design.trials:
+        lines += ["Output unit counts tried, from the least:", ""] + [f"- {trial}" for trial in design.trials] + [""]
+
     # predictions
     lines += ["| Figure | tt | ss_cold_low |", "|---|---|---|"]
     rows = [("bias current (uA)", "bias_current", 1e6), ("quiescent current (uA)", "iq", 1e6),
             ("gm1 (uS)", "gm1", 1e6), ("gm2 (uS)", "gm2", 1e6), ("Cc (pF)", "cc", 1e12),
-            ("loop crossover (MHz)", "ugf", 1e-6), ("second pole (MHz)", "p2", 1e-6),
-            ("phase margin (deg)", "pm", 1), ("DC loop gain (dB)", "dc_gain_db", 1)]
+            ("loop crossover at G = 1 (MHz)", "ugf", 1e-6), ("second pole (MHz)", "p2", 1e-6),
+            ("phase margin at G = 1 (deg)", "pm", 1), ("loop crossover at G = 32 (MHz)", "ugf32", 1e-6),
+            ("phase margin at G = 32 (deg)", "pm32", 1), ("DC loop gain (dB)", "dc_gain_db", 1)]
     for label, key, scale in rows:
         lines.append(f"| {label} | {getattr(design.tt, key) * scale:.3g} | {getattr(design.ss_cold_low, key) * scale:.3g} |")
-    lines.append("")
+    lines += ["", "The tt column is the schematic without wiring, the ss_cold_low column carries the wiring budget.", ""]
+
+    # choices that stay fixed
+    lines += ["## Fixed choices", "", "| Part | Reason |", "|---|---|"]
+    lines += [f"| {part} | {reason} |" for part, reason in FIXED_CHOICES] + [""]
 
     # current budget with the resistor drift
     lines.append(f"At ff_hot_high the tables give {design.ff_hot_high_iq * 1e6:.0f} uA. ngspice drops the "
