@@ -19,7 +19,7 @@ views: tables
 
 test: views
 	@echo "make: test starts at $$(date +%s)"
-	$(PYTHON) -m pytest -q -rs tests
+	$(PYTHON) -m pytest -q -s -rs tests
 
 signoff: views
 	@echo "make: signoff starts at $$(date +%s)"
