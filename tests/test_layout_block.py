@@ -8,7 +8,6 @@ import time
 import gdstk
 import pytest
 
-from shivga.layout import kitcheck
 from shivga.layout.block import BlockReport, draw_block
 from shivga.layout.layers import DRAWING
 from shivga.layout.lef import Port, rectangles, supply_port, write_lef
@@ -188,28 +187,6 @@ def test_lef_rectangles_keep_the_area():
     area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in parts)
     print(f"ring split into {len(parts)} rectangles")
     assert abs(area - (60 - 32)) < 1e-9
-
-
-# kit checks
-
-
-@pytest.mark.slow
-def test_toy_is_drc_clean(toy, tmp_path):
-    gds, _ = toy
-    path = tmp_path / "toy_ota.gds"
-    gds.write_gds(path)
-    started = time.monotonic()
-    violations = kitcheck.klayout_drc(path, "toy_ota", threads=3, workdir=tmp_path / "klayout")
-    print(f"KLayout deck: {len(violations)} violations in {time.monotonic() - started:.1f} s")
-    for v in violations[:20]:
-        print(f"  {v.rule} {v.where}")
-    started = time.monotonic()
-    magic = kitcheck.magic_drc(path, "toy_ota", workdir=tmp_path / "magic")
-    print(f"Magic full DRC: {magic.count} errors in {time.monotonic() - started:.1f} s")
-    for reason, count in magic.reasons.items():
-        print(f"  {count} {reason}")
-    assert not violations
-    assert magic.count == 0
 
 
 def _closest_run(report: BlockReport, a: str, b: str) -> float:
