@@ -6,9 +6,48 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+# SKY130 devices, named without the library prefix
+PREFIX = "sky130_fd_pr__"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (0.0, 27.0, 85.0)
+
+
+@dataclass(frozen=True)
+class MosModel:
+    """A transistor model and the least gate length that the kit's rules allow for it."""
+
+    name: str
+    channel: str
+    min_length: float
+    length_rule: str
+    native: bool = False
+
+
+NFET = MosModel("nfet_01v8_lvt", "n", 0.15, "poly.1a")
+PFET = MosModel("pfet_01v8_lvt", "p", 0.35, "poly.1b")
+NATIVE = MosModel("nfet_03v3_nvt", "n", 0.50, "hvpoly.13", native=True)
+MOS_MODELS = {model.name: model for model in (NFET, PFET, NATIVE)}
+
+RESISTOR = "res_xhigh_po"
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+CAPACITOR = "cap_mim_m3_1"
+
 
 class KitError(ValueError):
     pass
+
+
+def resistor_width(width: float) -> float:
+    """The kit's fixed resistor width equal to width."""
+    for allowed in RESISTOR_WIDTHS:
+        if abs(allowed - width) < 1e-6:
+            return allowed
+    raise KitError(f"{RESISTOR} width {width} um is not one of the kit widths {RESISTOR_WIDTHS}")
+
+
+def resistor_model(width: float) -> str:
+    """Model name of a resistor of that width, such as res_xhigh_po_0p69."""
+    return f"{RESISTOR}_{resistor_width(width):.2f}".replace(".", "p")
 
 
 @dataclass(frozen=True)
@@ -26,32 +65,16 @@ class Kit:
     name: str
     pdk_root: Path
     model_lib: Path
-    magic_rc: Path
-    magic_tech: Path
-    klayout_drc: Path
-    netgen_setup: Path
-    processes: tuple[str, ...] = ("tt", "ss", "ff", "sf", "fs")
-    temperatures: tuple[float, ...] = (0.0, 27.0, 85.0)
-    nfet: str = "sky130_fd_pr__nfet_01v8_lvt"
-    pfet: str = "sky130_fd_pr__pfet_01v8_lvt"
-    native: str = "sky130_fd_pr__nfet_03v3_nvt"
-    resistor: str = "sky130_fd_pr__res_xhigh_po"
-    capacitor: str = "sky130_fd_pr__cap_mim_m3_1"
-    resistor_widths: tuple[float, ...] = (0.35, 0.69, 1.41, 2.85, 5.73)
-    pfet_min_length: float = 0.35
-    nfet_min_length: float = 0.15
-    native_length: float = 0.9
+    processes: tuple[str, ...] = PROCESSES
+    temperatures: tuple[float, ...] = TEMPERATURES
+    nfet: str = PREFIX + NFET.name
+    pfet: str = PREFIX + PFET.name
+    resistor_widths: tuple[float, ...] = RESISTOR_WIDTHS
+    pfet_min_length: float = PFET.min_length
+    nfet_min_length: float = NFET.min_length
 
     def resistor_model(self, width: float) -> str:
-        for w in self.resistor_widths:
-            if abs(w - width) < 1e-6:
-                return f"{self.resistor}_{w:.2f}".replace(".", "p")
-        raise KitError(f"res_xhigh_po width {width} um is not one of the kit's {self.resistor_widths}")
-
-    def lib_section(self, process: str, res: str = "typical", cap: str = "typical") -> str:
-        if process not in self.processes:
-            raise KitError(f"unknown process corner '{process}'")
-        return process
+        return PREFIX + resistor_model(width)
 
 
 def load_corners(path: Path) -> tuple[Corner, ...]:
@@ -74,16 +97,8 @@ def load_corners(path: Path) -> tuple[Corner, ...]:
 
 
 def _sky130(pdk_root: Path) -> Kit:
-    tech = pdk_root / "sky130A" / "libs.tech"
-    return Kit(
-        name="sky130",
-        pdk_root=pdk_root,
-        model_lib=tech / "combined" / "sky130.lib.spice",
-        magic_rc=tech / "magic" / "sky130A.magicrc",
-        magic_tech=tech / "magic" / "sky130A.tech",
-        klayout_drc=tech / "klayout" / "drc" / "sky130A_mr.drc",
-        netgen_setup=tech / "netgen" / "sky130A_setup.tcl",
-    )
+    return Kit(name="sky130", pdk_root=pdk_root,
+               model_lib=pdk_root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice")
 
 
 KITS = {"sky130": _sky130}

@@ -4,9 +4,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from ..kit import CAPACITOR, NFET, PFET, resistor_model
 from ..netlist.circuit import Device, Subckt
-
-UNIT_RESISTOR_WIDTH = 0.35
 
 
 @dataclass(frozen=True)
@@ -40,15 +39,15 @@ class ResistorUnit:
 
     @property
     def model(self) -> str:
-        return f"res_xhigh_po_{self.width:.2f}".replace(".", "p")
+        return resistor_model(self.width)
 
 
 def nmos(cell: Subckt, name: str, d: str, g: str, s: str, size: Mos, b: str = "VSS") -> Device:
-    return cell.add(Device(name, "nfet_01v8_lvt", (d, g, s, b), size.w, size.l, size.nf))
+    return cell.add(Device(name, NFET.name, (d, g, s, b), size.w, size.l, size.nf))
 
 
 def pmos(cell: Subckt, name: str, d: str, g: str, s: str, size: Mos, b: str = "VDD") -> Device:
-    return cell.add(Device(name, "pfet_01v8_lvt", (d, g, s, b), size.w, size.l, size.nf))
+    return cell.add(Device(name, PFET.name, (d, g, s, b), size.w, size.l, size.nf))
 
 
 def resistor_chain(cell: Subckt, name: str, a: str, b: str, unit: ResistorUnit, count: int,
@@ -60,4 +59,4 @@ def resistor_chain(cell: Subckt, name: str, a: str, b: str, unit: ResistorUnit, 
 
 
 def mim(cell: Subckt, name: str, top: str, bottom: str, side: float) -> Device:
-    return cell.add(Device(name, "cap_mim_m3_1", (top, bottom), side, side))
+    return cell.add(Device(name, CAPACITOR, (top, bottom), side, side))

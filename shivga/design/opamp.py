@@ -8,9 +8,8 @@ from dataclasses import dataclass, field, replace
 from ..blocks.opamp import CmfbSize, OpampSize
 from ..blocks.parts import Mos, ResistorUnit
 from ..gmid import Tables
+from ..kit import PROCESSES
 from . import headroom, passives
-
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class SizingError(ValueError):

@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import NFET, PFET, PREFIX
+
 FORMAT = 1
-KIT_PREFIX = "sky130_fd_pr__"
-DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+DEVICES = (NFET.name, PFET.name)
 
 GRIDS = ("length", "vgs", "vds", "vsb")
 VALUES = ("id_w", "gm_w", "gds_w", "gm_id", "gm_gds", "ft", "vth", "cgg", "cgs", "cgd", "cdd")
@@ -39,7 +40,7 @@ class TableError(ValueError):
 
 
 def device_name(device: str) -> str:
-    name = device.lower().removeprefix(KIT_PREFIX)
+    name = device.lower().removeprefix(PREFIX)
     if name not in DEVICES:
         raise TableError(f"no gm/ID tables for device '{device}'; tables exist for {', '.join(DEVICES)}")
     return name

@@ -34,31 +34,9 @@ DRAWING: dict[str, tuple[int, int]] = {
     "lvid": (81, 60),
 }
 
-# label (text) and pin purposes of the routing layers
-LABEL: dict[str, tuple[int, int]] = {
-    "li1": (67, 5),
-    "met1": (68, 5),
-    "met2": (69, 5),
-    "met3": (70, 5),
-    "met4": (71, 5),
-}
-
-PIN: dict[str, tuple[int, int]] = {
-    "li1": (67, 16),
-    "met1": (68, 16),
-    "met2": (69, 16),
-    "met3": (70, 16),
-    "met4": (71, 16),
-}
-
-# conductors from the bottom up and the cut that joins each one to the next
+# conductors from the bottom up, the cut between each pair, and their label and pin purposes
 STACK = ("li1", "met1", "met2", "met3", "met4")
-CUT_ABOVE = {"li1": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
-
-
-def gds(name: str) -> tuple[int, int]:
-    """Layer and datatype of a drawing layer."""
-    try:
-        return DRAWING[name]
-    except KeyError:
-        raise KeyError(f"unknown layer '{name}'") from None
+CUTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+CUT_ABOVE = {below: cut for cut, (below, _) in CUTS.items()}
+LABEL = {metal: (DRAWING[metal][0], 5) for metal in STACK}
+PIN = {metal: (DRAWING[metal][0], 16) for metal in STACK}

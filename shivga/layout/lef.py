@@ -9,7 +9,6 @@ import gdstk
 
 from . import layers
 
-METALS = ("li1", "met1", "met2", "met3", "met4")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND", "ANALOG")
 
@@ -131,7 +130,7 @@ def write_lef(source, ports, path) -> Path:
     # pins
     for port in ports:
         lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {port.use} ;", "    PORT"]
-        for metal in METALS:
+        for metal in layers.STACK:
             chosen = [p for m, p in pins[port.name] if m == metal]
             if chosen:
                 lines.append(f"      LAYER {metal} ;")
@@ -140,7 +139,7 @@ def write_lef(source, ports, path) -> Path:
 
     # obstructions: all metal less the port shapes
     lines.append("  OBS")
-    for metal in METALS:
+    for metal in layers.STACK:
         spec = [layers.DRAWING[metal], layers.PIN[metal]]
         metal_polygons = [p for number, datatype in spec for p in cell.get_polygons(layer=number, datatype=datatype)]
         if not metal_polygons:

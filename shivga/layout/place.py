@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass, field
 from typing import Any
 
+from ..kit import MOS_MODELS
 from ..netlist.circuit import Device
 from . import rules
 
@@ -182,7 +183,8 @@ def ring_kind(group: Group, devices: list[Device]) -> tuple[str, str]:
     if len(bodies) > 1:
         raise PlaceError(f"group {group.name} has bodies on several nets: {', '.join(sorted(bodies))}")
     body = bodies.pop()
-    kind = "ntap" if models == {"pfet_01v8_lvt"} else "ptap"
+    channels = {MOS_MODELS[model].channel for model in models if model in MOS_MODELS}
+    kind = "ntap" if channels == {"p"} else "ptap"
     return kind, body
 
 

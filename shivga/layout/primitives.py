@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from ..kit import (CAPACITOR, MOS_MODELS, PREFIX, RESISTOR, RESISTOR_WIDTHS, KitError, resistor_model,
+                   resistor_width)
 from . import rules as r
 from .layers import CUT_ABOVE, DRAWING, LABEL, STACK
 
@@ -65,12 +67,6 @@ MIM_MIN = 2.0
 MIM_TAB = 1.0
 # Leave room past urpm for poly.9 to the ring tap and for psdm.2 between the two p+ implants.
 RES_RING_GAP = 0.5
-
-MOS_MODELS = {
-    "nfet_01v8_lvt": {"kind": "n", "native": False},
-    "pfet_01v8_lvt": {"kind": "p", "native": False},
-    "nfet_03v3_nvt": {"kind": "n", "native": True},
-}
 
 
 def snap(value: float) -> float:
@@ -142,25 +138,21 @@ def _cuts(d: _Drawing, layer: str, size: float, space: float, box: Box) -> list[
 
 # MOS transistors
 
-def _mos_checks(model: str, w: float, l: float, nf, dummies) -> tuple[dict, int, str | None, float, float]:
-    model_spec = MOS_MODELS.get(model)
-    if model_spec is None:
-        raise LayoutError(f"unknown MOS model '{model}', expected one of {sorted(MOS_MODELS)}")
+def _mos_checks(name: str, w: float, l: float, nf, dummies):
+    model = MOS_MODELS.get(name)
+    if model is None:
+        raise LayoutError(f"unknown MOS model '{name}', expected one of {sorted(MOS_MODELS)}")
     if nf < 1 or int(nf) != nf:
-        raise LayoutError(f"{model}: nf must be a positive integer, got {nf}")
+        raise LayoutError(f"{name}: nf must be a positive integer, got {nf}")
     ties = {None: None, False: None, True: "s", "s": "s", "b": "b"}
     if dummies not in ties:
-        raise LayoutError(f"{model}: dummies must be None, True, 's' or 'b', got {dummies!r}")
+        raise LayoutError(f"{name}: dummies must be None, True, 's' or 'b', got {dummies!r}")
     finger, l = snap(w / nf), snap(l)
-    if model_spec["native"] and l < r.MV_GATE_LENGTH_MIN:
-        raise LayoutError(f"{model}: l = {l} um is below the kit minimum {r.MV_GATE_LENGTH_MIN} um (hvpoly.13)")
-    if model == "pfet_01v8_lvt" and l < r.PFET_LVT_LENGTH_MIN:
-        raise LayoutError(f"{model}: l = {l} um is below the kit minimum {r.PFET_LVT_LENGTH_MIN} um (poly.1b)")
-    if l < r.POLY_WIDTH:
-        raise LayoutError(f"{model}: l = {l} um is below the poly width {r.POLY_WIDTH} um (poly.1a)")
+    if l < model.min_length:
+        raise LayoutError(f"{name}: l = {l} um is below the kit minimum {model.min_length} um ({model.length_rule})")
     if finger < r.FET_WIDTH_MIN:
-        raise LayoutError(f"{model}: finger width w/nf = {finger} um is below {r.FET_WIDTH_MIN} um (difftap.2)")
-    return model_spec, int(nf), ties[dummies], finger, l
+        raise LayoutError(f"{name}: finger width w/nf = {finger} um is below {r.FET_WIDTH_MIN} um (difftap.2)")
+    return model, int(nf), ties[dummies], finger, l
 
 
 def mosfet(model: str, w: float, l: float, nf: int = 1, dummies: bool | str | None = None) -> Primitive:
@@ -169,10 +161,10 @@ def mosfet(model: str, w: float, l: float, nf: int = 1, dummies: bool | str | No
     dummies: None for no end dummies, "s" (or True) for end dummies tied to the source,
     "b" for end dummies on their own pin b, to be tied to the bulk.
     """
-    model = model.removeprefix("sky130_fd_pr__")
+    model = model.removeprefix(PREFIX)
     spec, nf, tie, finger, l = _mos_checks(model, w, l, nf, dummies)
     d = _Drawing(f"{model}_w{_tag(finger * nf)}_l{_tag(l)}_nf{nf}" + (f"_d{tie}" if tie else ""))
-    endcap = r.MV_POLY_ENDCAP if spec["native"] else r.POLY_ENDCAP
+    endcap = r.MV_POLY_ENDCAP if spec.native else r.POLY_ENDCAP
     half_li = r.LICON / 2
     half_m1 = r.MCON / 2 + r.MET1_ENC_MCON
 
@@ -266,19 +258,19 @@ def mosfet(model: str, w: float, l: float, nf: int = 1, dummies: bool | str | No
 
     # add implant, threshold and oxide layers
     box = (diff.x0, diff.y0, diff.x1, diff.y1)
-    d.grown("psdm" if spec["kind"] == "p" else "nsdm", box, r.SDM_ENC_DIFF)
+    d.grown("psdm" if spec.channel == "p" else "nsdm", box, r.SDM_ENC_DIFF)
     lvtn = d.grown("lvtn", box, r.LVTN_ENC_GATE)
-    if spec["native"]:
+    if spec.native:
         d.grown("lvid", box, r.LVID_ENC_GATE)
         d.grown("hvntm", box, r.HVNTM_ENC_DIFF)
         d.rect("hvi", *d.bbox())
-    if spec["kind"] == "p":
+    if spec.channel == "p":
         x0, y0, x1, y1 = d.bbox()
         m = r.NWELL_ENC_LVTN
         d.rect("nwell", min(x0, lvtn.x0 - m), min(y0, lvtn.y0 - m), max(x1, lvtn.x1 + m), max(y1, lvtn.y1 + m))
 
     params = {"w": round(finger * nf, 6), "l": l, "nf": nf, "finger_w": finger, "dummies": tie}
-    return d.done(model=f"sky130_fd_pr__{model}", params=params)
+    return d.done(model=PREFIX + model, params=params)
 
 
 # guard rings
@@ -333,22 +325,18 @@ def guard_ring(kind: str, inner, gap: float | None = None) -> Primitive:
 # precision resistor
 
 def _check_res_width(width: float) -> float:
-    for allowed in r.PRES_WIDTHS:
-        if abs(width - allowed) < 1e-6:
-            return allowed
-    raise LayoutError(f"res_xhigh_po width {width} um is not one of the kit widths {r.PRES_WIDTHS}")
+    try:
+        return resistor_width(width)
+    except KitError as error:
+        raise LayoutError(str(error)) from None
 
 
 def _check_res_length(length: float) -> float:
-    least = r.PRES_WIDTHS[0] + 2 * r.PRES_HEAD_OVERLAP
+    least = min(RESISTOR_WIDTHS) + 2 * r.PRES_HEAD_OVERLAP
     if snap(length) < least:
-        raise LayoutError(f"res_xhigh_po length {length} um is below {least} um, where the body Magic "
+        raise LayoutError(f"{RESISTOR} length {length} um is below {least} um, where the body Magic "
                           f"reads between the heads gets narrower than the minimum width")
     return snap(length)
-
-
-def _res_model(width: float) -> str:
-    return f"sky130_fd_pr__res_xhigh_po_{width:.2f}".replace(".", "p")
 
 
 def _res_unit(d: _Drawing, x: float, width: float, length: float) -> tuple[Shape, Shape]:
@@ -391,12 +379,12 @@ def _res_pitch(width: float) -> float:
 def resistor(width: float, length: float) -> Primitive:
     """res_xhigh_po, length the poly.res length between the contact heads, pins p and n on met1."""
     width, length = _check_res_width(width), _check_res_length(length)
-    d = _Drawing(f"res_xhigh_po_w{_tag(width)}_l{_tag(length)}")
+    d = _Drawing(f"{RESISTOR}_w{_tag(width)}_l{_tag(length)}")
     p, n = _res_unit(d, 0.0, width, length)
     d.pin("p", p)
     d.pin("n", n)
     _res_layers(d, d.bbox({"poly"}))
-    return d.done(model=_res_model(width), params={"w": width, "l": length}, ring_gap=RES_RING_GAP)
+    return d.done(model=PREFIX + resistor_model(width), params={"w": width, "l": length}, ring_gap=RES_RING_GAP)
 
 
 def resistor_string(width: float, length: float, count: int, dummies: bool = True) -> Primitive:
@@ -419,7 +407,7 @@ def resistor_string(width: float, length: float, count: int, dummies: bool = Tru
         d.pin(f"u{k}_n", n)
     _res_layers(d, d.bbox({"poly"}))
     params = {"w": width, "l": length, "count": count, "dummies": dummies, "pitch": pitch}
-    return d.done(model=_res_model(width), params=params, ring_gap=RES_RING_GAP)
+    return d.done(model=PREFIX + resistor_model(width), params=params, ring_gap=RES_RING_GAP)
 
 
 # MIM capacitor
@@ -428,8 +416,8 @@ def mim_cap(w: float, l: float) -> Primitive:
     """cap_mim_m3_1 of capm w by l, pin top on met4 and pin bottom on the met3 tab at the left."""
     w, l = snap(w), snap(l)
     if w < MIM_MIN or l < MIM_MIN:
-        raise LayoutError(f"cap_mim_m3_1 {w} x {l} um: both sides must be at least {MIM_MIN} um")
-    d = _Drawing(f"cap_mim_m3_1_w{_tag(w)}_l{_tag(l)}")
+        raise LayoutError(f"{CAPACITOR} {w} x {l} um: both sides must be at least {MIM_MIN} um")
+    d = _Drawing(f"{CAPACITOR}_w{_tag(w)}_l{_tag(l)}")
 
     # draw the bottom plate with a tab, the capm, the via3 array and the top plate
     e = r.MET3_ENC_CAPM
@@ -442,18 +430,11 @@ def mim_cap(w: float, l: float) -> Primitive:
     # label the tab, which holds no capm
     tab = Shape("met3", snap(-e - MIM_TAB), snap(-e), snap(-e), snap(l + e))
     d.pin("bottom", tab)
-    return d.done(model="sky130_fd_pr__cap_mim_m3_1", params={"w": w, "l": l}, ring_gap=0.0)
+    return d.done(model=PREFIX + CAPACITOR, params={"w": w, "l": l}, ring_gap=0.0)
 
 
 # via stacks and wires
 
-# Each enclosure is the larger value the kit asks on two opposite sides, used on all four.
-_CUTS = {
-    "mcon": (r.MCON, r.MCON_SPACE, 0.0, r.MET1_ENC_MCON_ONE),
-    "via": (r.VIA, r.VIA_SPACE, r.MET1_ENC_VIA_ONE, r.MET2_ENC_VIA_ONE),
-    "via2": (r.VIA2, r.VIA2_SPACE, r.MET2_ENC_VIA2_ONE, r.MET3_ENC_VIA2),
-    "via3": (r.VIA3, r.VIA3_SPACE, r.MET3_ENC_VIA3_ONE, r.MET4_ENC_VIA3),
-}
 _LICON_ENC = {"diff": r.LICON_DIFF_ENC_ONE, "tap": r.LICON_TAP_ENC_ONE, "poly": r.LICON_POLY_ENC_ONE}
 _MIN_WIDTH = {"li1": r.LI_WIDTH, "met1": r.MET1_WIDTH, "met2": r.MET2_WIDTH, "met3": r.MET3_WIDTH,
               "met4": r.MET4_WIDTH}
@@ -496,7 +477,7 @@ def via_stack(from_layer: str, to_layer: str, rect) -> Primitive:
     x0, y0, x1, y1 = (snap(v) for v in rect)
     box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
     levels = STACK[start:stop + 1]
-    cuts = [(CUT_ABOVE[layer], *_CUTS[CUT_ABOVE[layer]]) for layer in levels[:-1]]
+    cuts = [(CUT_ABOVE[layer], *r.CUT_RULES[CUT_ABOVE[layer]]) for layer in levels[:-1]]
     if from_layer in bottom_layers:
         cuts.insert(0, ("licon1", r.LICON, r.LICON_SPACE, _LICON_ENC[from_layer], r.LI_ENC_LICON_ONE))
 

@@ -118,8 +118,8 @@ class Wiring:
 
 # conductors and the cuts between them
 
-CONDUCTORS = ("li1", "met1", "met2", "met3", "met4", "capm")
-CUTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+CONDUCTORS = layers.STACK + ("capm",)
+CUTS = layers.CUTS
 
 
 def layer_names() -> dict[tuple[int, int], str]:
@@ -735,14 +735,13 @@ def draw_wires(plan: Plan, placement: Placement, channel_bottom: list[float], wi
     wires: list[Wire] = []
     origin = placement.line_origin
     cuts: dict[tuple[str, str], list[tuple[float, float]]] = defaultdict(list)
-    spacing = {"via": r.VIA_SPACE, "via2": r.VIA2_SPACE, "via3": r.VIA3_SPACE}
 
     def box(net, layer, x0, y0, x1, y1):
         wires.append(Wire(net, Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1))))
 
     def square(net, layer, x, y, size):
         # merged stubs of one net would stack their cuts into one odd-sized cut, so keep the first
-        reach = size + spacing[layer]
+        reach = size + r.CUT_RULES[layer].space
         if any(abs(x - cx) < reach - 1e-9 and abs(y - cy) < reach - 1e-9 for cx, cy in cuts[(net, layer)]):
             return
         cuts[(net, layer)].append((x, y))

@@ -6,6 +6,10 @@
 # rule names that both files print. Values the two files derive (Magic's cifoutput grows)
 # are marked as such.
 
+from typing import NamedTuple
+
+from ..kit import RESISTOR_WIDTHS
+
 GRID = 0.005
 
 # diffusion and tap
@@ -23,8 +27,6 @@ NWELL_SPACE = 1.27  # nwell.2a
 
 # poly
 POLY_WIDTH = 0.15  # poly.1a
-PFET_LVT_LENGTH_MIN = 0.35  # poly.1b
-MV_GATE_LENGTH_MIN = 0.50  # hvpoly.13
 POLY_SPACE = 0.21  # poly.2
 POLY_SPACE_DIFF = 0.075  # poly.4
 POLY_SPACE_TAP = 0.055  # poly.5
@@ -56,7 +58,7 @@ PRES_LICON_SPACE = 0.35  # licon.2b
 PRES_LICON_SPACE_LONG = 0.51  # licon.2c
 # Magic's cifoutput spaces the slots by 0.52 to meet the contact count of rpm.1g to rpm.1k
 PRES_LICON_PITCH_SPACE = 0.52
-PRES_LICON_COUNT = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}  # rpm.1g to rpm.1k
+PRES_LICON_COUNT = dict(zip(RESISTOR_WIDTHS, (1, 1, 2, 4, 8)))  # rpm.1g to rpm.1k
 
 # local interconnect and metals
 LI_WIDTH = 0.17  # li.1
@@ -97,6 +99,22 @@ MET4_SPACE = 0.30  # m4.2
 MET4_AREA = 0.24  # m4.4a
 WIDE_METAL = 3.0  # m1.3ab to m4.5ab apply above this width
 
+
+class CutRule(NamedTuple):
+    size: float
+    space: float
+    below: float
+    above: float
+
+
+# Each enclosure is the larger value the kit asks on two opposite sides, used on all four.
+CUT_RULES = {
+    "mcon": CutRule(MCON, MCON_SPACE, 0.0, MET1_ENC_MCON_ONE),
+    "via": CutRule(VIA, VIA_SPACE, MET1_ENC_VIA_ONE, MET2_ENC_VIA_ONE),
+    "via2": CutRule(VIA2, VIA2_SPACE, MET2_ENC_VIA2_ONE, MET3_ENC_VIA2),
+    "via3": CutRule(VIA3, VIA3_SPACE, MET3_ENC_VIA3_ONE, MET4_ENC_VIA3),
+}
+
 # implants and markers
 SDM_WIDTH = 0.38  # nsd.1, psd.1
 SDM_SPACE = 0.38  # nsd.2, psd.2
@@ -128,7 +146,6 @@ PRES_SPACE = 0.21  # Magic: poly.2 between precision resistors
 # Magic reads the head as poly outside poly.res grown back by this, and reports l with it added
 PRES_HEAD_OVERLAP = 0.08
 PRES_HEAD = 2.16  # Magic: licon.1c + li.5, contact head length
-PRES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # rpm.1b to rpm.1f
 
 # MIM capacitor (cap_mim_m3_1)
 CAPM_WIDTH = 1.0  # capm.1

@@ -4,10 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-MOS_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
-RES_PREFIX = "res_xhigh_po"
-CAP_MODEL = "cap_mim_m3_1"
-KIT_PREFIX = "sky130_fd_pr__"
+from ..kit import CAPACITOR, MOS_MODELS, PREFIX, RESISTOR
 
 
 class CircuitError(ValueError):
@@ -43,19 +40,19 @@ class Device:
     def kind(self) -> str:
         if self.model in MOS_MODELS:
             return "mos"
-        if self.model.startswith(RES_PREFIX):
+        if self.model.startswith(RESISTOR):
             return "res"
-        if self.model == CAP_MODEL:
+        if self.model == CAPACITOR:
             return "cap"
         raise CircuitError(f"{self.name}: unknown model '{self.model}'")
 
     def spice(self) -> str:
         nets = " ".join(self.terminals)
         if self.kind == "mos":
-            return f"X{self.name} {nets} {KIT_PREFIX}{self.model} w={self.w:.4g} l={self.l:.4g} nf={self.nf}"
+            return f"X{self.name} {nets} {PREFIX}{self.model} w={self.w:.4g} l={self.l:.4g} nf={self.nf}"
         if self.kind == "res":
-            return f"X{self.name} {nets} {KIT_PREFIX}{self.model} l={self.l:.4g}"
-        return f"X{self.name} {nets} {KIT_PREFIX}{self.model} w={self.w:.4g} l={self.l:.4g}"
+            return f"X{self.name} {nets} {PREFIX}{self.model} l={self.l:.4g}"
+        return f"X{self.name} {nets} {PREFIX}{self.model} w={self.w:.4g} l={self.l:.4g}"
 
 
 @dataclass(frozen=True)
