@@ -12,7 +12,8 @@ from shivga.layout.block import BlockReport, draw_block
 from shivga.layout.layers import DRAWING
 from shivga.layout.lef import Port, rectangles, supply_port, write_lef
 from shivga.layout.place import Floorplan, Group, PlaceError
-from shivga.layout.route import ConnectivityError, Rect, Wiring, check_connectivity
+from shivga.layout.geometry import Rect
+from shivga.layout.route import ConnectivityError, Wiring, check_connectivity
 from shivga.netlist.circuit import Device, Library, Subckt
 
 PORTS = (Port("INP", "INPUT"), Port("INN", "INPUT"), Port("OUT", "OUTPUT"), supply_port("VDD"),
@@ -184,7 +185,7 @@ def test_lef_lists_ports_and_obstructions(toy, tmp_path):
 def test_lef_rectangles_keep_the_area():
     ring = gdstk.boolean(gdstk.rectangle((0, 0), (10, 6)), gdstk.rectangle((1, 1), (9, 5)), "not")
     parts = [box for polygon in ring for box in rectangles(polygon)]
-    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in parts)
+    area = sum(part.width * part.height for part in parts)
     print(f"ring split into {len(parts)} rectangles")
     assert abs(area - (60 - 32)) < 1e-9
 

@@ -5,6 +5,7 @@ from __future__ import annotations
 import pytest
 
 from shivga.layout import primitives as prim
+from shivga.layout.geometry import Rect
 from shivga.layout.layers import DRAWING
 from shivga.layout.primitives import LayoutError
 
@@ -26,9 +27,9 @@ CASES = {
     "res_string": lambda: prim.resistor_string(0.69, 5.0, 3),
     "mim_2x2": lambda: prim.mim_cap(2, 2),
     "mim_20x20": lambda: prim.mim_cap(20, 20),
-    "ring_ptap": lambda: prim.guard_ring("ptap", (0, 0, 3, 2)),
-    "ring_ntap": lambda: prim.guard_ring("ntap", (0, 0, 3, 2)),
-    "via_poly_met4": lambda: prim.via_stack("poly", "met4", (0, 0, 1, 1)),
+    "ring_ptap": lambda: prim.guard_ring("ptap", Rect(0, 0, 3, 2)),
+    "ring_ntap": lambda: prim.guard_ring("ntap", Rect(0, 0, 3, 2)),
+    "via_poly_met4": lambda: prim.via_stack("poly", "met4", Rect(0, 0, 1, 1)),
 }
 
 
@@ -43,8 +44,8 @@ CASES = {
     (lambda: prim.resistor(0.35, 0.3), "below"),
     (lambda: prim.mim_cap(1.9, 5.0), "at least 2"),
     (lambda: prim.mim_cap(5.0, 1.5), "at least 2"),
-    (lambda: prim.guard_ring("nwell", (0, 0, 1, 1)), "ptap"),
-    (lambda: prim.via_stack("met2", "met1", (0, 0, 1, 1)), "above"),
+    (lambda: prim.guard_ring("nwell", Rect(0, 0, 1, 1)), "ptap"),
+    (lambda: prim.via_stack("met2", "met1", Rect(0, 0, 1, 1)), "above"),
 ])
 def test_bad_sizes_raise(call, message):
     with pytest.raises(LayoutError, match=message) as caught:
@@ -59,18 +60,18 @@ def _on_grid(value: float) -> bool:
 @pytest.mark.parametrize("name", CASES)
 def test_drawing_on_grid_with_pins(name):
     built = CASES[name]()
-    x0, y0, x1, y1 = built.bbox
+    box = built.bbox
     print(f"{name}: {len(built.cell.polygons)} shapes, pins {', '.join(sorted(built.pins))}")
     for polygon in built.cell.polygons:
         for x, y in polygon.points:
             assert _on_grid(x) and _on_grid(y), (name, polygon.layer, x, y)
-            assert x0 - 1e-9 <= x <= x1 + 1e-9 and y0 - 1e-9 <= y <= y1 + 1e-9, (name, x, y, built.bbox)
+            assert box.x0 - 1e-9 <= x <= box.x1 + 1e-9 and box.y0 - 1e-9 <= y <= box.y1 + 1e-9, (name, x, y, box)
     for pin, shapes in built.pins.items():
         assert shapes, pin
         for shape in shapes:
             assert shape.layer in DRAWING
-            assert x0 - 1e-9 <= shape.x0 < shape.x1 <= x1 + 1e-9, (pin, shape)
-            assert y0 - 1e-9 <= shape.y0 < shape.y1 <= y1 + 1e-9, (pin, shape)
+            assert box.x0 - 1e-9 <= shape.x0 < shape.x1 <= box.x1 + 1e-9, (pin, shape)
+            assert box.y0 - 1e-9 <= shape.y0 < shape.y1 <= box.y1 + 1e-9, (pin, shape)
 
 
 def test_pin_names():
@@ -85,7 +86,7 @@ def test_pin_names():
     assert len(string.pins["dummy"]) == 2
     cap = prim.mim_cap(3.0, 4.0)
     assert cap.pins["top"][0].layer == "met4" and cap.pins["bottom"][0].layer == "met3"
-    ring = prim.guard_ring("ntap", (0, 0, 2, 2))
+    ring = prim.guard_ring("ntap", Rect(0, 0, 2, 2))
     assert set(ring.pins) == {"ring"} and all(s.layer == "met1" for s in ring.pins["ring"])
-    stack = prim.via_stack("li1", "met4", (0, 0, 0.5, 0.5))
+    stack = prim.via_stack("li1", "met4", Rect(0, 0, 0.5, 0.5))
     assert set(stack.pins) == {"li1", "met4"}

@@ -9,8 +9,9 @@ import gdstk
 
 from ..netlist.circuit import Library
 from . import layers
-from .place import Floorplan, Placement, place, snap, snap_up
-from .route import (DOWN, UP, Connectivity, Obstacle, Option, Plan, Rect, RouteError, Target, Wire, Wiring,
+from .geometry import Rect, snap, snap_up
+from .place import Floorplan, Placement, place
+from .route import (DOWN, UP, Connectivity, Obstacle, Option, Plan, RouteError, Target, Wire, Wiring,
                     channel_heights, check_connectivity, draw_wires, plan_stubs, plan_tracks, track_y, via_spots)
 
 
@@ -52,19 +53,18 @@ def _landing(rect: Rect, wiring: Wiring) -> Rect | None:
         half_x, half_y = max(rect.width, need_long) / 2, rect.height / 2
     else:
         half_x, half_y = max(rect.width, need_short) / 2, max(rect.height, need_long) / 2
-    return Rect(rect.layer, snap(cx - half_x), snap(cy - half_y), snap_up(cx + half_x), snap_up(cy + half_y))
+    return Rect(snap(cx - half_x), snap(cy - half_y), snap_up(cx + half_x), snap_up(cy + half_y), rect.layer)
 
 
 def _clear(patch: Rect, graph: Connectivity, space: float) -> bool:
     for shape in graph.shapes:
         if shape.layer != patch.layer:
             continue
-        x0, y0, x1, y1 = shape.box
-        overlaps = x0 < patch.x1 and patch.x0 < x1 and y0 < patch.y1 and patch.y0 < y1
+        overlaps = shape.x0 < patch.x1 and patch.x0 < shape.x1 and shape.y0 < patch.y1 and patch.y0 < shape.y1
         if overlaps:
             continue
-        dx = max(x0 - patch.x1, patch.x0 - x1, 0.0)
-        dy = max(y0 - patch.y1, patch.y0 - y1, 0.0)
+        dx = max(shape.x0 - patch.x1, patch.x0 - shape.x1, 0.0)
+        dy = max(shape.y0 - patch.y1, patch.y0 - shape.y1, 0.0)
         if (dx * dx + dy * dy) ** 0.5 < space - 1e-9:
             return False
     return True
@@ -85,8 +85,7 @@ def pin_groups(primitive, wiring: Wiring, cache: dict) -> dict[str, list[list[tu
     groups: dict[str, list[list[tuple[Rect, bool]]]] = {}
     for pin, shapes in primitive.pins.items():
         by_piece: dict[int, list[tuple[Rect, bool]]] = {}
-        for shape in shapes:
-            rect = Rect.of(shape)
+        for rect in shapes:
             found = graph.touching(rect)
             piece = graph.piece(found[0]) if found else -1 - len(by_piece)
             landed = (rect, False)
@@ -109,12 +108,12 @@ def _obstacles(item, line: int, dx: float, dy: float, pin_nets: list[tuple[str, 
         if layer is None:
             continue
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        box = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        box = Rect(x0 + dx, y0 + dy, x1 + dx, y1 + dy, layer)
         net = ""
         for pin_net, rect in pin_nets:
-            if rect.layer == layer and rect.x0 < box[2] and box[0] < rect.x1 and rect.y0 < box[3] and box[1] < rect.y1:
+            if rect.layer == layer and rect.meets(box, strict=True):
                 net = pin_net
-        found.append(Obstacle(net, layer, line, box))
+        found.append(Obstacle(net, line, box))
     return found
 
 
@@ -138,21 +137,20 @@ def _blocked_across(shapes: list[Rect], direction: str, net: str, pin_nets: list
 # ring bands
 
 
-def _bands(ring_primitive, content: tuple[float, float, float, float]) -> tuple[list[Rect], list[Rect]]:
+def _bands(ring_primitive, content: Rect) -> tuple[list[Rect], list[Rect]]:
     bottom, top = [], []
-    for shape in ring_primitive.pins["ring"]:
-        rect = Rect.of(shape)
+    for rect in ring_primitive.pins["ring"]:
         if rect.width <= rect.height:
             continue
-        if (rect.y0 + rect.y1) / 2 < content[1]:
+        if rect.center[1] < content.y0:
             bottom.append(rect)
-        elif (rect.y0 + rect.y1) / 2 > content[3]:
+        elif rect.center[1] > content.y1:
             top.append(rect)
     return bottom, top
 
 
-def _content(placement: Placement, ring, origins: list[float]) -> tuple[float, float, float, float]:
-    return (ring.x0, origins[ring.first_line], ring.x1, origins[ring.last_line] + ring.height)
+def _content(placement: Placement, ring, origins: list[float]) -> Rect:
+    return Rect(ring.x0, origins[ring.first_line], ring.x1, origins[ring.last_line] + ring.height)
 
 
 # main entry
@@ -208,8 +206,8 @@ def draw_block(library: Library, floorplan: Floorplan, kit=None, wiring: Wiring 
 
     # ring bands, from trial rings in the local y of their first and last lines
     for ring in placement.rings:
-        content_low = (ring.x0, 0.0, ring.x1, placement.line_height[ring.first_line])
-        content_high = (ring.x0, 0.0, ring.x1, ring.height)
+        content_low = Rect(ring.x0, 0.0, ring.x1, placement.line_height[ring.first_line])
+        content_high = Rect(ring.x0, 0.0, ring.x1, ring.height)
         low, _ = _bands(kit.guard_ring(ring.kind, content_low, gap=ring.gap), content_low)
         _, high = _bands(kit.guard_ring(ring.kind, content_high, gap=ring.gap), content_high)
         if not low or not high:
@@ -257,7 +255,7 @@ def draw_block(library: Library, floorplan: Floorplan, kit=None, wiring: Wiring 
         cell.add(gdstk.Reference(primitive.cell))
         low, high = _bands(primitive, content)
         for shape in primitive.pins["ring"]:
-            labels.append(Wire(ring.net, Rect.of(shape)))
+            labels.append(Wire(ring.net, shape))
         stub = ring_stubs.get(f"{ring.group}.ring")
         if stub is not None:
             expected = low if stub.direction == DOWN else high
@@ -284,8 +282,8 @@ def draw_block(library: Library, floorplan: Floorplan, kit=None, wiring: Wiring 
         yc = track_y(plan, channel_bottom, wiring, port, channel)
         half = min(0.5, (x1 - x0) / 2)
         xc = snap((x0 + x1) / 2)
-        rect = Rect("met3", snap(xc - half), snap(yc - wiring.track_width / 2), snap(xc + half),
-                    snap(yc + wiring.track_width / 2))
+        rect = Rect(snap(xc - half), snap(yc - wiring.track_width / 2), snap(xc + half),
+                    snap(yc + wiring.track_width / 2), "met3")
         ports[port] = rect
         number, datatype = layers.PIN["met3"]
         cell.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1), layer=number, datatype=datatype))

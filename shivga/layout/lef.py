@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 
 from . import layers
+from .geometry import Rect
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND", "ANALOG")
@@ -66,7 +67,7 @@ def _pin_shapes(cell: gdstk.Cell, name: str) -> list[tuple[str, gdstk.Polygon]]:
     return found
 
 
-def rectangles(polygon: gdstk.Polygon) -> list[tuple[float, float, float, float]]:
+def rectangles(polygon: gdstk.Polygon) -> list[Rect]:
     """Split a Manhattan polygon, holes cut in by keyholes included, into rectangles."""
     points = [(round(x, 4), round(y, 4)) for x, y in polygon.points]
     edges = []
@@ -91,17 +92,16 @@ def rectangles(polygon: gdstk.Polygon) -> list[tuple[float, float, float, float]
         current = set(spans)
         for span in list(open_rects):
             if span not in current:
-                done.append((span[0], open_rects.pop(span), span[1], low))
+                done.append(Rect(span[0], open_rects.pop(span), span[1], low))
         for span in spans:
             open_rects.setdefault(span, low)
     top = ys[-1] if ys else 0.0
-    done += [(span[0], start, span[1], top) for span, start in open_rects.items()]
+    done += [Rect(span[0], start, span[1], top) for span, start in open_rects.items()]
     return done
 
 
-def _rect(box, dx: float, dy: float) -> str:
-    x0, y0, x1, y1 = box
-    return f"RECT {_number(x0 + dx)} {_number(y0 + dy)} {_number(x1 + dx)} {_number(y1 + dy)} ;"
+def _rect(box: Rect, dx: float, dy: float) -> str:
+    return f"RECT {_number(box.x0 + dx)} {_number(box.y0 + dy)} {_number(box.x1 + dx)} {_number(box.y1 + dy)} ;"
 
 
 def write_lef(source, ports, path) -> Path:

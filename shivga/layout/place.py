@@ -2,27 +2,17 @@
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 from typing import Any
 
 from ..kit import MOS_MODELS
 from ..netlist.circuit import Device
 from . import rules
-
-GRID = 0.005
+from .geometry import Rect, snap, snap_up
 
 
 class PlaceError(ValueError):
     pass
-
-
-def snap(value: float) -> float:
-    return round(round(value / GRID) * GRID, 4)
-
-
-def snap_up(value: float) -> float:
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
 
 
 @dataclass(frozen=True)
@@ -82,19 +72,16 @@ class Item:
 
     @property
     def width(self) -> float:
-        x0, _, x1, _ = self.primitive.bbox
-        return x1 - x0
+        return self.primitive.bbox.width
 
     @property
     def height(self) -> float:
-        _, y0, _, y1 = self.primitive.bbox
-        return y1 - y0
+        return self.primitive.bbox.height
 
     @property
     def offset(self) -> tuple[float, float]:
         """Translation that puts the primitive's bbox corner at (x, y)."""
-        x0, y0, _, _ = self.primitive.bbox
-        return snap(self.x - x0), snap(self.y - y0)
+        return snap(self.x - self.primitive.bbox.x0), snap(self.y - self.primitive.bbox.y0)
 
 
 @dataclass
@@ -282,8 +269,8 @@ def cap_items(caps: list[Device], kit) -> list[Item]:
 def ring_margins(kit, kind: str, gap: float) -> tuple[float, float, float, float]:
     """Extent of a ring past the devices it encloses (left, bottom, right, top)."""
     size = 10.0
-    x0, y0, x1, y1 = kit.guard_ring(kind, (0.0, 0.0, size, size), gap=gap).bbox
-    return snap_up(-x0), snap_up(-y0), snap_up(x1 - size), snap_up(y1 - size)
+    ring = kit.guard_ring(kind, Rect(0.0, 0.0, size, size), gap=gap).bbox
+    return snap_up(-ring.x0), snap_up(-ring.y0), snap_up(ring.x1 - size), snap_up(ring.y1 - size)
 
 
 def place(devices: list[Device], floorplan: Floorplan, kit) -> Placement:

@@ -11,34 +11,12 @@ import gdstk
 from ..kit import (CAPACITOR, MOS_MODELS, PREFIX, RESISTOR, RESISTOR_WIDTHS, KitError, resistor_model,
                    resistor_width)
 from . import rules as r
+from .geometry import Rect, snap, snap_up
 from .layers import CUT_ABOVE, DRAWING, LABEL, STACK
-
-Box = tuple[float, float, float, float]
 
 
 class LayoutError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class Shape:
-    layer: str
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-
-    @property
-    def width(self) -> float:
-        return self.x1 - self.x0
-
-    @property
-    def height(self) -> float:
-        return self.y1 - self.y0
-
-    @property
-    def center(self) -> tuple[float, float]:
-        return ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
 
 
 @dataclass
@@ -49,8 +27,8 @@ class Primitive:
     """
 
     cell: gdstk.Cell
-    pins: dict[str, list[Shape]]
-    bbox: Box
+    pins: dict[str, list[Rect]]
+    bbox: Rect
     model: str = ""
     params: dict = field(default_factory=dict)
     # least distance from bbox to the inner edge of a surrounding tap ring
@@ -69,14 +47,6 @@ MIM_TAB = 1.0
 RES_RING_GAP = 0.5
 
 
-def snap(value: float) -> float:
-    return round(round(value / r.GRID) * r.GRID, 6)
-
-
-def snap_up(value: float) -> float:
-    return round(math.ceil(value / r.GRID - 1e-6) * r.GRID, 6)
-
-
 def _tag(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p").replace("-", "m")
 
@@ -88,38 +58,35 @@ def _digest(*values) -> str:
 class _Drawing:
     def __init__(self, name: str):
         self.cell = gdstk.Cell(name)
-        self.pins: dict[str, list[Shape]] = {}
-        self.shapes: list[Shape] = []
+        self.pins: dict[str, list[Rect]] = {}
+        self.shapes: list[Rect] = []
 
-    def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> Shape:
+    def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> Rect:
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        shape = Shape(layer, x0, y0, x1, y1)
+        shape = Rect(x0, y0, x1, y1, layer)
         number, datatype = DRAWING[layer]
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
         self.shapes.append(shape)
         return shape
 
-    def grown(self, layer: str, box: Box, margin: float) -> Shape:
-        x0, y0, x1, y1 = box
-        return self.rect(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    def box(self, layer: str, box: Rect) -> Rect:
+        return self.rect(layer, box.x0, box.y0, box.x1, box.y1)
 
-    def pin(self, name: str, shape: Shape, label: bool = True) -> None:
+    def grown(self, layer: str, box: Rect, margin: float) -> Rect:
+        return self.box(layer, box.grown(margin))
+
+    def pin(self, name: str, shape: Rect, label: bool = True) -> None:
         self.pins.setdefault(name, []).append(shape)
         if label and shape.layer in LABEL:
             number, texttype = LABEL[shape.layer]
             self.cell.add(gdstk.Label(name, shape.center, layer=number, texttype=texttype))
 
-    def bbox(self, layers: set[str] | None = None) -> Box:
-        return _span([s for s in self.shapes if layers is None or s.layer in layers])
+    def bbox(self, layers: set[str] | None = None) -> Rect:
+        return Rect.around(s for s in self.shapes if layers is None or s.layer in layers)
 
     def done(self, **extra) -> Primitive:
         return Primitive(self.cell, self.pins, self.bbox(), **extra)
-
-
-def _span(shapes: list[Shape]) -> Box:
-    return (min(s.x0 for s in shapes), min(s.y0 for s in shapes),
-            max(s.x1 for s in shapes), max(s.y1 for s in shapes))
 
 
 def _array(x0: float, x1: float, size: float, space: float, least: int = 1) -> list[float]:
@@ -130,10 +97,9 @@ def _array(x0: float, x1: float, size: float, space: float, least: int = 1) -> l
     return [snap(start + i * (size + space)) for i in range(n)]
 
 
-def _cuts(d: _Drawing, layer: str, size: float, space: float, box: Box) -> list[Shape]:
-    x0, y0, x1, y1 = box
+def _cuts(d: _Drawing, layer: str, size: float, space: float, box: Rect) -> list[Rect]:
     return [d.rect(layer, x, y, x + size, y + size)
-            for x in _array(x0, x1, size, space) for y in _array(y0, y1, size, space)]
+            for x in _array(box.x0, box.x1, size, space) for y in _array(box.y0, box.y1, size, space)]
 
 
 # MOS transistors
@@ -257,17 +223,14 @@ def mosfet(model: str, w: float, l: float, nf: int = 1, dummies: bool | str | No
     d.pin("d", d.rect("met1", min(drains) - half_m1, dbus_y0, max(drains) + half_m1, dbus_y0 + BUS))
 
     # add implant, threshold and oxide layers
-    box = (diff.x0, diff.y0, diff.x1, diff.y1)
-    d.grown("psdm" if spec.channel == "p" else "nsdm", box, r.SDM_ENC_DIFF)
-    lvtn = d.grown("lvtn", box, r.LVTN_ENC_GATE)
+    d.grown("psdm" if spec.channel == "p" else "nsdm", diff, r.SDM_ENC_DIFF)
+    lvtn = d.grown("lvtn", diff, r.LVTN_ENC_GATE)
     if spec.native:
-        d.grown("lvid", box, r.LVID_ENC_GATE)
-        d.grown("hvntm", box, r.HVNTM_ENC_DIFF)
-        d.rect("hvi", *d.bbox())
+        d.grown("lvid", diff, r.LVID_ENC_GATE)
+        d.grown("hvntm", diff, r.HVNTM_ENC_DIFF)
+        d.box("hvi", d.bbox())
     if spec.channel == "p":
-        x0, y0, x1, y1 = d.bbox()
-        m = r.NWELL_ENC_LVTN
-        d.rect("nwell", min(x0, lvtn.x0 - m), min(y0, lvtn.y0 - m), max(x1, lvtn.x1 + m), max(y1, lvtn.y1 + m))
+        d.box("nwell", Rect.around((d.bbox(), lvtn.grown(r.NWELL_ENC_LVTN))))
 
     params = {"w": round(finger * nf, 6), "l": l, "nf": nf, "finger_w": finger, "dummies": tie}
     return d.done(model=PREFIX + model, params=params)
@@ -275,24 +238,24 @@ def mosfet(model: str, w: float, l: float, nf: int = 1, dummies: bool | str | No
 
 # guard rings
 
-def guard_ring(kind: str, inner, gap: float | None = None) -> Primitive:
-    """Tap ring contacted up to met1 (pin ring) around a bbox or a Primitive."""
+def guard_ring(kind: str, inner: Rect | Primitive, gap: float | None = None) -> Primitive:
+    """Tap ring contacted up to met1 (pin ring) around a rectangle or a Primitive."""
     if kind not in ("ptap", "ntap"):
         raise LayoutError(f"guard ring kind must be 'ptap' or 'ntap', got '{kind}'")
     if isinstance(inner, Primitive):
         box, least = inner.bbox, inner.ring_gap
     else:
-        box, least = tuple(inner), RING_GAP
+        box, least = inner, RING_GAP
     gap = max(least, RING_GAP if gap is None else gap)
-    ix0, iy0 = -snap_up(-(box[0] - gap)), -snap_up(-(box[1] - gap))
-    ix1, iy1 = snap_up(box[2] + gap), snap_up(box[3] + gap)
+    ix0, iy0 = -snap_up(-(box.x0 - gap)), -snap_up(-(box.y0 - gap))
+    ix1, iy1 = snap_up(box.x1 + gap), snap_up(box.y1 + gap)
     ox0, oy0, ox1, oy1 = ix0 - RING_TAP, iy0 - RING_TAP, ix1 + RING_TAP, iy1 + RING_TAP
     d = _Drawing(f"ring_{kind}_{_tag(ix1 - ix0)}x{_tag(iy1 - iy0)}_{_digest(ix0, iy0)}")
 
     # draw the tap as four sides overlapping at the corners
-    sides = [(ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1), (ox0, oy0, ix0, oy1), (ix1, oy0, ox1, oy1)]
+    sides = [Rect(ox0, oy0, ox1, iy0), Rect(ox0, iy1, ox1, oy1), Rect(ox0, oy0, ix0, oy1), Rect(ix1, oy0, ox1, oy1)]
     for side in sides:
-        d.rect("tap", *side)
+        d.box("tap", side)
 
     # place licons and mcons along the centre line, corners included
     c0x, c0y = snap((ox0 + ix0) / 2), snap((oy0 + iy0) / 2)
@@ -306,20 +269,20 @@ def guard_ring(kind: str, inner, gap: float | None = None) -> Primitive:
             for y in _array(c0y + half + space, c1y - half - space, size, space, least=0):
                 d.rect(cut, x - half, y, x + half, y + size)
     hm = RING_METAL / 2
-    strips = [(c0x - hm, c0y - hm, c1x + hm, c0y + hm), (c0x - hm, c1y - hm, c1x + hm, c1y + hm),
-              (c0x - hm, c0y - hm, c0x + hm, c1y + hm), (c1x - hm, c0y - hm, c1x + hm, c1y + hm)]
+    strips = [Rect(c0x - hm, c0y - hm, c1x + hm, c0y + hm), Rect(c0x - hm, c1y - hm, c1x + hm, c1y + hm),
+              Rect(c0x - hm, c0y - hm, c0x + hm, c1y + hm), Rect(c1x - hm, c0y - hm, c1x + hm, c1y + hm)]
     for strip in strips:
-        d.rect("li1", *strip)
+        d.box("li1", strip)
     for k, strip in enumerate(strips):
-        d.pin("ring", d.rect("met1", *strip), label=(k == 0))
+        d.pin("ring", d.box("met1", strip), label=(k == 0))
 
     # cover the tap with its implant, and put n taps and everything inside in one n-well
     implant = "psdm" if kind == "ptap" else "nsdm"
     for side in sides:
         d.grown(implant, side, r.SDM_ENC_DIFF)
     if kind == "ntap":
-        d.grown("nwell", (ox0, oy0, ox1, oy1), r.NWELL_ENC_NTAP)
-    return d.done(params={"kind": kind, "inner": (ix0, iy0, ix1, iy1)})
+        d.grown("nwell", Rect(ox0, oy0, ox1, oy1), r.NWELL_ENC_NTAP)
+    return d.done(params={"kind": kind, "inner": Rect(ix0, iy0, ix1, iy1)})
 
 
 # precision resistor
@@ -339,7 +302,7 @@ def _check_res_length(length: float) -> float:
     return snap(length)
 
 
-def _res_unit(d: _Drawing, x: float, width: float, length: float) -> tuple[Shape, Shape]:
+def _res_unit(d: _Drawing, x: float, width: float, length: float) -> tuple[Rect, Rect]:
     """Draw one resistor with its poly starting at (x, 0) and return the met1 heads (p, n)."""
     head = r.PRES_LICON_LENGTH + r.LICON_POLY_ENC_ONE
     d.rect("poly", x, 0, x + width, 2 * head + length)
@@ -351,22 +314,20 @@ def _res_unit(d: _Drawing, x: float, width: float, length: float) -> tuple[Shape
         for sx in slots:
             d.rect("licon1", sx, y0, sx + r.PRES_LICON_WIDTH, y0 + r.PRES_LICON_LENGTH)
         e = r.LI_ENC_LICON_ONE
-        box = (slots[0] - e, y0 - e, slots[-1] + r.PRES_LICON_WIDTH + e, y0 + r.PRES_LICON_LENGTH + e)
-        d.rect("li1", *box)
-        e = r.MET1_ENC_MCON_ONE
-        _cuts(d, "mcon", r.MCON, r.MCON_SPACE, (box[0] + e, box[1] + e, box[2] - e, box[3] - e))
-        heads.append(d.rect("met1", *box))
+        box = Rect(slots[0] - e, y0 - e, slots[-1] + r.PRES_LICON_WIDTH + e, y0 + r.PRES_LICON_LENGTH + e)
+        d.box("li1", box)
+        _cuts(d, "mcon", r.MCON, r.MCON_SPACE, box.grown(-r.MET1_ENC_MCON_ONE))
+        heads.append(d.box("met1", box))
     return heads[1], heads[0]
 
 
-def _res_layers(d: _Drawing, box: Box) -> None:
+def _res_layers(d: _Drawing, box: Rect) -> None:
     d.grown("npc", box, r.NPC_ENC_PRES)
     d.grown("psdm", box, r.PSDM_ENC_PRES)
-    x0, y0, x1, y1 = box
     m = r.URPM_ENC_PRES
-    extra_x = snap_up(max(0.0, (r.URPM_WIDTH - (x1 - x0 + 2 * m)) / 2))
-    extra_y = snap_up(max(0.0, (r.URPM_WIDTH - (y1 - y0 + 2 * m)) / 2))
-    d.rect("urpm", x0 - m - extra_x, y0 - m - extra_y, x1 + m + extra_x, y1 + m + extra_y)
+    extra_x = snap_up(max(0.0, (r.URPM_WIDTH - (box.width + 2 * m)) / 2))
+    extra_y = snap_up(max(0.0, (r.URPM_WIDTH - (box.height + 2 * m)) / 2))
+    d.rect("urpm", box.x0 - m - extra_x, box.y0 - m - extra_y, box.x1 + m + extra_x, box.y1 + m + extra_y)
 
 
 def _res_pitch(width: float) -> float:
@@ -423,12 +384,11 @@ def mim_cap(w: float, l: float) -> Primitive:
     e = r.MET3_ENC_CAPM
     d.rect("met3", -e - MIM_TAB, -e, w + e, l + e)
     capm = d.rect("capm", 0, 0, w, l)
-    m = r.CAPM_ENC_VIA3
-    _cuts(d, "via3", r.VIA3, r.VIA3_SPACE, (m, m, w - m, l - m))
-    d.pin("top", d.rect("met4", capm.x0, capm.y0, capm.x1, capm.y1))
+    _cuts(d, "via3", r.VIA3, r.VIA3_SPACE, capm.grown(-r.CAPM_ENC_VIA3))
+    d.pin("top", d.box("met4", capm))
 
     # label the tab, which holds no capm
-    tab = Shape("met3", snap(-e - MIM_TAB), snap(-e), snap(-e), snap(l + e))
+    tab = Rect(snap(-e - MIM_TAB), snap(-e), snap(-e), snap(l + e), "met3")
     d.pin("bottom", tab)
     return d.done(model=PREFIX + CAPACITOR, params={"w": w, "l": l}, ring_gap=0.0)
 
@@ -442,26 +402,24 @@ _MIN_AREA = {"li1": r.LI_AREA, "met1": r.MET1_AREA, "met2": r.MET2_AREA, "met3":
              "met4": r.MET4_AREA}
 
 
-def _fit(box: Box, need: float) -> Box:
-    x0, y0, x1, y1 = box
-    gx = snap_up(max(0.0, need - (x1 - x0)) / 2)
-    gy = snap_up(max(0.0, need - (y1 - y0)) / 2)
-    return (x0 - gx, y0 - gy, x1 + gx, y1 + gy)
+def _fit(box: Rect, need: float) -> Rect:
+    gx = snap_up(max(0.0, need - box.width) / 2)
+    gy = snap_up(max(0.0, need - box.height) / 2)
+    return Rect(box.x0 - gx, box.y0 - gy, box.x1 + gx, box.y1 + gy)
 
 
-def _with_area(box: Box, area: float) -> Box:
-    x0, y0, x1, y1 = box
-    w, h = x1 - x0, y1 - y0
+def _with_area(box: Rect, area: float) -> Rect:
+    w, h = box.width, box.height
     if w * h >= area + 1e-9:
         return box
     if w >= h:
         grow = snap_up((area / h - w) / 2 + r.GRID)
-        return (x0 - grow, y0, x1 + grow, y1)
+        return Rect(box.x0 - grow, box.y0, box.x1 + grow, box.y1)
     grow = snap_up((area / w - h) / 2 + r.GRID)
-    return (x0, y0 - grow, x1, y1 + grow)
+    return Rect(box.x0, box.y0 - grow, box.x1, box.y1 + grow)
 
 
-def via_stack(from_layer: str, to_layer: str, rect) -> Primitive:
+def via_stack(from_layer: str, to_layer: str, rect: Rect) -> Primitive:
     """Cut arrays joining from_layer (diff, tap, poly, li1 to met3) to to_layer (up to met4) over rect.
 
     The shapes are drawn where rect lies and grow about its centre when it is too small for one cut.
@@ -474,8 +432,7 @@ def via_stack(from_layer: str, to_layer: str, rect) -> Primitive:
     stop = STACK.index(to_layer)
     if stop <= start and from_layer not in bottom_layers:
         raise LayoutError(f"via stack {from_layer} to {to_layer}: the top layer must be above the bottom one")
-    x0, y0, x1, y1 = (snap(v) for v in rect)
-    box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    box = Rect(snap(rect.x0), snap(rect.y0), snap(rect.x1), snap(rect.y1))
     levels = STACK[start:stop + 1]
     cuts = [(CUT_ABOVE[layer], *r.CUT_RULES[CUT_ABOVE[layer]]) for layer in levels[:-1]]
     if from_layer in bottom_layers:
@@ -484,32 +441,33 @@ def via_stack(from_layer: str, to_layer: str, rect) -> Primitive:
     # size one box for every layer to hold a cut of each kind
     need = max([size + 2 * max(low, high) for _, size, _, low, high in cuts] + [_MIN_WIDTH[x] for x in levels])
     box = _fit(box, need)
-    d = _Drawing(f"via_{from_layer}_{to_layer}_{_tag(box[2] - box[0])}x{_tag(box[3] - box[1])}_{_digest(*box)}")
+    name = f"via_{from_layer}_{to_layer}_{_tag(box.width)}x{_tag(box.height)}"
+    d = _Drawing(f"{name}_{_digest(box.x0, box.y0, box.x1, box.y1)}")
 
     # draw the landing shapes, then the cuts
     if from_layer in bottom_layers:
-        d.pin(from_layer, d.rect(from_layer, *box), label=False)
+        d.pin(from_layer, d.box(from_layer, box), label=False)
     for layer in levels:
-        shape = d.rect(layer, *_with_area(box, _MIN_AREA[layer]))
+        shape = d.box(layer, _with_area(box, _MIN_AREA[layer]))
         if layer in (from_layer, to_layer):
             d.pin(layer, shape, label=False)
     for cut, size, space, low, high in cuts:
-        m = max(low, high)
-        placed = _cuts(d, cut, size, space, (box[0] + m, box[1] + m, box[2] - m, box[3] - m))
+        placed = _cuts(d, cut, size, space, box.grown(-max(low, high)))
         if cut == "licon1" and from_layer == "poly":
-            d.grown("npc", _span(placed), r.NPC_ENC_POLY_LICON)
+            d.grown("npc", Rect.around(placed), r.NPC_ENC_POLY_LICON)
     return d.done()
 
 
-def wire(layer: str, points, width: float | None = None) -> Primitive:
-    """Manhattan wire through points with the given width, or one rectangle (x0, y0, x1, y1); pin wire."""
+def wire(layer: str, points: Rect | list[tuple[float, float]], width: float | None = None) -> Primitive:
+    """Manhattan wire through points with the given width, or one rectangle; pin wire."""
     if layer not in DRAWING:
         raise LayoutError(f"unknown layer '{layer}'")
+    if isinstance(points, Rect):
+        d = _Drawing(f"wire_{layer}_{_digest(points.x0, points.y0, points.x1, points.y1, None)}")
+        d.pin("wire", d.box(layer, points), label=False)
+        return d.done()
     points = list(points)
     d = _Drawing(f"wire_{layer}_{_digest(points, width)}")
-    if len(points) == 4 and all(isinstance(v, (int, float)) for v in points):
-        d.pin("wire", d.rect(layer, *points), label=False)
-        return d.done()
     if width is None or len(points) < 2:
         raise LayoutError("a wire needs two or more points and a width")
     half = width / 2

@@ -10,7 +10,8 @@ import gdstk
 
 from . import layers
 from . import rules as r
-from .place import Placement, snap
+from .geometry import Rect, snap, snap_up
+from .place import Placement
 
 UP, DOWN = "up", "down"
 
@@ -25,31 +26,6 @@ class ConnectivityError(RuntimeError):
         self.shorts = shorts
         lines = [f"open: {m}" for m in opens] + [f"short: {m}" for m in shorts]
         super().__init__("connectivity check failed\n  " + "\n  ".join(lines))
-
-
-@dataclass(frozen=True)
-class Rect:
-    layer: str
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-
-    @staticmethod
-    def of(shape) -> "Rect":
-        return Rect(shape.layer, min(shape.x0, shape.x1), min(shape.y0, shape.y1),
-                    max(shape.x0, shape.x1), max(shape.y0, shape.y1))
-
-    def moved(self, dx: float, dy: float) -> "Rect":
-        return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
-    @property
-    def width(self) -> float:
-        return self.x1 - self.x0
-
-    @property
-    def height(self) -> float:
-        return self.y1 - self.y0
 
 
 @dataclass(frozen=True)
@@ -131,20 +107,10 @@ def layer_names() -> dict[tuple[int, int], str]:
     return names
 
 
-@dataclass
-class _Shape:
-    layer: str
-    box: tuple[float, float, float, float]
-    points: object = None
-
-    @property
-    def is_rect(self) -> bool:
-        return self.points is None
-
-
-def _shapes_of(cell: gdstk.Cell) -> list[_Shape]:
+def _shapes_of(cell: gdstk.Cell) -> tuple[list[Rect], dict[int, gdstk.Polygon]]:
+    """Bounding rectangles of the conductor and cut polygons, and the polygons that are no rectangle."""
     names = layer_names()
-    shapes = []
+    shapes, outlines = [], {}
     for polygon in cell.get_polygons():
         name = names.get((polygon.layer, polygon.datatype))
         if name is None:
@@ -154,33 +120,14 @@ def _shapes_of(cell: gdstk.Cell) -> list[_Shape]:
         rect = len(points) == 4 and all(
             abs(points[i][0] - points[(i + 1) % 4][0]) < 1e-9 or abs(points[i][1] - points[(i + 1) % 4][1]) < 1e-9
             for i in range(4))
-        shapes.append(_Shape(name, (x0, y0, x1, y1), None if rect else points))
-    return shapes
+        if not rect:
+            outlines[len(shapes)] = polygon
+        shapes.append(Rect(x0, y0, x1, y1, name))
+    return shapes, outlines
 
 
-def _boxes_meet(a, b, strict: bool) -> bool:
-    eps = 1e-6
-    if strict:
-        return a[0] < b[2] - eps and b[0] < a[2] - eps and a[1] < b[3] - eps and b[1] < a[3] - eps
-    return a[0] <= b[2] + eps and b[0] <= a[2] + eps and a[1] <= b[3] + eps and b[1] <= a[3] + eps
-
-
-def _poly(shape: _Shape) -> gdstk.Polygon:
-    if shape.points is not None:
-        return gdstk.Polygon(shape.points)
-    x0, y0, x1, y1 = shape.box
-    return gdstk.rectangle((x0, y0), (x1, y1))
-
-
-def _shapes_meet(a: _Shape, b: _Shape, strict: bool) -> bool:
-    if not _boxes_meet(a.box, b.box, strict):
-        return False
-    if a.is_rect and b.is_rect:
-        return True
-    if strict:
-        return bool(gdstk.boolean(_poly(a), _poly(b), "and"))
-    grown = gdstk.offset(_poly(a), 1e-4)
-    return bool(gdstk.boolean(grown, _poly(b), "and"))
+def _outline(rect: Rect) -> gdstk.Polygon:
+    return gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1))
 
 
 class _UnionFind:
@@ -204,17 +151,17 @@ class _Grid:
         self.size = size
         self.cells: dict[tuple[str, int, int], list[int]] = defaultdict(list)
 
-    def keys(self, layer: str, box):
+    def keys(self, layer: str, box: Rect):
         s = self.size
-        for i in range(math.floor(box[0] / s), math.floor(box[2] / s) + 1):
-            for j in range(math.floor(box[1] / s), math.floor(box[3] / s) + 1):
+        for i in range(math.floor(box.x0 / s), math.floor(box.x1 / s) + 1):
+            for j in range(math.floor(box.y0 / s), math.floor(box.y1 / s) + 1):
                 yield (layer, i, j)
 
-    def add(self, index: int, layer: str, box):
-        for key in self.keys(layer, box):
+    def add(self, index: int, box: Rect):
+        for key in self.keys(box.layer, box):
             self.cells[key].append(index)
 
-    def near(self, layer: str, box) -> set[int]:
+    def near(self, layer: str, box: Rect) -> set[int]:
         found: set[int] = set()
         for key in self.keys(layer, box):
             found.update(self.cells.get(key, ()))
@@ -225,30 +172,44 @@ class Connectivity:
     """Pieces of connected metal in a flat cell."""
 
     def __init__(self, cell: gdstk.Cell):
-        self.shapes = _shapes_of(cell)
+        self.shapes, self.outlines = _shapes_of(cell)
         self.grid = _Grid()
         for index, shape in enumerate(self.shapes):
-            self.grid.add(index, shape.layer, shape.box)
+            self.grid.add(index, shape)
         self.union = _UnionFind(len(self.shapes))
         self.edges: dict[int, set[int]] = defaultdict(set)
 
         for index, shape in enumerate(self.shapes):
             if shape.layer in CONDUCTORS:
-                for other in self.grid.near(shape.layer, shape.box):
-                    if other > index and _shapes_meet(shape, self.shapes[other], strict=False):
+                for other in self.grid.near(shape.layer, shape):
+                    if other > index and self._meet(shape, other, strict=False, outline=self.outlines.get(index)):
                         self._link(index, other)
             else:
-                for metal in self._cut_targets(shape):
-                    for other in self.grid.near(metal, shape.box):
-                        if _shapes_meet(shape, self.shapes[other], strict=True):
+                for metal in self._cut_targets(index):
+                    for other in self.grid.near(metal, shape):
+                        if self._meet(shape, other, strict=True, outline=self.outlines.get(index)):
                             self._link(index, other)
 
-    def _cut_targets(self, shape: _Shape) -> tuple[str, ...]:
+    def _meet(self, shape: Rect, index: int, strict: bool, outline: gdstk.Polygon | None = None) -> bool:
+        """Whether shape, drawn as outline where that is given, meets the shape of that index."""
+        other = self.shapes[index]
+        if not shape.meets(other, strict):
+            return False
+        if outline is None and index not in self.outlines:
+            return True
+        mine = _outline(shape) if outline is None else outline
+        theirs = self.outlines[index] if index in self.outlines else _outline(other)
+        if strict:
+            return bool(gdstk.boolean(mine, theirs, "and"))
+        return bool(gdstk.boolean(gdstk.offset(mine, 1e-4), theirs, "and"))
+
+    def _cut_targets(self, index: int) -> tuple[str, ...]:
+        shape = self.shapes[index]
         below, above = CUTS[shape.layer]
         if shape.layer == "via3":
             # a via3 on the MIM top plate joins capm to met4, never the met3 bottom plate under it
-            on_plate = any(_shapes_meet(shape, self.shapes[i], strict=True) for i in self.grid.near("capm", shape.box))
-            if on_plate:
+            outline = self.outlines.get(index)
+            if any(self._meet(shape, i, strict=True, outline=outline) for i in self.grid.near("capm", shape)):
                 return ("capm", above)
         return (below, above)
 
@@ -258,8 +219,7 @@ class Connectivity:
         self.edges[b].add(a)
 
     def touching(self, rect: Rect) -> list[int]:
-        probe = _Shape(rect.layer, (rect.x0, rect.y0, rect.x1, rect.y1))
-        return [i for i in self.grid.near(rect.layer, probe.box) if _shapes_meet(probe, self.shapes[i], strict=True)]
+        return [i for i in self.grid.near(rect.layer, rect) if self._meet(rect, i, strict=True)]
 
     def piece(self, index: int) -> int:
         return self.union.find(index)
@@ -282,9 +242,8 @@ class Connectivity:
         return []
 
 
-def _where(shape: _Shape) -> str:
-    x0, y0, x1, y1 = shape.box
-    return f"{shape.layer} ({x0:.3f}, {y0:.3f})-({x1:.3f}, {y1:.3f})"
+def _where(shape: Rect) -> str:
+    return f"{shape.layer} ({shape.x0:.3f}, {shape.y0:.3f})-({shape.x1:.3f}, {shape.y1:.3f})"
 
 
 def check_connectivity(cell: gdstk.Cell, labels: list[Wire]) -> Connectivity:
@@ -385,9 +344,8 @@ class Stub:
 @dataclass
 class Obstacle:
     net: str
-    layer: str
     line: int
-    box: tuple[float, float, float, float]
+    rect: Rect
 
 
 @dataclass
@@ -444,7 +402,7 @@ def via_spots(rect: Rect, direction: str, wiring: Wiring) -> list[tuple[float, f
         reach = via_y + pad if pad else rect.y0 + (rect.y1 - rect.y0) / 2
     step = wiring.candidate_step
     count = int(math.floor((hi - lo) / step + 1e-6)) + 1
-    start = math.ceil(lo / 0.005 - 1e-6) * 0.005
+    start = snap_up(lo)
     spots = []
     for k in range(count):
         x = round(start + k * step, 4)
@@ -506,14 +464,14 @@ class StubTable:
                 return None
         half = self.half_width(candidate.layer)
         for obstacle in self.obstacles:
-            if obstacle.layer != candidate.layer or obstacle.line != candidate.line or obstacle.net == candidate.net:
+            rect = obstacle.rect
+            if rect.layer != candidate.layer or obstacle.line != candidate.line or obstacle.net == candidate.net:
                 continue
-            x0, y0, x1, y1 = obstacle.box
-            if candidate.x + half + space <= x0 or candidate.x - half - space >= x1:
+            if candidate.x + half + space <= rect.x0 or candidate.x - half - space >= rect.x1:
                 continue
-            if candidate.direction == UP and y1 + space <= candidate.reach:
+            if candidate.direction == UP and rect.y1 + space <= candidate.reach:
                 continue
-            if candidate.direction == DOWN and y0 - space >= candidate.reach:
+            if candidate.direction == DOWN and rect.y0 - space >= candidate.reach:
                 continue
             return None
         return orders
@@ -527,10 +485,10 @@ class StubTable:
                 if other.line == candidate.line or other.channel == candidate.channel:
                     found.append(f"stub {other.name} ({other.net}) at x={other.x:.3f}")
         for obstacle in self.obstacles:
-            if obstacle.layer == candidate.layer and obstacle.line == candidate.line and obstacle.net != candidate.net:
-                x0, _, x1, _ = obstacle.box
-                if x0 - pitch < candidate.x < x1 + pitch:
-                    found.append(f"{obstacle.layer} of the device at x={x0:.3f}..{x1:.3f}")
+            rect = obstacle.rect
+            if rect.layer == candidate.layer and obstacle.line == candidate.line and obstacle.net != candidate.net:
+                if rect.x0 - pitch < candidate.x < rect.x1 + pitch:
+                    found.append(f"{rect.layer} of the device at x={rect.x0:.3f}..{rect.x1:.3f}")
         return found
 
     def reaches(self, channel: int, start: str, goal: str, extra) -> bool:
@@ -737,7 +695,7 @@ def draw_wires(plan: Plan, placement: Placement, channel_bottom: list[float], wi
     cuts: dict[tuple[str, str], list[tuple[float, float]]] = defaultdict(list)
 
     def box(net, layer, x0, y0, x1, y1):
-        wires.append(Wire(net, Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1))))
+        wires.append(Wire(net, Rect(snap(x0), snap(y0), snap(x1), snap(y1), layer)))
 
     def square(net, layer, x, y, size):
         # merged stubs of one net would stack their cuts into one odd-sized cut, so keep the first
