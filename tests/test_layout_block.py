@@ -12,8 +12,9 @@ from shivga.layout.block import BlockReport, draw_block
 from shivga.layout.layers import DRAWING
 from shivga.layout.lef import Port, rectangles, supply_port, write_lef
 from shivga.layout.place import Floorplan, Group, PlaceError
+from shivga.layout.connectivity import ConnectivityError, check_connectivity
 from shivga.layout.geometry import Rect
-from shivga.layout.route import ConnectivityError, Wiring, check_connectivity
+from shivga.layout.wiring import Wiring
 from shivga.netlist.circuit import Device, Library, Subckt
 
 PORTS = (Port("INP", "INPUT"), Port("INN", "INPUT"), Port("OUT", "OUTPUT"), supply_port("VDD"),

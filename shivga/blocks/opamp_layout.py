@@ -7,7 +7,7 @@ from pathlib import Path
 from ..layout.block import BlockReport, draw_block
 from ..layout.lef import Port, supply_port, write_lef
 from ..layout.place import Floorplan, Group
-from ..layout.route import Wiring
+from ..layout.wiring import Wiring
 from ..netlist.circuit import Library
 
 PORTS = (Port("INP", "INPUT", "ANALOG"), Port("INN", "INPUT", "ANALOG"), Port("OUTP", "OUTPUT", "ANALOG"),

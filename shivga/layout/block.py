@@ -10,9 +10,11 @@ import gdstk
 from ..netlist.circuit import Library
 from . import layers
 from .geometry import Rect, snap, snap_up
+from .connectivity import Connectivity, check_connectivity
 from .place import Floorplan, Placement, place
-from .route import (DOWN, UP, Connectivity, Obstacle, Option, Plan, RouteError, Target, Wire, Wiring,
-                    channel_heights, check_connectivity, draw_wires, plan_stubs, plan_tracks, track_y, via_spots)
+from .stubs import Obstacle, Option, Target, plan_stubs, via_spots
+from .tracks import channel_heights, draw_wires, plan_tracks, track_y
+from .wiring import DOWN, UP, RouteError, Wire, Wiring
 
 
 @dataclass
