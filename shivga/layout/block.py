@@ -11,7 +11,8 @@ from ..netlist.circuit import Library
 from . import layers
 from .geometry import Rect, snap, snap_up
 from .connectivity import Connectivity, check_connectivity
-from .place import Floorplan, Placement, place
+from .place import Floorplan, place
+from .primitives import guard_ring
 from .stubs import Obstacle, Option, Target, plan_stubs, via_spots
 from .tracks import channel_heights, draw_wires, plan_tracks, track_y
 from .wiring import DOWN, UP, RouteError, Wire, Wiring
@@ -33,11 +34,6 @@ class BlockReport:
     seconds: float = 0.0
     labels: list[Wire] = field(default_factory=list)
     ports: dict[str, Rect] = field(default_factory=dict)
-
-
-def _kit():
-    from . import primitives
-    return primitives
 
 
 # pin shapes of a primitive
@@ -151,29 +147,27 @@ def _bands(ring_primitive, content: Rect) -> tuple[list[Rect], list[Rect]]:
     return bottom, top
 
 
-def _content(placement: Placement, ring, origins: list[float]) -> Rect:
+def _content(ring, origins: list[float]) -> Rect:
     return Rect(ring.x0, origins[ring.first_line], ring.x1, origins[ring.last_line] + ring.height)
 
 
 # main entry
 
 
-def draw_block(library: Library, floorplan: Floorplan, kit=None, wiring: Wiring | None = None,
+def draw_block(library: Library, floorplan: Floorplan, wiring: Wiring | None = None,
                check: bool = True, report: BlockReport | None = None) -> gdstk.Library:
     """Place every device of the library's top cell, route every net and label the ports."""
     started = time.monotonic()
-    kit = kit or _kit()
     wiring = wiring or Wiring()
     top = library.cells[library.top]
     devices = library.flatten()
-    placement = place(devices, floorplan, kit)
+    placement = place(devices, floorplan)
 
     # pins as routing targets in line-local y
     cache: dict = {}
     targets: list[Target] = []
     obstacles: list[Obstacle] = []
     patched: set[Rect] = set()
-    pin_shapes: list[Wire] = []
     for item in placement.items:
         groups = pin_groups(item.primitive, wiring, cache)
         dx, dy = item.offset
@@ -210,8 +204,8 @@ def draw_block(library: Library, floorplan: Floorplan, kit=None, wiring: Wiring 
     for ring in placement.rings:
         content_low = Rect(ring.x0, 0.0, ring.x1, placement.line_height[ring.first_line])
         content_high = Rect(ring.x0, 0.0, ring.x1, ring.height)
-        low, _ = _bands(kit.guard_ring(ring.kind, content_low, gap=ring.gap), content_low)
-        _, high = _bands(kit.guard_ring(ring.kind, content_high, gap=ring.gap), content_high)
+        low, _ = _bands(guard_ring(ring.kind, content_low, gap=ring.gap), content_low)
+        _, high = _bands(guard_ring(ring.kind, content_high, gap=ring.gap), content_high)
         if not low or not high:
             raise RouteError(f"ring of group {ring.group} has no horizontal met1 side to land on")
         options = [Option(ring.first_line, DOWN, low), Option(ring.last_line, UP, high)]
@@ -251,9 +245,8 @@ def draw_block(library: Library, floorplan: Floorplan, kit=None, wiring: Wiring 
 
     ring_stubs = {s.name: s for s in plan.stubs if s.name.endswith(".ring")}
     for ring in placement.rings:
-        content = _content(placement, ring, origins)
-        primitive = kit.guard_ring(ring.kind, content, gap=ring.gap)
-        ring.primitive = primitive
+        content = _content(ring, origins)
+        primitive = guard_ring(ring.kind, content, gap=ring.gap)
         cell.add(gdstk.Reference(primitive.cell))
         low, high = _bands(primitive, content)
         for shape in primitive.pins["ring"]:

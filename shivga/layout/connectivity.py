@@ -184,7 +184,6 @@ def check_connectivity(cell: gdstk.Cell, labels: list[Wire]) -> Connectivity:
     flat.flatten()
     graph = Connectivity(flat)
 
-    owners: dict[int, str] = {}
     net_shapes: dict[str, set[int]] = defaultdict(set)
     unmatched = []
     for wire in labels:
@@ -200,8 +199,6 @@ def check_connectivity(cell: gdstk.Cell, labels: list[Wire]) -> Connectivity:
         for index in indices:
             pieces[graph.piece(index)].append(index)
         pieces_of[net] = pieces
-        for piece in pieces:
-            owners.setdefault(piece, net)
 
     opens = list(unmatched)
     for net, pieces in sorted(pieces_of.items()):

@@ -7,7 +7,7 @@ from typing import Any
 
 from ..kit import MOS_MODELS
 from ..netlist.circuit import Device
-from . import rules
+from . import primitives, rules
 from .geometry import Rect, snap, snap_up
 
 
@@ -95,7 +95,6 @@ class Ring:
     x1: float
     gap: float
     height: float = 0.0
-    primitive: Any = None
 
 
 @dataclass
@@ -108,9 +107,6 @@ class Placement:
     line_top: list[float]
     width: float
     line_origin: list[float] = field(default_factory=list)
-
-    def items_in(self, line: int) -> list[Item]:
-        return [i for i in self.items if i.line == line]
 
 
 # device selection
@@ -178,11 +174,11 @@ def ring_kind(group: Group, devices: list[Device]) -> tuple[str, str]:
 # items of a group, one list per line
 
 
-def mos_items(group: Group, devices: list[Device], body: str, kit) -> list[list[Item]]:
+def mos_items(group: Group, devices: list[Device], body: str) -> list[list[Item]]:
     if not group.pattern:
         line = []
         for d in devices:
-            primitive = kit.mosfet(d.model, d.w, d.l, d.nf)
+            primitive = primitives.mosfet(d.model, d.w, d.l, d.nf)
             nets = dict(zip(("d", "g", "s", "b"), d.terminals))
             line.append(Item(d.name, primitive, nets, group.name))
         return [line]
@@ -210,7 +206,7 @@ def mos_items(group: Group, devices: list[Device], body: str, kit) -> list[list[
             cells = ["*"] + cells + ["*"]
         seen: dict[str, int] = {}
         for position, c in enumerate(cells):
-            primitive = kit.mosfet(model, unit_w, unit_l, unit_nf)
+            primitive = primitives.mosfet(model, unit_w, unit_l, unit_nf)
             if c == "*":
                 nets = {"d": body, "g": body, "s": body, "b": body}
                 name = f"{group.name}_dummy{row_index}_{position}"
@@ -224,7 +220,7 @@ def mos_items(group: Group, devices: list[Device], body: str, kit) -> list[list[
     return lines
 
 
-def resistor_items(group: Group, devices: list[Device], body: str, kit) -> list[list[Item]]:
+def resistor_items(group: Group, devices: list[Device], body: str) -> list[list[Item]]:
     """One string per run of equal-sized units, all in one line.
 
     A unit's ends are swapped where that puts a node shared with the previous
@@ -241,7 +237,7 @@ def resistor_items(group: Group, devices: list[Device], body: str, kit) -> list[
 
     line = []
     for index, run in enumerate(runs):
-        primitive = kit.resistor_string(run[0].w, run[0].l, len(run), dummies=group.dummies)
+        primitive = primitives.resistor_string(run[0].w, run[0].l, len(run), dummies=group.dummies)
         nets = {}
         previous = None
         for k, d in enumerate(run):
@@ -258,22 +254,22 @@ def resistor_items(group: Group, devices: list[Device], body: str, kit) -> list[
     return [line]
 
 
-def cap_items(caps: list[Device], kit) -> list[Item]:
-    return [Item(c.name, kit.mim_cap(c.w, c.l), {"top": c.terminals[0], "bottom": c.terminals[1]}, "capacitors")
+def cap_items(caps: list[Device]) -> list[Item]:
+    return [Item(c.name, primitives.mim_cap(c.w, c.l), {"top": c.terminals[0], "bottom": c.terminals[1]}, "capacitors")
             for c in caps]
 
 
 # placement
 
 
-def ring_margins(kit, kind: str, gap: float) -> tuple[float, float, float, float]:
+def ring_margins(kind: str, gap: float) -> tuple[float, float, float, float]:
     """Extent of a ring past the devices it encloses (left, bottom, right, top)."""
     size = 10.0
-    ring = kit.guard_ring(kind, Rect(0.0, 0.0, size, size), gap=gap).bbox
+    ring = primitives.guard_ring(kind, Rect(0.0, 0.0, size, size), gap=gap).bbox
     return snap_up(-ring.x0), snap_up(-ring.y0), snap_up(ring.x1 - size), snap_up(ring.y1 - size)
 
 
-def place(devices: list[Device], floorplan: Floorplan, kit) -> Placement:
+def place(devices: list[Device], floorplan: Floorplan) -> Placement:
     chosen, caps = group_devices(devices, floorplan)
 
     # build the items of every group
@@ -284,15 +280,15 @@ def place(devices: list[Device], floorplan: Floorplan, kit) -> Placement:
         members = chosen[g.name]
         kind, body = ring_kind(g, members)
         if members[0].kind == "mos":
-            group_lines[g.name] = mos_items(g, members, body, kit)
+            group_lines[g.name] = mos_items(g, members, body)
         else:
             if g.pattern:
                 raise PlaceError(f"group {g.name}: a resistor group takes no pattern")
-            group_lines[g.name] = resistor_items(g, members, body, kit)
+            group_lines[g.name] = resistor_items(g, members, body)
         gap = max([floorplan.ring_clearance] + [getattr(i.primitive, "ring_gap", 0.0)
                                                  for line in group_lines[g.name] for i in line])
         group_ring[g.name] = (kind, body, gap)
-        margins[g.name] = ring_margins(kit, kind, gap)
+        margins[g.name] = ring_margins(kind, gap)
 
     ptap_nets = {net for kind, net, _ in group_ring.values() if kind == "ptap"}
     if len(ptap_nets) > 1:
@@ -345,7 +341,7 @@ def place(devices: list[Device], floorplan: Floorplan, kit) -> Placement:
             line_heights.append(0.0)
             line_kind.append("cap")
             x = floorplan.capacitor_halo
-            for item in cap_items(caps[start:start + columns], kit):
+            for item in cap_items(caps[start:start + columns]):
                 item.line = line_index
                 item.x = snap(x)
                 item.y = 0.0

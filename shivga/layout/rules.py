@@ -13,48 +13,29 @@ from ..kit import RESISTOR_WIDTHS
 GRID = 0.005
 
 # diffusion and tap
-DIFF_WIDTH = 0.15  # difftap.1
 FET_WIDTH_MIN = 0.42  # difftap.2
-DIFF_SPACE = 0.27  # difftap.3
-MV_DIFF_WIDTH = 0.29  # hvdifftap.14
-MV_DIFF_SPACE = 0.30  # hvdifftap.15a
-NWELL_ENC_PDIFF = 0.18  # difftap.8
-NWELL_SPACE_NDIFF = 0.34  # difftap.9
 NWELL_ENC_NTAP = 0.18  # difftap.10
-NWELL_SPACE_PTAP = 0.13  # difftap.11
-NWELL_WIDTH = 0.84  # nwell.1
 NWELL_SPACE = 1.27  # nwell.2a
 
 # poly
-POLY_WIDTH = 0.15  # poly.1a
-POLY_SPACE = 0.21  # poly.2
-POLY_SPACE_DIFF = 0.075  # poly.4
-POLY_SPACE_TAP = 0.055  # poly.5
-DIFF_EXT_GATE = 0.25  # poly.7
 POLY_ENDCAP = 0.13  # poly.8
 MV_POLY_ENDCAP = 0.16  # hv.poly.6a, used for the thick-oxide gates as well
-PRES_SPACE_POLY = 0.48  # poly.9, also to diff and tap
 
 # licon
 LICON = 0.17  # licon.1
 LICON_SPACE = 0.17  # licon.2
-LICON_DIFF_ENC = 0.04  # licon.5a
 LICON_DIFF_ENC_ONE = 0.06  # licon.5c
 LICON_TAP_ENC_ONE = 0.12  # licon.7
 LICON_POLY_ENC = 0.05  # licon.8
 LICON_POLY_ENC_ONE = 0.08  # licon.8a
 PSDM_SPACE_POLY_LICON = 0.11  # licon.9
 LICON_GATE_SPACE = 0.055  # licon.11
-NPC_SPACE_DIFF_LICON = 0.09  # licon.13
 POLY_LICON_DIFF_SPACE = 0.19  # licon.14
 NPC_ENC_POLY_LICON = 0.10  # licon.15
-NPC_WIDTH = 0.27  # npc.1
-NPC_SPACE = 0.27  # npc.2
 
 # precision resistor contacts
 PRES_LICON_WIDTH = 0.19  # licon.1b
 PRES_LICON_LENGTH = 2.00  # licon.1c
-PRES_LICON_SPACE = 0.35  # licon.2b
 PRES_LICON_SPACE_LONG = 0.51  # licon.2c
 # Magic's cifoutput spaces the slots by 0.52 to meet the contact count of rpm.1g to rpm.1k
 PRES_LICON_PITCH_SPACE = 0.52
@@ -62,7 +43,6 @@ PRES_LICON_COUNT = dict(zip(RESISTOR_WIDTHS, (1, 1, 2, 4, 8)))  # rpm.1g to rpm.
 
 # local interconnect and metals
 LI_WIDTH = 0.17  # li.1
-LI_SPACE = 0.17  # li.3
 LI_ENC_LICON_ONE = 0.08  # li.5
 LI_AREA = 0.0561  # li.6
 MCON = 0.17  # ct.1
@@ -97,7 +77,6 @@ MET4_ENC_VIA3 = 0.065  # m4.3
 MET4_WIDTH = 0.30  # m4.1
 MET4_SPACE = 0.30  # m4.2
 MET4_AREA = 0.24  # m4.4a
-WIDE_METAL = 3.0  # m1.3ab to m4.5ab apply above this width
 
 
 class CutRule(NamedTuple):
@@ -116,22 +95,10 @@ CUT_RULES = {
 }
 
 # implants and markers
-SDM_WIDTH = 0.38  # nsd.1, psd.1
-SDM_SPACE = 0.38  # nsd.2, psd.2
 SDM_ENC_DIFF = 0.125  # nsd.5a, psd.5a, nsd.5b, psd.5b
-SDM_SPACE_OPPOSITE = 0.13  # nsd.7, psd.7
-LVTN_WIDTH = 0.38  # lvtn.1a
-LVTN_SPACE = 0.38  # lvtn.2
 LVTN_ENC_GATE = 0.18  # lvtn.4b
 NWELL_ENC_LVTN = 0.38  # lvtn.10
-HVI_WIDTH = 0.60  # hvi.1
-HVI_SPACE = 0.70  # hvi.2a
-HVI_ENC_DIFF = 0.18  # hvdifftap.22
-HVI_SPACE_LV_DIFF = 0.18  # hvdifftap.23
-HVNTM_WIDTH = 0.70  # hvntm.1
-HVNTM_SPACE = 0.70  # hvntm.2
 HVNTM_ENC_DIFF = 0.185  # hvntm.3
-HVNTM_SPACE_PTAP = 0.185  # hvntm.6a
 LVID_ENC_GATE = 0.10  # Magic cifoutput grows LVID from the native gate by this
 
 # precision resistor (res_xhigh_po)
@@ -140,23 +107,10 @@ URPM_SPACE = 0.84  # urpm.2
 URPM_ENC_PRES = 0.20  # rpm.3
 PSDM_ENC_PRES = 0.11  # rpm.4
 NPC_ENC_PRES = 0.095  # rpm.5
-URPM_SPACE_NSDM = 0.20  # rpm.6
-URPM_SPACE_POLY = 0.20  # rpm.7
 PRES_SPACE = 0.21  # Magic: poly.2 between precision resistors
 # Magic reads the head as poly outside poly.res grown back by this, and reports l with it added
 PRES_HEAD_OVERLAP = 0.08
-PRES_HEAD = 2.16  # Magic: licon.1c + li.5, contact head length
 
 # MIM capacitor (cap_mim_m3_1)
-CAPM_WIDTH = 1.0  # capm.1
-CAPM_SPACE = 0.84  # capm.2a
-MIM_PLATE_SPACE = 1.2  # capm.2b
 MET3_ENC_CAPM = 0.14  # capm.3
 CAPM_ENC_VIA3 = 0.14  # capm.4
-CAPM_SPACE_VIA3 = 0.14  # capm.5
-CAPM_SPACE_MET3 = 0.50  # capm.11
-# Magic: capm.11 counted from the top plate to unrelated metal3
-MIM_SPACE_MET3 = 1.34
-
-# latch-up
-TAP_REACH = 15.0  # LU.2, LU.3

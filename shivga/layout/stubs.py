@@ -65,7 +65,6 @@ class Plan:
     tracks: dict[tuple[str, int], tuple[int, float, float]] = field(default_factory=dict)
     track_count: dict[int, int] = field(default_factory=dict)
     trunks: dict[str, float] = field(default_factory=dict)
-    trunk_width: float = 0.0
     orders: dict[int, set[tuple[str, str]]] = field(default_factory=dict)
 
 

@@ -40,7 +40,6 @@ def plan_tracks(plan: Plan, wiring: Wiring, left_edge: float) -> None:
         held[column_of[net]].append(net)
     for net, k in column_of.items():
         plan.trunks[net] = snap(left_edge - wiring.trunk_clearance - (len(columns) - 1 - k) * wiring.trunk_pitch)
-    plan.trunk_width = (len(columns) - 1) * wiring.trunk_pitch + wiring.trunk_clearance if columns else 0.0
 
     extent = wiring.via3 / 2 + wiring.via3_met3_end_enclosure + 0.05
     segments: dict[int, list[tuple[float, float, str]]] = defaultdict(list)

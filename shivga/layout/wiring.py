@@ -32,7 +32,6 @@ class Wiring:
     via2_met2_enclosure: float = r.MET2_ENC_VIA2
     via2_met2_end_enclosure: float = r.MET2_ENC_VIA2_ONE
     via2_met3_enclosure: float = r.MET3_ENC_VIA2
-    via3_met3_enclosure: float = r.MET3_ENC_VIA3
     via3_met3_end_enclosure: float = r.MET3_ENC_VIA3_ONE
     via3_met4_enclosure: float = r.MET4_ENC_VIA3
     met1_space: float = r.MET1_SPACE
