@@ -68,15 +68,15 @@ def _clear(patch: Rect, graph: Connectivity, space: float) -> bool:
     return True
 
 
-def pin_groups(primitive, wiring: Wiring, cache: dict) -> dict[str, list[list[tuple[Rect, bool]]]]:
+def pin_groups(primitive, wiring: Wiring, known: dict) -> dict[str, list[list[tuple[Rect, bool]]]]:
     """Shapes of every pin split where the primitive does not join them itself.
 
     A met1 shape too small for a via1 is replaced by a grown landing where that
     keeps the metal spacing; the flag marks such landings, which the router draws.
     """
     key = id(primitive.cell)
-    if key in cache:
-        return cache[key]
+    if key in known:
+        return known[key]
     flat = primitive.cell.copy(primitive.cell.name + "_pins")
     flat.flatten()
     graph = Connectivity(flat)
@@ -93,7 +93,7 @@ def pin_groups(primitive, wiring: Wiring, cache: dict) -> dict[str, list[list[tu
                     landed = (patch, True)
             by_piece.setdefault(piece, []).append(landed)
         groups[pin] = list(by_piece.values())
-    cache[key] = groups
+    known[key] = groups
     return groups
 
 
@@ -164,12 +164,12 @@ def draw_block(library: Library, floorplan: Floorplan, wiring: Wiring | None = N
     placement = place(devices, floorplan)
 
     # pins as routing targets in line-local y
-    cache: dict = {}
+    groups_of_cell: dict = {}
     targets: list[Target] = []
     obstacles: list[Obstacle] = []
     patched: set[Rect] = set()
     for item in placement.items:
-        groups = pin_groups(item.primitive, wiring, cache)
+        groups = pin_groups(item.primitive, wiring, groups_of_cell)
         dx, dy = item.offset
         pin_nets = []
         pieces_of_item = []
@@ -238,7 +238,7 @@ def draw_block(library: Library, floorplan: Floorplan, wiring: Wiring | None = N
     labels: list[Wire] = []
     for item in placement.items:
         dx, dy = item.offset
-        for pin, pieces in cache[id(item.primitive.cell)].items():
+        for pin, pieces in groups_of_cell[id(item.primitive.cell)].items():
             for piece in pieces:
                 for rect, _ in piece:
                     labels.append(Wire(item.nets[pin], rect.moved(dx, origins[item.line] + dy)))

@@ -128,9 +128,9 @@ def mosfet(model: str, w: float, l: float, nf: int = 1, dummies: bool | str | No
     "b" for end dummies on their own pin b, to be tied to the bulk.
     """
     model = model.removeprefix(PREFIX)
-    spec, nf, tie, finger, l = _mos_checks(model, w, l, nf, dummies)
+    mos, nf, tie, finger, l = _mos_checks(model, w, l, nf, dummies)
     d = _Drawing(f"{model}_w{_tag(finger * nf)}_l{_tag(l)}_nf{nf}" + (f"_d{tie}" if tie else ""))
-    endcap = r.MV_POLY_ENDCAP if spec.native else r.POLY_ENDCAP
+    endcap = r.MV_POLY_ENDCAP if mos.native else r.POLY_ENDCAP
     half_li = r.LICON / 2
     half_m1 = r.MCON / 2 + r.MET1_ENC_MCON
 
@@ -223,13 +223,13 @@ def mosfet(model: str, w: float, l: float, nf: int = 1, dummies: bool | str | No
     d.pin("d", d.rect("met1", min(drains) - half_m1, dbus_y0, max(drains) + half_m1, dbus_y0 + BUS))
 
     # add implant, threshold and oxide layers
-    d.grown("psdm" if spec.channel == "p" else "nsdm", diff, r.SDM_ENC_DIFF)
+    d.grown("psdm" if mos.channel == "p" else "nsdm", diff, r.SDM_ENC_DIFF)
     lvtn = d.grown("lvtn", diff, r.LVTN_ENC_GATE)
-    if spec.native:
+    if mos.native:
         d.grown("lvid", diff, r.LVID_ENC_GATE)
         d.grown("hvntm", diff, r.HVNTM_ENC_DIFF)
         d.box("hvi", d.bbox())
-    if spec.channel == "p":
+    if mos.channel == "p":
         d.box("nwell", Rect.around((d.bbox(), lvtn.grown(r.NWELL_ENC_LVTN))))
 
     params = {"w": round(finger * nf, 6), "l": l, "nf": nf, "finger_w": finger, "dummies": tie}
