@@ -3,7 +3,7 @@ PYTHON ?= python3
 WORKERS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all tables views check test signoff crossing clean
+.PHONY: all tables views check test signoff crossing gallery clean
 
 all: views
 
@@ -31,6 +31,10 @@ crossing: views
 	@echo "make: crossing starts at $$(date +%s)"
 	signoff run -j $(WORKERS) signoff/opamp_crossing.toml
 	@echo "make: crossing ends at $$(date +%s)"
+
+# Primitives that no block uses yet, for signoff run signoff/primitives.toml --only drc,lvs
+gallery:
+	$(PYTHON) -m shivga.layout.gallery --out $(BUILD)/gallery
 
 check: test signoff
 

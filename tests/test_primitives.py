@@ -2,11 +2,13 @@
 
 from __future__ import annotations
 
+import gdstk
 import pytest
 
+from shivga.layout import gallery
 from shivga.layout import primitives as prim
 from shivga.layout.geometry import Rect
-from shivga.layout.layers import DRAWING
+from shivga.layout.layers import DRAWING, LABEL
 from shivga.layout.primitives import LayoutError
 
 CASES = {
@@ -90,3 +92,19 @@ def test_pin_names():
     assert set(ring.pins) == {"ring"} and all(s.layer == "met1" for s in ring.pins["ring"])
     stack = prim.via_stack("li1", "met4", Rect(0, 0, 0.5, 0.5))
     assert set(stack.pins) == {"li1", "met4"}
+
+
+def test_gallery_labels_every_port(tmp_path):
+    for exhibit in gallery.exhibits():
+        gds, spice = gallery.write_exhibit(exhibit, tmp_path)
+        cell = gdstk.read_gds(gds).top_level()[0]
+        labels = sorted(label.text for label in cell.labels)
+        header = next(line for line in spice.read_text().splitlines() if line.startswith(".subckt"))
+        print(f"{exhibit.name}: ports {', '.join(labels)}, {len(exhibit.devices)} devices")
+        assert cell.name == exhibit.name
+        assert labels == sorted(header.split()[2:])
+        metal_of = {purpose: name for name, purpose in LABEL.items()}
+        for label in cell.labels:
+            drawing = DRAWING[metal_of[(label.layer, label.texttype)]]
+            under = [p for p in cell.polygons if (p.layer, p.datatype) == drawing and p.contain(label.origin)]
+            assert under, f"{exhibit.name}: label {label.text} lies on no metal"

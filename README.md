@@ -15,6 +15,8 @@ make check
 
 `make` builds every gm/ID table, netlist, GDS and LEF from source on the default kit (SKY130) into build/. `make check` runs the tests and then `signoff run signoff/opamp.toml`. The project needs the machine's sign-off command `signoff`, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI prints.
 
+Each block's sign-off judges the layout primitives that the block uses. The primitives that no block uses yet are judged apart: run `make gallery` and then `signoff run signoff/primitives.toml --only drc,lvs`. This gallery is not part of `make check` or CI.
+
 ## Commands
 
 | Command | What it does |
@@ -24,6 +26,7 @@ make check
 | `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys; an unknown or garbled key stops the build before anything is written |
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
 | `make crossing` | Runs the corner crossing of the op-amp block (signoff/opamp_crossing.toml) over 15 process and passive settings, 0, 27 and 85 C and 1.08, 1.2 and 1.32 V. It takes about half an hour on 8 cores and is not part of `make check` or CI; doc/crossing.rst gives its figures |
+| `make gallery` | Writes one cell and its schematic into build/gallery/ for each primitive that no block uses yet: the native switch, transistors with end dummies, a single resistor, via stacks and wires |
 
 ## Layout of the repository
 
