@@ -63,7 +63,7 @@ def _build(args) -> int:
     # and at every point of the corner crossing and of the specification, by its settings
     points = {(c.process, c.res, c.cap, c.temp, c.vdd) for c in specified}
     points |= {(process, passive, passive, temp, vdd) for process in kit.processes
-               for passive in ("typical", "low", "high") for temp in kit.temperatures for vdd in CROSSING_SUPPLIES}
+               for passive in kit.passives for temp in kit.temperatures for vdd in CROSSING_SUPPLIES}
     corners["points"] = []
     for process, res, cap, temp, vdd in sorted(points):
         figures = predict(tables, design.size, spec, resistors, process, temp, res, vdd, process, cap=cap)

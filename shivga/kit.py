@@ -9,6 +9,7 @@ from pathlib import Path
 # SKY130 devices, named without the library prefix
 PREFIX = "sky130_fd_pr__"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typical", "low", "high")
 TEMPERATURES = (0.0, 27.0, 85.0)
 
 
@@ -31,6 +32,7 @@ MOS_MODELS = {model.name: model for model in (NFET, PFET, NATIVE)}
 RESISTOR = "res_xhigh_po"
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 CAPACITOR = "cap_mim_m3_1"
+CAPACITOR_MIN_SIDE = 2.0
 
 
 class KitError(ValueError):
@@ -66,6 +68,7 @@ class Kit:
     pdk_root: Path
     model_lib: Path
     processes: tuple[str, ...] = PROCESSES
+    passives: tuple[str, ...] = PASSIVES
     temperatures: tuple[float, ...] = TEMPERATURES
     nfet: str = PREFIX + NFET.name
     pfet: str = PREFIX + PFET.name

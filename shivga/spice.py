@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import Corner, Kit
+from .kit import PASSIVES, Corner, Kit
 
 
 class SimulationError(RuntimeError):
@@ -22,7 +22,7 @@ def corner_header(kit: Kit, process: str, temp: float, res: str = "typical",
     if process not in kit.processes:
         raise SimulationError(f"unknown process corner '{process}'")
     for kind, value in (("res", res), ("cap", cap)):
-        if value not in ("typical", "high", "low"):
+        if value not in PASSIVES:
             raise SimulationError(f"unknown {kind} corner '{value}'")
     base = kit.model_lib.parent
     res_file = {"typical": "nom", "high": "high", "low": "low"}[res]

@@ -8,15 +8,12 @@ from dataclasses import dataclass, field, replace
 from ..blocks.opamp import CmfbSize, OpampSize
 from ..blocks.parts import Mos, ResistorUnit
 from ..gmid import Tables
-from ..kit import PROCESSES
+from ..kit import PASSIVES, PROCESSES
 from . import headroom, passives
 
 
 class SizingError(ValueError):
     pass
-
-
-PASSIVES = ("typical", "low", "high")
 
 
 def _nb_copy(n, bias, device: Mos, ib: float, vds: float = 0.3) -> float:

@@ -6,7 +6,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..kit import Kit
+from ..kit import CAPACITOR_MIN_SIDE, PASSIVES, Kit
 from ..spice import corner_header, run
 
 # model card of res_xhigh_po, which ngspice drops (see the bias budget)
@@ -47,7 +47,7 @@ def mim_value(w: float, l: float, corner: str = "typical") -> float:
 def mim_side(capacitance: float, corner: str = "typical") -> float:
     """Side in um of the square MIM of this capacitance, on a 10 nm grid."""
     side = (capacitance / MIM_CA[corner]) ** 0.5 - MIM_DW[corner]
-    return round(max(side, 2.0), 2)
+    return round(max(side, CAPACITOR_MIN_SIDE), 2)
 
 
 def drift_factor(temp: float) -> float:
@@ -64,7 +64,7 @@ def characterise(kit: Kit, folder: Path) -> dict[str, ResistorModel]:
         return {c: ResistorModel(c, {float(k): v for k, v in d["per_um"].items()},
                                  {float(k): v for k, v in d["head"].items()}) for c, d in data.items()}
     models = {}
-    for corner in ("typical", "high", "low"):
+    for corner in PASSIVES:
         lines = ["* res_xhigh_po fit", corner_header(kit, "tt", 27, corner, corner)]
         probes = []
         for i, width in enumerate(kit.resistor_widths):

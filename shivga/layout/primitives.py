@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ..kit import (CAPACITOR, MOS_MODELS, PREFIX, RESISTOR, RESISTOR_WIDTHS, KitError, resistor_model,
-                   resistor_width)
+from ..kit import (CAPACITOR, CAPACITOR_MIN_SIDE, MOS_MODELS, PREFIX, RESISTOR, RESISTOR_WIDTHS, KitError,
+                   resistor_model, resistor_width)
 from . import rules as r
 from .geometry import Rect, snap, snap_up
 from .layers import CUT_ABOVE, DRAWING, LABEL, STACK
@@ -41,7 +41,6 @@ RING_METAL = r.LICON + 2 * r.LI_ENC_LICON_ONE
 BUS = 0.3
 BUS_GAP = 0.2
 GATE_PAD = r.MCON + 2 * 0.09
-MIM_MIN = 2.0
 MIM_TAB = 1.0
 # Leave room past urpm for poly.9 to the ring tap and for psdm.2 between the two p+ implants.
 RES_RING_GAP = 0.5
@@ -376,8 +375,8 @@ def resistor_string(width: float, length: float, count: int, dummies: bool = Tru
 def mim_cap(w: float, l: float) -> Primitive:
     """cap_mim_m3_1 of capm w by l, pin top on met4 and pin bottom on the met3 tab at the left."""
     w, l = snap(w), snap(l)
-    if w < MIM_MIN or l < MIM_MIN:
-        raise LayoutError(f"{CAPACITOR} {w} x {l} um: both sides must be at least {MIM_MIN} um")
+    if w < CAPACITOR_MIN_SIDE or l < CAPACITOR_MIN_SIDE:
+        raise LayoutError(f"{CAPACITOR} {w} x {l} um: both sides must be at least {CAPACITOR_MIN_SIDE} um")
     d = _Drawing(f"{CAPACITOR}_w{_tag(w)}_l{_tag(l)}")
 
     # draw the bottom plate with a tab, the capm, the via3 array and the top plate
