@@ -20,15 +20,13 @@ class ConnectivityError(RuntimeError):
         super().__init__("connectivity check failed\n  " + "\n  ".join(lines))
 
 
-# conductors and the cuts between them
-
+# the MIM top plate conducts between its via3 cuts and the met4 above
 CONDUCTORS = layers.STACK + ("capm",)
-CUTS = layers.CUTS
 
 
 def layer_names() -> dict[tuple[int, int], str]:
     names = {}
-    for name in CONDUCTORS + tuple(CUTS):
+    for name in CONDUCTORS + tuple(layers.CUTS):
         names[layers.DRAWING[name]] = name
     for name, spec in layers.PIN.items():
         names[spec] = name
@@ -133,7 +131,7 @@ class Connectivity:
 
     def _cut_targets(self, index: int) -> tuple[str, ...]:
         shape = self.shapes[index]
-        below, above = CUTS[shape.layer]
+        below, above = layers.CUTS[shape.layer]
         if shape.layer == "via3":
             # a via3 on the MIM top plate joins capm to met4, never the met3 bottom plate under it
             outline = self.outlines.get(index)
