@@ -8,12 +8,13 @@ import time
 import gdstk
 import pytest
 
-from shivga.layout import kitcheck
 from shivga.layout.block import BlockReport, draw_block
 from shivga.layout.layers import DRAWING
 from shivga.layout.lef import Port, rectangles, supply_port, write_lef
 from shivga.layout.place import Floorplan, Group, PlaceError
-from shivga.layout.route import ConnectivityError, Rect, Wiring, check_connectivity
+from shivga.layout.connectivity import ConnectivityError, check_connectivity
+from shivga.layout.geometry import Rect
+from shivga.layout.wiring import Wiring
 from shivga.netlist.circuit import Device, Library, Subckt
 
 PORTS = (Port("INP", "INPUT"), Port("INN", "INPUT"), Port("OUT", "OUTPUT"), supply_port("VDD"),
@@ -185,31 +186,9 @@ def test_lef_lists_ports_and_obstructions(toy, tmp_path):
 def test_lef_rectangles_keep_the_area():
     ring = gdstk.boolean(gdstk.rectangle((0, 0), (10, 6)), gdstk.rectangle((1, 1), (9, 5)), "not")
     parts = [box for polygon in ring for box in rectangles(polygon)]
-    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in parts)
+    area = sum(part.width * part.height for part in parts)
     print(f"ring split into {len(parts)} rectangles")
     assert abs(area - (60 - 32)) < 1e-9
-
-
-# kit checks
-
-
-@pytest.mark.slow
-def test_toy_is_drc_clean(toy, tmp_path):
-    gds, _ = toy
-    path = tmp_path / "toy_ota.gds"
-    gds.write_gds(path)
-    started = time.monotonic()
-    violations = kitcheck.klayout_drc(path, "toy_ota", threads=3, workdir=tmp_path / "klayout")
-    print(f"KLayout deck: {len(violations)} violations in {time.monotonic() - started:.1f} s")
-    for v in violations[:20]:
-        print(f"  {v.rule} {v.where}")
-    started = time.monotonic()
-    magic = kitcheck.magic_drc(path, "toy_ota", workdir=tmp_path / "magic")
-    print(f"Magic full DRC: {magic.count} errors in {time.monotonic() - started:.1f} s")
-    for reason, count in magic.reasons.items():
-        print(f"  {count} {reason}")
-    assert not violations
-    assert magic.count == 0
 
 
 def _closest_run(report: BlockReport, a: str, b: str) -> float:

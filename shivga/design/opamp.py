@@ -8,9 +8,8 @@ from dataclasses import dataclass, field, replace
 from ..blocks.opamp import CmfbSize, OpampSize
 from ..blocks.parts import Mos, ResistorUnit
 from ..gmid import Tables
+from ..kit import PASSIVES, PROCESSES
 from . import headroom, opamp_loop, passives
-
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # Parts that the sizing leaves as drawn, each with the reason
 FIXED_CHOICES = (
@@ -35,8 +34,6 @@ FIXED_CHOICES = (
 class SizingError(ValueError):
     pass
 
-
-PASSIVES = ("typical", "low", "high")
 
 # smallest Miller capacitor side and the nulling resistor lengths that the search tries, in um
 MILLER_MIN_SIDE = 4.0

@@ -8,8 +8,8 @@ from pathlib import Path
 import gdstk
 
 from . import layers
+from .geometry import Rect
 
-METALS = ("li1", "met1", "met2", "met3", "met4")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND", "ANALOG")
 
@@ -67,7 +67,7 @@ def _pin_shapes(cell: gdstk.Cell, name: str) -> list[tuple[str, gdstk.Polygon]]:
     return found
 
 
-def rectangles(polygon: gdstk.Polygon) -> list[tuple[float, float, float, float]]:
+def rectangles(polygon: gdstk.Polygon) -> list[Rect]:
     """Split a Manhattan polygon, holes cut in by keyholes included, into rectangles."""
     points = [(round(x, 4), round(y, 4)) for x, y in polygon.points]
     edges = []
@@ -92,17 +92,16 @@ def rectangles(polygon: gdstk.Polygon) -> list[tuple[float, float, float, float]
         current = set(spans)
         for span in list(open_rects):
             if span not in current:
-                done.append((span[0], open_rects.pop(span), span[1], low))
+                done.append(Rect(span[0], open_rects.pop(span), span[1], low))
         for span in spans:
             open_rects.setdefault(span, low)
     top = ys[-1] if ys else 0.0
-    done += [(span[0], start, span[1], top) for span, start in open_rects.items()]
+    done += [Rect(span[0], start, span[1], top) for span, start in open_rects.items()]
     return done
 
 
-def _rect(box, dx: float, dy: float) -> str:
-    x0, y0, x1, y1 = box
-    return f"RECT {_number(x0 + dx)} {_number(y0 + dy)} {_number(x1 + dx)} {_number(y1 + dy)} ;"
+def _rect(box: Rect, dx: float, dy: float) -> str:
+    return f"RECT {_number(box.x0 + dx)} {_number(box.y0 + dy)} {_number(box.x1 + dx)} {_number(box.y1 + dy)} ;"
 
 
 def write_lef(source, ports, path) -> Path:
@@ -131,7 +130,7 @@ def write_lef(source, ports, path) -> Path:
     # pins
     for port in ports:
         lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {port.use} ;", "    PORT"]
-        for metal in METALS:
+        for metal in layers.STACK:
             chosen = [p for m, p in pins[port.name] if m == metal]
             if chosen:
                 lines.append(f"      LAYER {metal} ;")
@@ -140,7 +139,7 @@ def write_lef(source, ports, path) -> Path:
 
     # obstructions: all metal less the port shapes
     lines.append("  OBS")
-    for metal in METALS:
+    for metal in layers.STACK:
         spec = [layers.DRAWING[metal], layers.PIN[metal]]
         metal_polygons = [p for number, datatype in spec for p in cell.get_polygons(layer=number, datatype=datatype)]
         if not metal_polygons:
