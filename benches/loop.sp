@@ -44,8 +44,10 @@ CLBN OUTNB 0 {cl}
 * Find the operating point by source stepping alone, which brings the supplies
 * up as a start-up does. A plain Newton start or gmin stepping can swing a
 * resistor body so far that the kit's voltage-coefficient term overflows, and
-* ngspice prints an error even where it then finds the operating point.
-.option noopiter gminsteps=0
+* ngspice prints an error even where it then finds the operating point. The
+* default ten source steps did that in one mismatch sample too, so the steps
+* are made smaller.
+.option noopiter gminsteps=0 srcsteps=30
 
 .control
 * differential voltage injection
