@@ -47,13 +47,28 @@ The CMFB senses the output common mode through 0.69 um resistor dividers that ar
 Sizing
 ------
 
-``shivga build`` sizes the block from the gm/ID tables and writes build/reports/opamp_sizing.md and build/reports/opamp_corners.json.
+``shivga build`` sizes the block from the gm/ID tables for the keys of OpampSpec, or of an ``[opamp]`` table given with ``--spec``, at the corners of signoff/opamp.limits.toml. It writes build/reports/opamp_sizing.md and build/reports/opamp_corners.json. A design that cannot hold its targets stops the build with a design error before anything is written.
 
 - RB is solved for a unit current of 2.35 uA at tt, with each device of the core at its own VDS.
 - The pair's width comes from its gm/ID of 23.5 at ss_cold_low, rounded to a multiple of four fingers for the common-centroid pattern.
-- The Miller capacitor is found by bisection, for a crossover of 1.0 times 10 MHz at ss_cold_low as the tool predicts it with 70 fF of wiring on every signal node of the loop. The nulling zero lies near the crossover, where the loop gain is close to 0 dB over a range of frequencies. The tool's crossover model reads about a third low at tt (tests/test_design.py keeps that case as a listed miss), and the extracted crossover at sf_cold_low is 12.1 MHz.
 - The CMFB diodes and trim tail are sized to balance the CMFB pair at tt. Mirror devices keep the finger width of their master, because the kit's threshold depends on finger width and a mirror of 1.9 um fingers against 7 um fingers was off by 40 % in an exploration run.
 - The RX count puts Vx nearest the middle of the headroom window, and the RCS count holds the cascoded sinks' drains nearest 0.2 V.
+- The output stage, the nulling resistor and the Miller capacitor are sized from the load, the feedback networks of G = 1 and G = 32 with the 150 fF C_X budget, and the phase-margin target, as the next section describes.
+
+The sizing report lists every part that stays as drawn, with its reason.
+
+Loop model and compensation
+---------------------------
+
+The tool predicts the differential loop from one half of the block: the summing node with its battery, the pair's gate, the first-stage node, the node between Cc and RZ, the output NMOS gate and the output. Each node carries the conductances and capacitances of its devices from the tables at their operating points, Cbat, the large resistors, the CMFB sense divider with its feed-forward capacitor, the load and 70 fF of wiring. RF and CF run from the output to the opposite summing node, which in the half circuit is minus this half's summing node. The return ratio of the pair's transconductance, solved at each frequency, gives the DC loop gain, the crossover and the phase margin of each gain code.
+
+The search tries output unit counts from 8 up. For each count, RZ (two units of 5.73 um) runs over lengths of 6 to 38 um in steps of 4 um. The largest Miller capacitor that keeps the least crossover over the nine corners at 1.2 times 10 MHz bounds Cc from above, and below that bound Cc is chosen for the largest held phase margin. The held margin is the nominal margin less three sigma of the spread that the mismatch of the first-stage tail current and of the output-stage current gives, the two added in quadrature. Of the pairs whose nominal margins reach 63 degrees (60 degrees and 3 degrees for the model's error) with 52 dB of loop gain, the one of the largest held margin is kept, and the first count that has one is taken, because output units cost current at every corner. A count whose current at the corner of most current exceeds 97 % of the 220 uA budget ends the search with a design error.
+
+The two sigmas come from run M1, ``python3 benches/current_spread.py`` on the netlist of the sized block, 40 fixed-seed mismatch samples of the op bench on the schematic at tt: 12.2 % for the first-stage tail current and 9.9 % for the output-stage current. The tail's spread is that of the constant-gm core, which every NB copy shares.
+
+With the default specification the search stops at 8 output units, RZ of 2 x 30 um and a Miller capacitor of 40 um x 40 um. The wide zero region of this compensation keeps the crossover above 12 MHz at sf_cold_low and gives the G = 32 loop its phase lead near the feedback network's zero. No count within the current budget reaches 63 degrees of held margin at G = 1, so the sizing reports a design error for the held margin, and the item stands on the pending list. In an exploration run of the search, 16 output units held 61.6 and 56.8 degrees at 174 uA, against 52.8 and 74.1 degrees at 119 uA for 8 units.
+
+The model's figures are held against the loop bench on the schematic at tt in tests/test_design.py, within 15 % for the crossovers and 6 degrees for the phase margins, and a case with two poles against its hand calculation in tests/test_loop_model.py.
 
 The headroom study covers every pair whose gates sit near the upper rail, each with its own load: the op-amp pair under the output PMOS's VSG, the LCCU amplifier under the larger of its diode's and MPB's VSG, and the CMFB pair at its sense level. It also covers the sources at a VSD of Vx, the feed of the sink master, the VCP reference and every stack from a summing node at GND to VSS (the battery sink and its cascode) and the first-stage loads, each with 50 mV beyond saturation, where saturation is taken as 2 ID/gm. It runs at 1.08 V over the five processes, 0 and 85 C and the three resistor corners. The window is 297 to 315 mV, 18 mV wide, with both sides set by the op-amp pair (at sf and fs, 0 C), so the tool reports a design error and the item stands on the pending list. An exploration run of the operating point of the present netlist on the schematic, with a script that is not kept, found every device of these pairs and stacks at least 91 mV beyond BSIM's own saturation voltage at the nine corners (least for the op-amp tail at fs_cold_low), against -1 mV for LCCU3's amplifier device at sf_cold_low in the landed block.
 

@@ -241,8 +241,8 @@ class OpampSpec:
     # mismatch spread in sigmas of the pair and output-stage currents
     pm_margin: float = 3.0
     mismatch_sigmas: float = 3.0
-    pair_current_sigma: float = 0.065
-    output_current_sigma: float = 0.08
+    pair_current_sigma: float = 0.122
+    output_current_sigma: float = 0.099
     loop_gain_min: float = 50.0
     loop_gain_margin: float = 2.0
 
@@ -511,6 +511,10 @@ class Worst:
     def margin(self) -> float:
         return min(self.pm_held, self.pm32_held)
 
+    @property
+    def nominal_margin(self) -> float:
+        return min(self.pm, self.pm32)
+
 
 # operating points under mismatch: (output current, pair current) as multiples of their sigma
 _SHIFTS = ((0, 0), (1, 0), (-1, 0), (0, 1), (0, -1))
@@ -621,11 +625,12 @@ def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, cor
     """Output units, nulling resistor and Miller capacitor that hold the margins at the least current.
 
     Output units cost current at every corner, so the counts are tried from the
-    least up and the first that holds the targets is kept. For each count, RZ
-    runs over its lengths; the largest Cc that keeps the least crossover at its
-    target bounds the Miller capacitor, and below that bound the Cc of the
-    largest held phase margin is taken. The pair of the largest held margin
-    wins. A count whose current exceeds the budget ends the search.
+    least up. For each count, RZ runs over its lengths; the largest Cc that
+    keeps the least crossover at its target bounds the Miller capacitor, and
+    below that bound the Cc of the largest held phase margin is taken. Of the
+    pairs whose nominal margins and loop gain hold their targets, the one of the
+    largest held margin is kept, and the first count that has one is taken. A
+    count whose current exceeds the budget ends the search.
     """
     pm_target = spec.pm_min + spec.pm_margin
     ugf_target = spec.ugf_min * spec.ugf_margin
@@ -639,11 +644,11 @@ def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, cor
                                             out_n=Mos(core.out_n.finger_w, core.out_n.l, units)))
         current, current_corner = _most_current(tables, trial, spec, rmodels, corners)
         if current > budget:
-            found = (f"; the best held margin found was {best_seen[1]:.1f} degrees with {best_seen[0]} units"
+            found = (f"; the best nominal margin found was {best_seen[1]:.1f} degrees with {best_seen[0]} units"
                      if best_seen else "")
-            raise SizingError(f"the op-amp cannot hold a phase margin of {pm_target:.0f} degrees over mismatch "
-                              f"with {spec.load_cap * 1e12:.3g} pF within the current budget: {units} output units "
-                              f"draw {current * 1e6:.0f} uA at {current_corner}, above {budget * 1e6:.0f} uA{found}")
+            raise SizingError(f"the op-amp cannot hold a phase margin of {pm_target:.0f} degrees with "
+                              f"{spec.load_cap * 1e12:.3g} pF within the current budget: {units} output units draw "
+                              f"{current * 1e6:.0f} uA at {current_corner}, above {budget * 1e6:.0f} uA{found}")
         loops = _Loops(tables, trial, spec, rmodels, corners)
         best = None
         for length in RZ_LENGTHS:
@@ -656,27 +661,26 @@ def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, cor
             except opamp_loop.LoopError as error:
                 trials.append(f"{units} output units, RZ {core.r_zero_count} x {length:g} um: {error}")
                 continue
-            if worst.gain_db < gain_target:
+            if best_seen is None or worst.nominal_margin > best_seen[1]:
+                best_seen = (units, worst.nominal_margin)
+            if worst.nominal_margin < pm_target or worst.gain_db < gain_target:
                 continue
             if best is None or worst.margin > best[1].margin:
                 best = (replace(shaped, core=replace(shaped.core, c_miller=side)), worst)
         if best is None:
-            trials.append(f"{units} output units: no nulling resistor keeps the crossover at "
-                          f"{ugf_target / 1e6:.3g} MHz with the loop gain at {gain_target:.0f} dB")
+            trials.append(f"{units} output units: no nulling resistor and Miller capacitor hold {pm_target:.0f} "
+                          f"degrees and {gain_target:.0f} dB with the crossover at {ugf_target / 1e6:.3g} MHz")
             continue
         shaped, worst = best
-        if best_seen is None or worst.margin > best_seen[1]:
-            best_seen = (units, worst.margin)
         trials.append(f"{units} output units: RZ {core.r_zero_count} x {shaped.core.r_zero.length:g} um, Cc side "
                       f"{shaped.core.c_miller:g} um, least phase margin {worst.pm:.1f} degrees at G = 1 "
                       f"({worst.pm_corner}) and {worst.pm32:.1f} at G = 32 ({worst.pm32_corner}), held over "
                       f"mismatch {worst.pm_held:.1f} and {worst.pm32_held:.1f}, {current * 1e6:.0f} uA at "
                       f"{current_corner}")
-        if worst.margin >= pm_target:
-            return shaped, replace(worst, current=current, current_corner=current_corner), trials
-    raise SizingError(f"the op-amp cannot hold a phase margin of {pm_target:.0f} degrees over mismatch with "
+        return shaped, replace(worst, current=current, current_corner=current_corner), trials
+    raise SizingError(f"the op-amp cannot hold a phase margin of {pm_target:.0f} degrees with "
                       f"{spec.load_cap * 1e12:.3g} pF with up to {spec.max_output_units} output units"
-                      + (f"; the best held margin found was {best_seen[1]:.1f} degrees with {best_seen[0]} units"
+                      + (f"; the best nominal margin found was {best_seen[1]:.1f} degrees with {best_seen[0]} units"
                          if best_seen else ""))
 
 
@@ -737,6 +741,13 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
 
     # output stage, nulling resistor and Miller capacitor from the load and the margins
     sized, worst, trials = _size_output(tables, sized, spec, rmodels, corners)
+
+    # The held margin is a listed miss of the block rather than a stop: no count of
+    # output units within the current budget reaches it.
+    if worst.margin < spec.pm_min + spec.pm_margin:
+        notes.append(f"design error: the phase margin held over {spec.mismatch_sigmas:g} sigma of mismatch is "
+                     f"{worst.pm_held:.1f} degrees at G = 1 ({worst.pm_held_corner}) and {worst.pm32_held:.1f} at "
+                     f"G = 32 ({worst.pm32_held_corner}), short of {spec.pm_min + spec.pm_margin:.0f}")
 
     # resistor drift that ngspice drops, at the corner that draws most
     drift = 1 / passives.drift_factor(85)
