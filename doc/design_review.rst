@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found eleven faults before any design work, a second reading of the design added three cases, and a review of the next steps after the first block found five more. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S2 is the whole run of ``signoff run signoff/opamp.toml`` described in the design notes of the op-amp block (section Op-amp block), at the nine corners of the specification with its mismatch samples. Runs C9 and C2b repeated it inside .ci/run on clean clones of commit 4065b9b and gave the same figures.
+The design review found eleven faults before any design work, a second reading of the design added three cases, and a review of the next steps after the first block found five more. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S3 is the whole run of ``signoff run signoff/opamp.toml`` that the design notes of the op-amp block describe (Op-amp block, first section), at the nine corners of the specification with its mismatch samples.
 
 First review
 ------------
@@ -39,7 +39,7 @@ First review
      - serious
      - A constant-gm bias lowers the crossover to 7.7 MHz at ss_cold_low while the block draws its whole budget at ff_hot_high.
      - The op-amp is sized at ss_cold_low, with the ff_hot_high current as a constraint. The tool solves the constant-gm core with each device at its own VDS, which brought its ff_hot_high prediction from 15 % low to 5 % low.
-     - tests/test_design.py (sizing against the op and loop benches at tt). loop.ugf_hz and op.iq_ua in run S2: 12.11 MHz at sf_cold_low and 214.4 uA at ff_hot_high.
+     - tests/test_design.py (sizing against the op and loop benches at tt, and re-sizing for 3 pF and 8 pF held to the loop rows at tt and ss_cold_low). loop.ugf_hz and op.iq_ua in run S3: 12.22 MHz at sf_cold_low and 123.7 uA at ff_hot_high.
    * - DR6
      - serious
      - ngspice drops the temperature coefficient of res_xhigh_po, so benches miss about 14 % of current drift at 85 C.
@@ -64,7 +64,7 @@ First review
      - minor
      - A 50 fF C_X budget cannot be reached, and at 150 fF a 10 MHz op-amp has about 59.5 degrees at G = 32.
      - C_X budget of 150 fF, loaded on each input of the G = 32 loop bench. The op-amp's own input capacitance comes on top, so the pair is L = 0.5 um and the layout keeps the two halves of every differential net apart.
-     - benches/loop.sp (G = 32 arrangement with 150 fF on each input), loop.pm_deg in run S2: 66.6 degrees at sf_cold_low, and 60.37 degrees over the mismatch samples at ff_hot_low.
+     - benches/loop.sp (G = 32 arrangement with 150 fF on each input), loop.pm_deg in run S3: 83.1 degrees at G = 32 (sf_cold_low) and 81.00 degrees over the mismatch samples (ff_hot_low). The sizing judges every design with this budget at both gains.
    * - DR11
      - minor
      - The differential TRA doubles the transresistance, so fL would be near 20 Hz.
@@ -87,11 +87,11 @@ These cases were found by a second reading of the design. Cases 1 and 3 need the
    * - R2.1
      - The XCMFB and the integrator's common-mode loop can oscillate at G = 32 while .op and .ac figures look right.
      - A probe of every common-mode loop of the extracted amplifier at G = 1 and G = 32, and a common-mode step in .tran.
-     - Not built yet. Listed as shivga:review_cases. In the op-amp block, the CMFB probe breaks both common-mode loops, and the CMFB and loop benches refuse a return ratio of the wrong sign (tests/test_bench_tools.py, cmfb rows of run S2).
+     - Not built yet. Listed as shivga:review_cases. In the op-amp block, the CMFB probe breaks both common-mode loops, and the CMFB and loop benches refuse a return ratio of the wrong sign (tests/test_bench_tools.py, cmfb rows of run S3).
    * - R2.2
      - A 1 us supply ramp can kick a bias core out of its zero-current state through its gate capacitance, which a 10 ms ramp does not.
      - A start-up run with a 10 ms ramp and one released from the forced zero-current state, both judged against the sized current of each corner.
-     - Rows startup_slow_ramp and startup_release of signoff/opamp.toml, tests/test_startup_check.py. Run S2: at most 6.8 % from the sized current. The fault no_kick (the kick device removed) fails the release row in run S2.
+     - Rows startup_slow_ramp and startup_release of signoff/opamp.toml, tests/test_startup_check.py. Run S3: at most 6.2 % from the sized current. The fault no_kick (the kick device removed) fails the release row in run S3.
    * - R2.3
      - An offset trim chosen again at every corner hides its drift over temperature and supply.
      - Choose OT once at 27 C and 1.2 V for each sample and process, and hold it at the corner.
@@ -125,12 +125,12 @@ These findings came from the review of the next steps after the first block. DR1
      - serious
      - 5 uA of XCMFB gives a loop gain of at most 5 at G = 32, too little for the battery residual.
      - The XCMFB is sized from the tool's error-current budget, with a standing source at each X.
-     - Not built yet. Listed as vga:xcmfb. The residual it must absorb is in the sizing report: -16 to +3 nA at the corners, and 48 nA sigma at tt over the samples of run S2.
+     - Not built yet. Listed as vga:xcmfb. The residual it must absorb is in the sizing report: -14.5 to +2.5 nA at the corners, and 43 nA sigma at tt over the samples of run S3.
    * - DR15
      - serious
      - The LOTA copies and the battery sinks mirror a diode at one VGS, so a cascoded copy does not fit in 0.54 V at vdd = 1.08 V.
      - Low-voltage cascode mirrors in the LCCU cell, the master held near 0.2 V by its own cascode, and the headroom check over every stack from X to a rail.
-     - The LCCU cell and the battery sinks of the op-amp block (Op-amp block, section Circuit), tests/test_headroom.py, and run S2. Rout at X in the lota bench is not built yet (vga:lota).
+     - The LCCU cell and the battery sinks of the op-amp block (Op-amp block, section Circuit), tests/test_headroom.py, and run S3. Rout at X in the lota bench is not built yet (vga:lota).
    * - DR16
      - serious
      - The amplifier's sign-off with its gain passes does not fit CI on 2 cores.

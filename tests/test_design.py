@@ -71,7 +71,7 @@ def _resized(load: float):
 
 
 # Two loads that the block can drive, and one that it cannot within its current budget
-LOADS = (3e-12, 10e-12)
+LOADS = (3e-12, 8e-12)
 HEAVY_LOAD = 20e-12
 
 

@@ -237,9 +237,13 @@ class OpampSpec:
     # wiring capacitance that the layout adds to each signal node of the loop
     wire_cap: float = 70e-15
 
-    # phase margin kept beyond pm_min for the loop model's error, and the
+    # Phase margin kept beyond pm_min for the loop model's error at each gain. The
+    # model reads the G = 1 margin up to 8.5 degrees high against the extracted
+    # block, and the G = 32 margin low.
+    pm_margin: float = 9.0
+    pm32_margin: float = 3.0
+
     # mismatch spread in sigmas of the pair and output-stage currents
-    pm_margin: float = 3.0
     mismatch_sigmas: float = 3.0
     pair_current_sigma: float = 0.122
     output_current_sigma: float = 0.099
@@ -271,6 +275,14 @@ class OpampSpec:
             raise SizingError("specification key 'max_output_units' is below 'min_output_units'")
         if not self.miller_max_side > MILLER_MIN_SIDE:
             raise SizingError(f"specification key 'miller_max_side' must exceed {MILLER_MIN_SIDE:g} um")
+
+    @property
+    def pm_target_g1(self) -> float:
+        return self.pm_min + self.pm_margin
+
+    @property
+    def pm_target_g32(self) -> float:
+        return self.pm_min + self.pm32_margin
 
     @property
     def feedback_g1(self) -> opamp_loop.Feedback:
@@ -343,8 +355,8 @@ def _core_currents(n, p, bias, rb: float, vdd: float) -> tuple[float, float]:
 
     MN1 and MP2 are diodes, while MP1 and MN2 see most of the supply, so the
     PMOS mirror passes more current into NB than it takes from PB and MN2 sits
-    lower in threshold. Taking both at one VDS reads the core about 17 % low at ff
-    and 85 C.
+    lower in threshold. Taking both at one VDS reads the core current low at ff
+    and 85 C (Design review, DR5).
     """
     w1, w2, wp = bias.core_n.w, bias.core_n.w * bias.core_ratio, bias.core_p.w
 
@@ -468,8 +480,9 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     gm2 = mop.gm_id * out_current + mon.gm_id * out_current * cbat / (cbat + cgs_n)
 
     # second pole of the output node with the load and the G = 1 network
+    output_wire = wire[opamp_loop.OUTPUT] if isinstance(wire, (tuple, list)) else wire
     c_out = (spec.load_cap + spec.cf_g1 * spec.cx / (spec.cf_g1 + spec.cx) + mop.cdd * core.out_p.w
-             + mon.cdd * core.out_n.w + wire)
+             + mon.cdd * core.out_n.w + output_wire)
     p2 = gm2 / (2 * math.pi * c_out)
 
     # loop margins of the half circuit, once for each gain code
@@ -507,13 +520,12 @@ class Worst:
     current: float = 0.0
     current_corner: str = ""
 
-    @property
-    def margin(self) -> float:
-        return min(self.pm_held, self.pm32_held)
+    def held_slack(self, spec: OpampSpec) -> float:
+        """Least distance of the held margins above their targets, in degrees."""
+        return min(self.pm_held - spec.pm_target_g1, self.pm32_held - spec.pm_target_g32)
 
-    @property
-    def nominal_margin(self) -> float:
-        return min(self.pm, self.pm32)
+    def nominal_slack(self, spec: OpampSpec) -> float:
+        return min(self.pm - spec.pm_target_g1, self.pm32 - spec.pm_target_g32)
 
 
 # operating points under mismatch: (output current, pair current) as multiples of their sigma
@@ -608,7 +620,7 @@ def _best_miller(loops: _Loops, size: OpampSize, spec: OpampSpec, largest: float
     inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
     at_low, at_high = worst(inner_low), worst(inner_high)
     while high - low > 0.5:
-        if at_low.margin >= at_high.margin:
+        if at_low.held_slack(spec) >= at_high.held_slack(spec):
             high, inner_high, at_high = inner_high, inner_low, at_low
             inner_low = high - ratio * (high - low)
             at_low = worst(inner_low)
@@ -618,7 +630,7 @@ def _best_miller(loops: _Loops, size: OpampSize, spec: OpampSpec, largest: float
             at_high = worst(inner_high)
     candidates = [(round(inner_low, 2), at_low), (round(inner_high, 2), at_high),
                   (round(largest, 2), worst(largest))]
-    return max(candidates, key=lambda candidate: candidate[1].margin)
+    return max(candidates, key=lambda candidate: candidate[1].held_slack(spec))
 
 
 def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, corners):
@@ -632,7 +644,7 @@ def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, cor
     largest held margin is kept, and the first count that has one is taken. A
     count whose current exceeds the budget ends the search.
     """
-    pm_target = spec.pm_min + spec.pm_margin
+    targets = f"{spec.pm_target_g1:.0f} degrees at G = 1 and {spec.pm_target_g32:.0f} at G = 32"
     ugf_target = spec.ugf_min * spec.ugf_margin
     gain_target = spec.loop_gain_min + spec.loop_gain_margin
     budget = spec.current_max * spec.current_margin
@@ -644,9 +656,9 @@ def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, cor
                                             out_n=Mos(core.out_n.finger_w, core.out_n.l, units)))
         current, current_corner = _most_current(tables, trial, spec, rmodels, corners)
         if current > budget:
-            found = (f"; the best nominal margin found was {best_seen[1]:.1f} degrees with {best_seen[0]} units"
+            found = (f"; the closest came {-best_seen[1]:.1f} degrees short with {best_seen[0]} units"
                      if best_seen else "")
-            raise SizingError(f"the op-amp cannot hold a phase margin of {pm_target:.0f} degrees with "
+            raise SizingError(f"the op-amp cannot hold phase margins of {targets} with "
                               f"{spec.load_cap * 1e12:.3g} pF within the current budget: {units} output units draw "
                               f"{current * 1e6:.0f} uA at {current_corner}, above {budget * 1e6:.0f} uA{found}")
         loops = _Loops(tables, trial, spec, rmodels, corners)
@@ -661,15 +673,15 @@ def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, cor
             except opamp_loop.LoopError as error:
                 trials.append(f"{units} output units, RZ {core.r_zero_count} x {length:g} um: {error}")
                 continue
-            if best_seen is None or worst.nominal_margin > best_seen[1]:
-                best_seen = (units, worst.nominal_margin)
-            if worst.nominal_margin < pm_target or worst.gain_db < gain_target:
+            if best_seen is None or worst.nominal_slack(spec) > best_seen[1]:
+                best_seen = (units, worst.nominal_slack(spec))
+            if worst.nominal_slack(spec) < 0 or worst.gain_db < gain_target:
                 continue
-            if best is None or worst.margin > best[1].margin:
+            if best is None or worst.held_slack(spec) > best[1].held_slack(spec):
                 best = (replace(shaped, core=replace(shaped.core, c_miller=side)), worst)
         if best is None:
-            trials.append(f"{units} output units: no nulling resistor and Miller capacitor hold {pm_target:.0f} "
-                          f"degrees and {gain_target:.0f} dB with the crossover at {ugf_target / 1e6:.3g} MHz")
+            trials.append(f"{units} output units: no nulling resistor and Miller capacitor hold {targets} and "
+                          f"{gain_target:.0f} dB with the crossover at {ugf_target / 1e6:.3g} MHz")
             continue
         shaped, worst = best
         trials.append(f"{units} output units: RZ {core.r_zero_count} x {shaped.core.r_zero.length:g} um, Cc side "
@@ -678,9 +690,9 @@ def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, cor
                       f"mismatch {worst.pm_held:.1f} and {worst.pm32_held:.1f}, {current * 1e6:.0f} uA at "
                       f"{current_corner}")
         return shaped, replace(worst, current=current, current_corner=current_corner), trials
-    raise SizingError(f"the op-amp cannot hold a phase margin of {pm_target:.0f} degrees with "
+    raise SizingError(f"the op-amp cannot hold phase margins of {targets} with "
                       f"{spec.load_cap * 1e12:.3g} pF with up to {spec.max_output_units} output units"
-                      + (f"; the best nominal margin found was {best_seen[1]:.1f} degrees with {best_seen[0]} units"
+                      + (f"; the closest came {-best_seen[1]:.1f} degrees short with {best_seen[0]} units"
                          if best_seen else ""))
 
 
@@ -744,10 +756,11 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
 
     # The held margin is a listed miss of the block rather than a stop: no count of
     # output units within the current budget reaches it.
-    if worst.margin < spec.pm_min + spec.pm_margin:
+    if worst.held_slack(spec) < 0:
         notes.append(f"design error: the phase margin held over {spec.mismatch_sigmas:g} sigma of mismatch is "
                      f"{worst.pm_held:.1f} degrees at G = 1 ({worst.pm_held_corner}) and {worst.pm32_held:.1f} at "
-                     f"G = 32 ({worst.pm32_held_corner}), short of {spec.pm_min + spec.pm_margin:.0f}")
+                     f"G = 32 ({worst.pm32_held_corner}), against targets of {spec.pm_target_g1:.0f} and "
+                     f"{spec.pm_target_g32:.0f}")
 
     # resistor drift that ngspice drops, at the corner that draws most
     drift = 1 / passives.drift_factor(85)

@@ -22,8 +22,9 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | Command | What it does |
 |---|---|
 | `shivga tables` | Sweeps nfet_01v8_lvt and pfet_01v8_lvt in ngspice at tt, ss, ff, sf and fs and at 0, 27 and 85 C, and writes build/gmid/ |
-| `shivga build` | Sizes the op-amp block, writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md (headroom study, predictions, battery residual) and build/reports/opamp_corners.json, the predicted currents at every corner of the specification and every point of the corner crossing |
-| `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys; an unknown or garbled key stops the build before anything is written |
+| `shivga build` | Sizes the op-amp block, writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md (headroom study, output stage and compensation with the least loop figures over the corners, predictions, fixed choices, battery residual) and build/reports/opamp_corners.json, the predicted currents at every corner of the specification and every point of the corner crossing |
+| `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys, for example another `load_cap`; an unknown or garbled key, or a design that cannot hold its phase margins within the current budget, stops the build before anything is written |
+| `python3 benches/current_spread.py` | Runs 40 fixed-seed mismatch samples of the op bench on the sized schematic at tt and prints the spread of the first-stage tail and output-stage currents, which the sizing's mismatch margin takes as inputs |
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
 | `make crossing` | Runs the corner crossing of the op-amp block (signoff/opamp_crossing.toml) over 15 process and passive settings, 0, 27 and 85 C and 1.08, 1.2 and 1.32 V. It takes about half an hour on 8 cores and is not part of `make check` or CI; doc/crossing.rst gives its figures |
 | `make gallery` | Writes one cell and its schematic into build/gallery/ for each primitive that no block uses yet: the native switch, transistors with end dummies, a single resistor, via stacks and wires |
