@@ -45,42 +45,76 @@ CLBN OUTNB 0 {cl}
 * up as a start-up does. A plain Newton start or gmin stepping can swing a
 * resistor body so far that the kit's voltage-coefficient term overflows, and
 * ngspice prints an error even where it then finds the operating point. The
-* default ten source steps did that in one mismatch sample too, so the steps
-* are made smaller.
+* default ten source steps did that in one mismatch sample, so the first try
+* takes thirty.
 .option noopiter gminsteps=0 srcsteps=30
 
 .control
-* differential voltage injection
-alter @VPAP[acmag]=1
-alter @VPAN[acmag]=-1
-alter @VPBP[acmag]=1
-alter @VPBN[acmag]=-1
-ac dec 40 1 1e9
-let vda = (v(OUTPA)-v(OUTNA))/2
-let vla = (v(FBPA)-v(FBNA))/2
-let vdb = (v(OUTPB)-v(OUTNB))/2
-let vlb = (v(FBPB)-v(FBNB))/2
+* When source stepping fails, ngspice's transient fallback can leave one of the
+* two blocks in a state without loop gain. Such a try is dropped and the
+* operating point is found again from the start with 15, then 50 steps.
+let attempt = 0
+let settled = 0
+while settled = 0
+  if attempt = 1
+    echo "Note: a block has no loop gain at its operating point, again with 15 source steps"
+    reset
+    option srcsteps=15
+  end
+  if attempt = 2
+    echo "Note: a block has no loop gain at its operating point, again with 50 source steps"
+    reset
+    option srcsteps=50
+  end
 
-* differential current injection
-alter @VPAP[acmag]=0
-alter @VPAN[acmag]=0
-alter @VPBP[acmag]=0
-alter @VPBN[acmag]=0
-alter @IPAP[acmag]=1
-alter @IPAN[acmag]=-1
-alter @IPBP[acmag]=1
-alter @IPBN[acmag]=-1
-ac dec 40 1 1e9
-let ida = (i(VPAP)-i(VPAN))/2
-let ila = ida+1
-let idb = (i(VPBP)-i(VPBN))/2
-let ilb = idb+1
+  * differential voltage injection
+  alter @IPAP[acmag]=0
+  alter @IPAN[acmag]=0
+  alter @IPBP[acmag]=0
+  alter @IPBN[acmag]=0
+  alter @VPAP[acmag]=1
+  alter @VPAN[acmag]=-1
+  alter @VPBP[acmag]=1
+  alter @VPBN[acmag]=-1
+  ac dec 40 1 1e9
+  set voltage_plot = $curplot
+  let vda = (v(OUTPA)-v(OUTNA))/2
+  let vla = (v(FBPA)-v(FBNA))/2
+  let vdb = (v(OUTPB)-v(OUTNB))/2
+  let vlb = (v(FBPB)-v(FBNB))/2
 
-* combine the two runs
-let tva = -ac1.vda/ac1.vla
-let tvb = -ac1.vdb/ac1.vlb
-let ta = (-tva*ida-ila)/(tva*ila-ida+2*ila)
-let tb = (-tvb*idb-ilb)/(tvb*ilb-idb+2*ilb)
+  * differential current injection
+  alter @VPAP[acmag]=0
+  alter @VPAN[acmag]=0
+  alter @VPBP[acmag]=0
+  alter @VPBN[acmag]=0
+  alter @IPAP[acmag]=1
+  alter @IPAN[acmag]=-1
+  alter @IPBP[acmag]=1
+  alter @IPBN[acmag]=-1
+  ac dec 40 1 1e9
+  let ida = (i(VPAP)-i(VPAN))/2
+  let ila = ida+1
+  let idb = (i(VPBP)-i(VPBN))/2
+  let ilb = idb+1
+
+  * combine the two runs
+  let tva = -{$voltage_plot}.vda/{$voltage_plot}.vla
+  let tvb = -{$voltage_plot}.vdb/{$voltage_plot}.vlb
+  let ta = (-tva*ida-ila)/(tva*ila-ida+2*ila)
+  let tb = (-tvb*idb-ilb)/(tvb*ilb-idb+2*ilb)
+
+  * the 41st point of the sweep is 10 Hz
+  let return_a = real(ta[40])
+  let return_b = real(tb[40])
+  let attempt = attempt + 1
+  if return_a > 10 & return_b > 10
+    let settled = 1
+  end
+  if attempt > 2
+    let settled = 1
+  end
+end
 let tdba = db(ta)
 let tpha = 180/pi*cph(ta)
 let trea = real(ta)
