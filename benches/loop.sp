@@ -122,12 +122,13 @@ let tdbb = db(tb)
 let tphb = 180/pi*cph(tb)
 let treb = real(tb)
 
-* Refuse a loop of the wrong sign, whose magnitude would still read as gain.
-* Neither loop then prints a figure, so every row of the bench fails, and the
-* error line voids the run.
+* Refuse a loop of the wrong sign, whose magnitude would still read as gain,
+* and a block left without loop gain after the last try. Neither loop then
+* prints a figure, so every row of the bench fails, and the error line voids
+* the run.
 meas ac dc_real find trea at=10
 meas ac dc_real32 find treb at=10
-if dc_real > 0 & dc_real32 > 0
+if dc_real > 10 & dc_real32 > 10
   meas ac dc_gain_db find tdba at=10
   meas ac ugf_hz when tdba=0 fall=1
   meas ac pha find tpha when tdba=0 fall=1
@@ -138,7 +139,7 @@ if dc_real > 0 & dc_real32 > 0
   let pm_deg = 180+phb
   print pm_deg
 else
-  echo "Error: the return ratio at 10 Hz is $&dc_real at G = 1 and $&dc_real32 at G = 32, a loop feeds back positively"
+  echo "Error: the return ratio at 10 Hz is $&dc_real at G = 1 and $&dc_real32 at G = 32, below 10: a loop feeds back positively or a block has no gain"
 end
 .endc
 .end

@@ -96,7 +96,7 @@ During a slow supply ramp the CMFB loop passes through low supplies where most d
 Operating points of the benches
 -------------------------------
 
-The kit's res_xhigh_po body has a voltage-dependent term that overflows when a Newton step swings a node far past the rails, and the block with its free summing nodes has solutions, some of them unphysical, at such voltages. Several mismatch samples of the op and loop benches printed an overflow error in their first Newton steps or in gmin stepping, which voids the run, and one converged on a point with VDDP at -1.5 V. The op, loop, CMFB, slew and swing benches therefore start with the summing nodes at GND and VDDP near 0.22 vdd, and find the operating point by source stepping alone. The start-up benches use Gear integration, because the trapezoidal rule left the supply current alternating by 2.2 uA from step to step after settling at ff_cold_high, which the start-up check read as drift.
+The kit's res_xhigh_po body has a voltage-dependent term that overflows when a Newton step swings a node far past the rails, and the block with its free summing nodes has solutions, some of them unphysical, at such voltages. Several mismatch samples of the op and loop benches printed an overflow error in their first Newton steps or in gmin stepping, which voids the run, and one converged on a point with VDDP at -1.5 V. The op, loop, CMFB, slew and swing benches therefore start with the summing nodes at GND and VDDP near 0.22 vdd, and find the operating point by source stepping alone. The loop bench takes 30 source steps, because ten overflowed a resistor body in one mismatch sample of run S3's block. Where source stepping fails, ngspice's transient fallback can leave one of the bench's two blocks in a state without loop gain, which in the corner crossing of run X3 gave no figure at three points and a false phase margin of 108 and 140 degrees at two more. The bench therefore reads the return ratio of both blocks at 10 Hz, and if either is below 10 it finds the operating point again from the start with 15 and then 50 steps. A block that still has no loop gain then fails its rows. The start-up benches use Gear integration, because the trapezoidal rule left the supply current alternating by 2.2 uA from step to step after settling at ff_cold_high, which the start-up check read as drift.
 
 Start-up
 --------

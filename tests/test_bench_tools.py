@@ -37,7 +37,7 @@ def test_tian_probe_on_ideal_loop(tmp_path):
     assert values["pm_deg"] == pytest.approx(90, abs=1.0)
 
 
-def _loop_bench(tmp_path, sign_g1: int, sign_g32: int):
+def _loop_bench(tmp_path, sign_g1: float, sign_g32: float):
     deck = (ROOT / "benches" / "loop.sp").read_text().splitlines()
     body = "\n".join(line for line in deck[1:] if not line.startswith(".include"))
     model = (ROOT / "tests" / "cases" / "loop_ideal.spice").read_text()
@@ -77,6 +77,31 @@ def test_loop_bench_refuses_positive_feedback(tmp_path, sign_g1, sign_g32):
     printed = parse_values((tmp_path / "loop.out").read_text())
     print(printed)
     assert not {"dc_gain_db", "ugf_hz", "pm_deg"} & printed.keys()
+
+
+# return ratios of the ideal op-amp at 10 Hz with sign 1
+IDEAL_RETURN = {"G = 1": 1000 * 100e3 / (1e3 + 12.5e3 + 100e3), "G = 32": 1000 * 100e3 / (1e3 + 400e3 + 100e3)}
+
+
+@pytest.mark.parametrize("gain", ["G = 1", "G = 32"])
+def test_loop_bench_refuses_a_block_without_gain(tmp_path, gain):
+    print(f"loop bench with a return ratio of 10.5 and of 9.5 at {gain}, the other loop at full gain")
+    for target, passes in ((10.5, True), (9.5, False)):
+        scale = target / IDEAL_RETURN[gain]
+        signs = (scale, 1.0) if gain == "G = 1" else (1.0, scale)
+        folder = tmp_path / f"{target:g}"
+        if passes:
+            printed = _loop_bench(folder, *signs).printed
+            name = "dc_real" if gain == "G = 1" else "dc_real32"
+            print(f"  {target:g}: {name} {printed[name][0]:.3f}, phase margins {printed['pm_deg']}")
+            assert printed[name] == [pytest.approx(target, rel=0.002)]
+            assert len(printed["pm_deg"]) == 2
+        else:
+            with pytest.raises(SimulationError, match="below 10"):
+                _loop_bench(folder, *signs)
+            printed = parse_values((folder / "loop.out").read_text())
+            print(f"  {target:g}: refused, {printed}")
+            assert not {"dc_gain_db", "ugf_hz", "pm_deg"} & printed.keys()
 
 
 def _cmfb_bench(tmp_path, gain: float) -> subprocess.CompletedProcess:
