@@ -25,7 +25,7 @@ When the specification or the project gains a row, you add its bench to the cros
 Results
 -------
 
-Run X2 is one ``make crossing WORKERS=8`` on commit 7a24e6c of 23 December 2026, on 8 cores. Its simulations took 2641 s, and it ended in SIGNOFF FAIL on the rows below that say so. The crossing point is given as process, passives, temperature and supply.
+Run X4 is one ``make crossing WORKERS=6`` on commit 7d73e20 of 23 December 2026, the block of run S3. It ran on 6 cores, and on 8 once the CI run beside it had ended. Its start-up benches had not finished when these notes were written, so the table gives the rows of the other benches, read from the run's logs. The crossing point is given as process, passives, temperature and supply.
 
 .. list-table::
    :header-rows: 1
@@ -38,59 +38,52 @@ Run X2 is one ``make crossing WORKERS=8`` on commit 7a24e6c of 23 December 2026,
      - Run
    * - loop_gain
      - at least 50 dB
-     - 54.03 dB
+     - 53.40 dB
      - sf, low, 0 C, 1.08 V
-     - X2
+     - X4
    * - unity_gain_frequency
      - at least 10 MHz
-     - 11.14 MHz
+     - 11.59 MHz
      - sf, high, 0 C, 1.08 V
-     - X2
+     - X4
    * - phase_margin
      - at least 60 deg
-     - 65.8 deg
+     - 59.91 deg at G = 1 (missed)
      - fs, high, 0 C, 1.32 V
-     - X2
-   * - cmfb_phase_margin, cmfb_loop_gain
-     - at least 45 deg, at least 30 dB
-     - no figure at one point (see below)
-     - ff, typical, 85 C, 1.08 V
-     - X2
+     - X4
+   * - cmfb_phase_margin
+     - at least 45 deg
+     - 87.1 deg
+     - sf, low, 0 C, 1.08 V
+     - X4
+   * - cmfb_loop_gain
+     - at least 30 dB
+     - 49.5 dB
+     - fs, high, 85 C, 1.08 V
+     - X4
    * - output_common_mode
      - at most 10 mV
-     - 2.71 mV
+     - 2.69 mV
      - ss, low, 0 C, 1.08 V
-     - X2
+     - X4
    * - supply_current
      - at most 220 uA
-     - 219.0 uA
+     - 126.9 uA
      - fs, low, 85 C, 1.32 V
-     - X2
+     - X4
    * - output_swing_foldback (own row)
      - at most 25 mV
-     - 5.37 mV
-     - fs, typical, 0 C, 1.08 V
-     - X2
-   * - startup
-     - at most 20 us
-     - 9.92 us
+     - 9.50 mV
      - ss, low, 0 C, 1.08 V
-     - X2
-   * - startup_slow_ramp, startup_release (own rows)
-     - at most 10 %
-     - 10.64 % (missed)
-     - fs, high, 85 C, 1.32 V
-     - X2
+     - X4
    * - slew_rate (stretch)
      - at least 5 V/us
-     - 3.66 V/us (missed at 38 of 135 points)
+     - 1.46 V/us (missed at every point)
      - sf, high, 0 C, 1.08 V
-     - X2
+     - X4
 
-The loop gain, crossover, phase margin and output common mode hold at every point with margin. The supply current holds with 1.0 uA to spare at fs, 85 C and 1.32 V with low passives, where the bias core and the output stage draw most.
+The G = 1 phase margin misses by 0.09 degrees at fs with high passives, 0 C and 1.32 V, and holds 60.4 and 61.4 degrees at 27 and 85 C there. The sizing looks only at the nine corners of the specification, none of which pairs fs or high passives with 1.32 V. The loop model gives 66.4 degrees at that point, below the 69 degrees that the sizing asks of the model at G = 1, so a sizing over the crossing's extreme points would have refused this design. The miss stands on the pending list.
 
-At one point (ff, typical passives, 85 C, 1.08 V) the CMFB bench's operating point ended on one of the block's far solutions, with the summing nodes at 26.5 V, so its return ratio read -44.6 dB and no crossover was found. The bench now checks that its operating point lies within the rails and otherwise starts again with the outputs held at GND as well. Run on that point's header and extracted netlist alone, in a folder that is not kept, it gave 54.0 dB and 78.9 degrees from the second start. A second crossing run has not been made on the changed bench.
+Five loop points of run X3, the same crossing on commit c0eab7d, had left one of the bench's blocks without loop gain after ngspice's transient fallback: three gave no figure and two gave false G = 1 margins of 108 and 140 degrees. In run X4 the loop bench found the working point again with 15 source steps at five points, and every loop point gave figures.
 
-Both start-up rows end at 10.64 % from the current that the tool predicts at fs, high passives, 85 C and 1.32 V, the only point of 60 above 10 %. The block starts and settles at that point. The miss is the tool's current model, which reads the supply current there about a tenth low. The two rows give the same figure at every point because both runs settle on the same current.
-
-The slew rate, a stretch row, misses 5 V/us at 38 points, all at low supply or slow NMOS, because the larger Miller capacitor that the phase margin needed slows the first stage.
+Run X2 is one ``make crossing WORKERS=8`` on commit 7a24e6c, the block of run S2 with its hand-fixed output stage. Its worst figures were 54.03 dB of loop gain, 11.14 MHz of crossover, 65.8 degrees of phase margin at fs, high passives, 0 C and 1.32 V, and 219.0 uA of supply current, and both start-up rows read 10.64 % at fs, high passives, 85 C and 1.32 V.

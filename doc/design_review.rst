@@ -59,7 +59,7 @@ First review
      - serious
      - About 66 solves per corner for the gain bench do not fit CI on 2 cores.
      - Calibration by a two-point RT fit and a CT bisection, about 36 solves per corner, sized from the first block's measured times.
-     - The CI time report of the op-amp block. Run C8 (.ci/run on a clean clone of commit a05fb3a, 8 cores) took 335 s: 6 s to install, 49 s for the tables, 10 s for the views, 85 s for the tests and 185 s for the sign-off. One operating point of the extracted block takes 1.1 s and the loop bench (two blocks, two AC sweeps) 5.1 s at tt on one thread. Run C9 (.ci/run on a clean clone of commit 4065b9b, 8 cores), after the ninth corner, the mismatch rows, the swing bench and the start-up fault were added, took 717 s: 4 s to install, 44 s for the tables, 48 s for the views, 94 s for the tests and 527 s for the sign-off (435 s for the rows, 92 s for the fault). Run C2b, the same on a clean clone under ``taskset -c 0,1``, took 2167 s: 96 s for the tables, 48 s for the views, 128 s for the tests and 1890 s for the sign-off (1710 s for the rows, 179 s for the fault). That leaves about 1400 s of the 60 minutes on 2 cores for the amplifier.
+     - The CI time report of the op-amp block. Run C8 (.ci/run on a clean clone of commit a05fb3a, 8 cores) took 335 s: 6 s to install, 49 s for the tables, 10 s for the views, 85 s for the tests and 185 s for the sign-off. One operating point of the extracted block takes 1.1 s and the loop bench (two blocks, two AC sweeps) 5.1 s at tt on one thread. Run C11 (.ci/run on a clean clone of commit 7d73e20 under ``taskset -c 0,1``), after the sizing from the load, its tests and the loop bench's finer source stepping were added, took 2502 s: 7 s to install, 135 s for the tables, 72 s for the views, 218 s for the tests and 2070 s for the sign-off, which ended in SIGNOFF PASS with the figures of run S3. That leaves about 1100 s of the 60 minutes on 2 cores for the amplifier.
    * - DR10
      - minor
      - A 50 fF C_X budget cannot be reached, and at 150 fF a 10 MHz op-amp has about 59.5 degrees at G = 32.

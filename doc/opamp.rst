@@ -3,7 +3,7 @@ Op-amp block
 
 The op-amp block is the fully differential two-stage op-amp of the amplifier with everything that it needs to run on its own: the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the free class-AB Miller op-amp and the low-voltage CMFB. It runs from VDD = +vdd/2 and VSS = -vdd/2 with vdd from 1.08 V to 1.32 V, and its inputs sit at GND. The substrate is VSS.
 
-Run S3, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 2076ac6 of 23 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name. Every row of the specification and of the project was met. The run ended in SIGNOFF FAIL only because the pending list still held output_common_mode_mismatch, which the run no longer missed, and the list has dropped it since. Run S2 is the same on commit 7a24e6c, the block before its output stage and compensation were sized from the load, and the section Attempts quotes it.
+Run S3, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 2076ac6 of 23 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name. Every row of the specification and of the project was met. The run ended in SIGNOFF FAIL only because the pending list still held output_common_mode_mismatch, which the run no longer missed, and the list has dropped it since. Run C11, the sign-off inside .ci/run on a clean clone of commit 7d73e20 on 2 cores, gave the same figures and ended in SIGNOFF PASS. Run S2 is the same on commit 7a24e6c, the block before its output stage and compensation were sized from the load, and the section Attempts quotes it.
 
 Ports
 -----
@@ -64,7 +64,7 @@ The tool predicts the differential loop from one half of the block: the summing 
 
 The search tries output unit counts from 8 up. For each count, RZ (two units of 5.73 um) runs over lengths of 6 to 38 um in steps of 4 um. The largest Miller capacitor that keeps the least crossover over the nine corners at 1.2 times 10 MHz bounds Cc from above, and below that bound Cc is chosen for the largest held phase margin. The held margin is the nominal margin less three sigma of the spread that the mismatch of the first-stage tail current and of the output-stage current gives, the two added in quadrature. The 9 and 3 degrees above the 60 degrees of the row cover the model's error at each gain (section Layout). Of the pairs whose nominal margins reach 69 degrees at G = 1 and 63 degrees at G = 32 with 52 dB of loop gain, the one of the largest held margin is kept, and the first count that has one is taken, because output units cost current at every corner. A count whose current at the corner of most current exceeds 97 % of the 220 uA budget ends the search with a design error.
 
-The two sigmas come from run M1, ``python3 benches/current_spread.py`` on the netlist of the sized block, 40 fixed-seed mismatch samples of the op bench on the schematic at tt: 12.2 % for the first-stage tail current and 9.9 % for the output-stage current. The tail's spread is common to the two halves of the pair (0.16 uA of sigma between them, against 0.55 uA for each), so it moves the gm1 of the whole stage.
+The two sigmas come from run M1, ``python3 benches/current_spread.py`` on commit 7d73e20 with the netlist that its build writes, 40 fixed-seed mismatch samples of the op bench on the schematic at tt: 12.2 % for the first-stage tail current and 9.9 % for the output-stage current. The tail's spread is common to the two halves of the pair (0.16 uA of sigma between them, against 0.55 uA for each), so it moves the gm1 of the whole stage.
 
 With the default specification (CL = 5 pF) the search stops at 8 output units, RZ of 2 x 30 um and a Miller capacitor of 40 um x 40 um. The wide zero region of this compensation keeps the crossover above 12 MHz at sf_cold_low and gives the G = 32 loop its phase lead near the feedback network's zero. No count within the current budget reaches the held target at G = 1, so the sizing reports a design error for the held margin, and the item stands on the pending list. That design error does not stop the build, because no design within the budget would pass it, and the block's mismatch rows are the judge. In an exploration run of the search, 16 output units held 61.6 and 56.8 degrees at 174 uA, against 52.8 and 74.1 degrees at 119 uA for 8 units.
 
@@ -232,4 +232,4 @@ Results
      - 9.1 mV
      - ss_cold_low
 
-The supply current has 44 % of margin at ff_hot_high. The 3.2 pF Miller capacitor that the sizing chose is charged by the first-stage tail alone, so the slew rate misses the stretch figure further than run S2's 3.99 V/us did.
+The corner crossing of run X4 (Corner crossing, section Results) finds the G = 1 phase margin 0.09 degrees short at fs with high passives, 0 C and 1.32 V, a point that the sizing's nine corners do not cover, so the phase-margin row is not yet met over the whole range. The supply current has 44 % of margin at ff_hot_high. The 3.2 pF Miller capacitor that the sizing chose is charged by the first-stage tail alone, so the slew rate misses the stretch figure further than run S2's 3.99 V/us did.
