@@ -25,7 +25,7 @@ When the specification or the project gains a row, you add its bench to the cros
 Results
 -------
 
-Run X4 is one ``make crossing WORKERS=6`` on commit 7d73e20 of 23 December 2026, the block of run S3. It ran on 6 cores, and on 8 once the CI run beside it had ended. Its benches of the 10 ms ramp and of the release had not finished when these notes were written, so the table gives the rows of the other benches, read from the run's logs. The crossing point is given as process, passives, temperature and supply.
+Run X4 is one ``make crossing WORKERS=6`` on commit 7d73e20 of 23 December 2026, the block of run S3. It ran on 6 cores, and on 8 once the CI run beside it had ended. Its benches of the 10 ms ramp and of the release were stopped before they finished, to free the cores for a CI run, so the table gives the rows of the other benches, read from the run's logs, and the two start-up rows of the project are not judged in it. The crossing point is given as process, passives, temperature and supply.
 
 .. list-table::
    :header-rows: 1
