@@ -480,9 +480,8 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     gm2 = mop.gm_id * out_current + mon.gm_id * out_current * cbat / (cbat + cgs_n)
 
     # second pole of the output node with the load and the G = 1 network
-    output_wire = wire[opamp_loop.OUTPUT] if isinstance(wire, (tuple, list)) else wire
     c_out = (spec.load_cap + spec.cf_g1 * spec.cx / (spec.cf_g1 + spec.cx) + mop.cdd * core.out_p.w
-             + mon.cdd * core.out_n.w + output_wire)
+             + mon.cdd * core.out_n.w + wire)
     p2 = gm2 / (2 * math.pi * c_out)
 
     # loop margins of the half circuit, once for each gain code

@@ -51,9 +51,8 @@ def half_circuit(tables, size, rmodel, process: str, temp: float, vdd: float, ca
     operating holds the table points of the pair, first-stage load and pull-down,
     output PMOS and NMOS, battery source and battery sink cascode, with the
     battery current and LCCU resistance, as `operating_points` returns them.
-    Each signal node also carries wiring, wire farads or a tuple of farads by node.
+    Each signal node also carries wire farads of wiring.
     """
-    wiring = tuple(wire) if isinstance(wire, (tuple, list)) else (wire,) * NODES
     core, lccu, cmfb = size.core, size.lccu, size.cmfb
     pair, load, pull = operating["pair"], operating["load"], operating["pull"]
     upper, lower = operating["upper"], operating["lower"]
@@ -73,11 +72,11 @@ def half_circuit(tables, size, rmodel, process: str, temp: float, vdd: float, ca
         shunt[node][1] += c
 
     # summing node: battery sink cascode drain and wiring; the bench adds C_X
-    to_ground(SUMMING, 0.0, cascode.cdd * lccu.sink_cascode.w + wiring[SUMMING])
+    to_ground(SUMMING, 0.0, cascode.cdd * lccu.sink_cascode.w + wire)
     between.append((SUMMING, GATE, 1 / operating["r_lccu"], mim(size.battery.bypass_cap)))
 
     # pair gate: battery source drain and the pair's gate, its source on the tail
-    to_ground(GATE, source.gds_w * lccu.bat_p.w, source.cdd * lccu.bat_p.w + wiring[GATE])
+    to_ground(GATE, source.gds_w * lccu.bat_p.w, source.cdd * lccu.bat_p.w + wire)
     to_ground(GATE, 0.0, (pair.cgg - pair.cgd) * core.pair.w)
     between.append((GATE, FIRST, 0.0, pair.cgd * core.pair.w))
 
@@ -85,21 +84,21 @@ def half_circuit(tables, size, rmodel, process: str, temp: float, vdd: float, ca
     to_ground(FIRST, pair.gds_w * core.pair.w, (pair.cdd - pair.cgd) * core.pair.w)
     to_ground(FIRST, load.gds_w * core.load.w, load.cdd * core.load.w)
     to_ground(FIRST, pull.gds_w * core.pull_down.w, pull.cdd * core.pull_down.w)
-    to_ground(FIRST, 0.0, (upper.cgg - upper.cgd) * core.out_p.w + sense.cgg * core.sense.w + wiring[FIRST])
+    to_ground(FIRST, 0.0, (upper.cgg - upper.cgd) * core.out_p.w + sense.cgg * core.sense.w + wire)
     between.append((FIRST, OUTPUT, 0.0, upper.cgd * core.out_p.w))
     between.append((FIRST, LOWER_GATE, 0.0, mim(core.c_bat)))
     between.append((FIRST, ZERO, 0.0, mim(core.c_miller)))
-    to_ground(ZERO, 0.0, wiring[ZERO])
+    to_ground(ZERO, 0.0, wire)
     between.append((ZERO, OUTPUT, 1 / ohms(core.r_zero, core.r_zero_count), 0.0))
 
     # output NMOS gate, held by the large resistors on the bias diode
     to_ground(LOWER_GATE, 1 / ohms(core.r_large, core.r_large_count),
-              (lower.cgg - lower.cgd) * core.out_n.w + wiring[LOWER_GATE])
+              (lower.cgg - lower.cgd) * core.out_n.w + wire)
     between.append((LOWER_GATE, OUTPUT, 0.0, lower.cgd * core.out_n.w))
 
     # output: both drains, the CMFB sense divider and its feedforward capacitor
     to_ground(OUTPUT, upper.gds_w * core.out_p.w + lower.gds_w * core.out_n.w,
-              (upper.cdd - upper.cgd) * core.out_p.w + (lower.cdd - lower.cgd) * core.out_n.w + wiring[OUTPUT])
+              (upper.cdd - upper.cgd) * core.out_p.w + (lower.cdd - lower.cgd) * core.out_n.w + wire)
     to_ground(OUTPUT, 1 / ohms(cmfb.r_unit, cmfb.r_sense_count), mim(cmfb.feedforward_cap))
     return HalfCircuit(pair.gm_w * core.pair.w, upper.gm_w * core.out_p.w, lower.gm_w * core.out_n.w,
                        tuple(tuple(node) for node in shunt), tuple(between))
