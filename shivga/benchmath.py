@@ -132,3 +132,62 @@ def read_wrdata(path: Path, min_rows: int = 2) -> dict[str, np.ndarray]:
     if len(set(names)) != len(names):
         raise WaveformError(f"{path} repeats a column name")
     return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+@dataclass(frozen=True)
+class StepFigures:
+    step: float
+    overshoot_pct: float
+    crossings: int
+    settle: float
+
+
+def step_figures(times, values, step_time: float, min_step: float, final: float | None = None,
+                 tolerance_abs: float | None = None, tolerance_rel: float | None = None,
+                 hold: float = 0.0, deadband_rel: float = 0.01) -> StepFigures:
+    """Size, overshoot, ringing and settle time of a step starting at step_time.
+
+    The step is measured from the last sample before step_time to final,
+    which defaults to the last sample. A crossing of final is counted only
+    when the signal moves from one side of a deadband of `deadband_rel` times
+    the step to the other, so that simulator noise around a settled value
+    is not counted as ringing. The settle time is taken from step_time.
+    """
+    times, values = _checked(times, values)
+    if not (math.isfinite(step_time) and math.isfinite(min_step) and min_step > 0):
+        raise WaveformError(f"step at {step_time!r} with a floor of {min_step!r} can't be judged")
+    if not (math.isfinite(deadband_rel) and 0 <= deadband_rel < 1):
+        raise WaveformError(f"deadband of {deadband_rel!r} steps can't be used")
+
+    # split the record at the step
+    before = int(np.searchsorted(times, step_time, side="left")) - 1
+    if before < 0:
+        raise WaveformError(f"record starts at {times[0]:.4g}, not before the step at {step_time:.4g}")
+    if len(times) - before - 1 < 2:
+        raise WaveformError(f"record ends at {times[-1]:.4g}, too soon after the step at {step_time:.4g}")
+    final = float(values[-1]) if final is None else float(final)
+    if not math.isfinite(final):
+        raise WaveformError(f"final value {final} can't be used")
+    step = final - float(values[before])
+    if abs(step) < min_step:
+        raise WaveformError(f"step of {step:.4g} is smaller than the floor of {min_step:.4g}")
+    after_times, after = times[before + 1:], values[before + 1:]
+
+    # overshoot beyond final in the direction of the step
+    direction = math.copysign(1.0, step)
+    excess = (after - final) * direction
+    overshoot = max(0.0, float(excess.max())) / abs(step) * 100.0
+
+    # count moves across the deadband, starting on the side before the step
+    deadband = deadband_rel * abs(step)
+    sides = np.sign(excess) * (np.abs(excess) > deadband)
+    sides = np.concatenate(([-1.0], sides[sides != 0]))
+    crossings = int(np.count_nonzero(np.diff(sides)))
+
+    settled = settle_time(after_times, after, final, tolerance_abs, tolerance_rel, hold)
+    return StepFigures(step, overshoot, crossings, settled - step_time)
+
+
+def rings(figures: StepFigures, max_overshoot_pct: float = 10.0, max_crossings: int = 1) -> bool:
+    """True when the step overshoots or crosses its final value too often."""
+    return figures.overshoot_pct > max_overshoot_pct or figures.crossings > max_crossings

@@ -138,7 +138,8 @@ def lccu_cell(size: LccuSize, name: str = "shv_lccu") -> Subckt:
     pmos(cell, "MD4", "CP", "da", "VDD", size.load)
     for i in range(size.tail_units):
         nmos(cell, f"MDT{i}", "dt", "NB", "VSS", size.tail)
-    mim(cell, "CC", "CP", "VDD", size.comp_cap)
+    if size.comp_cap:
+        mim(cell, "CC", "CP", "VDD", size.comp_cap)
 
     # current into R
     pmos(cell, "MPB", "VA", "CP", "VDD", size.bat_p)
@@ -242,20 +243,26 @@ def cmfb_cell(size: CmfbSize) -> Subckt:
     return cell
 
 
-def library(size: OpampSize | None = None) -> Library:
-    size = size or OpampSize()
-    lib = Library("opamp")
+def place_opamp(lib: Library, top: Subckt, size: OpampSize, summing: tuple[str, str],
+                outputs: tuple[str, str]) -> dict[str, Subckt]:
+    """Bias, LCCU3, batteries, op-amp and CMFB in top, on the nets that the amplifier shares."""
     bias = lib.add(bias_cell(size.bias, size.lccu))
     lccu = lib.add(lccu_cell(size.lccu))
     battery = lib.add(battery_cell(size.lccu, size.battery))
     core = lib.add(core_cell(size.core))
     cmfb = lib.add(cmfb_cell(size.cmfb))
-
-    top = lib.add(Subckt("opamp", PORTS))
     top.place("bias", bias, ("VDD", "VSS", "nb", "pb", "cp", "cn", "vddp", "vcp", "vcn"))
     top.place("lccu", lccu, ("VDD", "VSS", "vddp", "GND", "nb", "vcp", "vcn", "cp", "cn"))
-    top.place("batp", battery, ("VDD", "VSS", "cp", "cn", "vcn", "INP", "gp"))
-    top.place("batn", battery, ("VDD", "VSS", "cp", "cn", "vcn", "INN", "gn"))
-    top.place("ota", core, ("VDD", "VSS", "gp", "gn", "OUTP", "OUTN", "nb", "pb", "vcmfb"))
-    top.place("cmfb", cmfb, ("VDD", "VSS", "GND", "OUTP", "OUTN", "nb", "vcmfb"))
+    top.place("batp", battery, ("VDD", "VSS", "cp", "cn", "vcn", summing[0], "gp"))
+    top.place("batn", battery, ("VDD", "VSS", "cp", "cn", "vcn", summing[1], "gn"))
+    top.place("ota", core, ("VDD", "VSS", "gp", "gn", outputs[0], outputs[1], "nb", "pb", "vcmfb"))
+    top.place("cmfb", cmfb, ("VDD", "VSS", "GND", outputs[0], outputs[1], "nb", "vcmfb"))
+    return {"bias": bias, "lccu": lccu}
+
+
+def library(size: OpampSize | None = None) -> Library:
+    size = size or OpampSize()
+    lib = Library("opamp")
+    top = lib.add(Subckt("opamp", PORTS))
+    place_opamp(lib, top, size, ("INP", "INN"), ("OUTP", "OUTN"))
     return lib

@@ -457,20 +457,10 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     passive is the resistor corner, and the capacitor corner too unless cap names another.
     """
     rmodel = rmodels[passive]
-    ib, ib_p = _bias_current(tables, size, rmodel, process, temp, vdd)
+    ib, _ = _bias_current(tables, size, rmodel, process, temp, vdd)
     core = size.core
-    n = tables.get("nfet_01v8_lvt", process, temp)
-    p = tables.get("pfet_01v8_lvt", process, temp)
-
-    # VDDP and the battery currents
-    vx = _vx(tables, size, rmodel, process, temp, vdd)
-    r_lccu = rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count
-    battery = max(vdd / 2 - vx, 0.0) / r_lccu
     iq = quiescent_current(tables, size, rmodel, process, temp, vdd)
-
-    # operating points of the signal path
-    operating = opamp_loop.operating_points(
-        n, p, size, ib, ib_p, lambda device: _nb_copy(n, size.bias, device, ib), vx, battery, r_lccu, vdd)
+    operating = _operating(tables, size, rmodel, process, temp, vdd)
     mop, mon, pair = operating["upper"], operating["lower"], operating["pair"]
     out_current = operating["out_current"]
     gm1 = pair.gm_id * operating["pair_current"]
@@ -490,6 +480,25 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     high = opamp_loop.margins(circuit, spec.feedback_g32, spec.load_cap, spec.cx)
     return Prediction(corner, ib, iq, gm1, gm2, core_cc(size, cap_corner), unity.crossover, p2, unity.phase_margin,
                       high.crossover, high.phase_margin, unity.dc_gain_db)
+
+
+def _operating(tables: Tables, size: OpampSize, rmodel, process: str, temp: float, vdd: float) -> dict:
+    """Operating points of the signal path, with VDDP and the battery current of the corner."""
+    ib, ib_p = _bias_current(tables, size, rmodel, process, temp, vdd)
+    n = tables.get("nfet_01v8_lvt", process, temp)
+    p = tables.get("pfet_01v8_lvt", process, temp)
+    vx = _vx(tables, size, rmodel, process, temp, vdd)
+    r_lccu = rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count
+    battery = max(vdd / 2 - vx, 0.0) / r_lccu
+    return opamp_loop.operating_points(
+        n, p, size, ib, ib_p, lambda device: _nb_copy(n, size.bias, device, ib), vx, battery, r_lccu, vdd)
+
+
+def loop_circuit(tables: Tables, size: OpampSize, rmodels, process: str, temp: float, passive: str, vdd: float,
+                 cap: str, wire: float) -> opamp_loop.HalfCircuit:
+    """Half circuit of the block's differential loop at one corner."""
+    operating = _operating(tables, size, rmodels[passive], process, temp, vdd)
+    return opamp_loop.half_circuit(tables, size, rmodels[passive], process, temp, vdd, cap, wire, operating)
 
 
 def core_cc(size: OpampSize, cap: str = "typical") -> float:

@@ -1,0 +1,144 @@
+LOTA and XCMFB
+==============
+
+The LOTA turns the differential input into a current into the summing nodes X and X' of the TRA. It contains two LCCUs, LCCU1 on INP and LCCU2 on INN, built by the same cell generator as LCCU3 of the op-amp block with sizes of their own. Each LCCU holds VA at VDDP, so its R carries IR = (VDDP - VIN) / R, and its MPBat and sink master carry the same current. Two output branches copy these currents N times. X takes the source copy of LCCU2 and the sink copy of LCCU1, so the current into X is N (VINP - VINN) / R and Gm1 = N / R (reference paper, section II-B, equations (2) to (5)). X' takes the other two copies.
+
+Every copy into X is cascoded. The sink copies use the low-voltage cascode mirror of the LCCU cell: the master's drain is held near 0.2 V by its own cascode (gate VCN), and each copy's cascode has the same density, so the copy sees the VDS of its master. The source copies sit under PMOS cascodes whose gate VCPL is one VSG below a replica of VDDP. The replica is a resistor string equal to RX, fed by a cascoded copy and a quarter of the LCCU3 current as RX is, so it tracks VDDP without loading it.
+
+The cascode's source admittance takes part of each copy's signal current, about 1.4 % at tt with the copies at L = 2 um. The tool computes that loss from the tables and gives each copy one finger more than N times its master's 16 (65 fingers), which brings Gm1 within 0.3 % of its target at tt.
+
+The XCMFB holds the common mode of X and X' at GND. A differential-difference pair compares the op-amp's input gates (X plus the battery) with VDDP. The sensed half's current feeds, through a cascoded PMOS copy, an NMOS master held by its own cascode, whose copies sink from X and X'. The reference half's diode drives a cascoded PMOS source into X and X'. A rise of X therefore both sinks more and sources less. The copy that feeds the NMOS master sits under a cascode like the sources, so both paths see the same VSD and the pair balances with X at GND. X carries no resistive load.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Meaning
+   * - INP, INN
+     - Differential input, common mode at GND; each draws IQ through its R
+   * - XP, XN
+     - Summing nodes, the LOTA's outputs and the op-amp block's inputs
+   * - XCP, XCN
+     - The XCMFB's outputs (cell tra only), which a testbench joins to XP and XN
+   * - OUTP, OUTN
+     - Outputs of the op-amp block (cell tra only)
+   * - VDD, VSS, GND
+     - Supplies and the 0 V reference
+
+The build writes two cells. build/netlist/lota.spice holds the LOTA with the op-amp block's bias and LCCU3, which set VDDP and the cascode gates. build/netlist/tra.spice holds the forward path: the LOTA, the XCMFB and the op-amp block. The feedback array is not part of either, so the benches close the loop with RF strings of LOTA resistor units and ideal CF.
+
+Sizing
+------
+
+``shivga build`` sizes both blocks on the sized op-amp block and writes build/reports/lota_sizing.md. R is the whole number of LOTA resistor units nearest N / Gm1 (8 units of 0.69 um x 3.96 um, 99.9 kOhm). The copy fingers come from the loss above. The XCMFB's transconductance is held against the error-current budget: the largest battery residual that the op-amp sizing predicts over the corners plus three sigma of the common-mode current that mismatch of the LOTA copies leaves in X. That sigma, 0.40 uA, comes from 40 fixed-seed samples of the LOTA at tt (run M2 below). The budget asks for 152 uS a side to keep X within 8 mV. The sizing stops on a Gm1 outside 40 uS +-5 % at tt, a LOTA pole below 15 MHz at tt or 8 MHz at any corner, a LOTA Rout below 1 MOhm, or a current forecast above 400 uA with the resistor drift. It reports the other misses as design errors.
+
+The tool predicts the LOTA's pole from the LCCU loop (amplifier into CP, MPBat into VA, closed through R) and the pole of the sink master's gate. It predicts the TRA's response as ZF T / (1 + T), where T is the op-amp block's half-circuit return ratio with the total C_X on the summing node. The LOTA-TRA bandwidth is that response times the LOTA's. Equation (1) applied to the two -3 dB frequencies is reported beside it.
+
+C_X at tt, by contributor, from the sizing report:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Contributor
+     - fF
+   * - LOTA source and sink cascode drains
+     - 19.1
+   * - XCMFB source and sink cascode drains
+     - 9.6
+   * - Battery sink cascode drain
+     - 1.6
+   * - Gm2 outputs (estimate of the plan)
+     - 20.0
+   * - Off tap switches of the RF string (sizing rule of the plan)
+     - 123.2
+   * - Bottom plates of the off CF banks (estimate of the plan)
+     - 55.0
+   * - Wiring (budget)
+     - 70.0
+   * - Total
+     - 298.5
+
+The tra and xcmfb benches load each summing node with the 268 fF that no built block draws yet.
+
+Results
+-------
+
+Run L1 is ``python3 -m pytest -s tests/test_lota.py`` on the commit that added this page, on the schematic at tt. The predictions are those of the sizing report of the same build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Predicted
+     - Simulated (L1)
+     - Limit
+   * - Gm1
+     - 39.86 uS
+     - 39.77 uS
+     - 40 uS +-5 %
+   * - LOTA pole
+     - 19.0 MHz
+     - 22.5 MHz
+     - 15 MHz or more
+   * - Rout of the LOTA at X
+     - 3.50 MOhm
+     - 3.64 MOhm
+     - 1 MOhm or more
+   * - Current drawn by each input
+     - 2.67 uA
+     - 2.67 uA
+     -
+   * - THD of the output current, 200 mVpp at 100 kHz
+     -
+     - 0.0048 %
+     -
+   * - Gain error, G = 1 and G = 32
+     - -1.02 % and -1.03 %
+     - -1.64 % and -0.88 %
+     - within 2 %
+   * - -3 dB frequency, G = 1 and G = 32
+     - 2.18 and 2.02 MHz
+     - 2.10 and 1.93 MHz
+     -
+   * - X common mode, G = 1 and G = 32
+     -
+     - -0.72 and -0.36 mV
+     - within 10 mV
+   * - Differential loop phase margin, G = 1 and G = 32
+     -
+     - 95.9 and 80.4 deg
+     - 60 deg or more
+   * - XCMFB loop gain, G = 1 and G = 32
+     - 4.8 and 33.1 dB
+     - 3.7 and 31.4 dB
+     -
+   * - XCMFB phase margin, G = 1 and G = 32
+     -
+     - 121.7 and 37.1 deg
+     - 45 deg or more
+   * - Common-mode step of 1 uA into X, G = 32
+     -
+     - 65.8 % overshoot, 8 crossings
+     - no ringing
+
+The sizing report gives the other corners as predictions. The LOTA's pole is 13.1 MHz at fs_hot_low, its Gm1 is 34.5 to 47.0 uS over the corners, and Rout at X with the XCMFB is 1.36 MOhm at least (ff_hot_high). The forecast of the amplifier's current is 252 uA at ff_hot_high and 293 uA with the resistor drift, and 166 and 193 uA at fs_hot_low.
+
+Run M2 is ``python3 benches/lota_spread.py`` on the same commit, 40 fixed seeds at tt. The common mode of the two summing-node currents spreads by 0.40 uA sigma (0.94 uA at most), and each node's current by 0.68 uA sigma. During the sizing, one sample of an earlier LOTA found an operating point with about 30 uA into each summing node. The design of this page did not repeat it in run M2, and whether it was a state of the circuit or of the solver has not been settled.
+
+Open items
+----------
+
+The following are misses, each on signoff/pending:
+
+- The XCMFB loop at G = 32 has 37.1 degrees of phase margin at tt and its common-mode step rings (65.8 % overshoot, 8 crossings). Its crossover, 27.8 MHz, lies near the poles of its own mirrors. The G = 1 loop holds 121.7 degrees.
+- The XCMFB gives 106 uS a side at its weakest corner against the 152 uS that the budget asks for. With more tail current or copies of three, source stepping in the tra bench at G = 32 ended with X 90 to 210 mV from GND after minutes, and the design keeps three tail units and copies of two.
+- The -3 dB frequency of the forward path at tt is 2.10 MHz at G = 1 and 1.93 MHz at G = 32, against the amplifier's 2 MHz row that later work must hold at every corner. The TRA's loop gain has a shelf near 4 between 1 and 20 MHz, so the op-amp block's crossover of about 20 MHz does not give the closed-loop bandwidth that equation (1) with that crossover suggests.
+- The corner study of these benches (configuration for ``make crossing``) has not been run.
+- The XCMFB's common mode over 40 mismatch samples and with the battery-current difference has not been simulated.
+- Opening the XCMFB moves X by 10.7 mV at tt, not by the 100 mV of the review's case, because the cascoded copies are balanced at nominal. The test stays in as an expected failure.
