@@ -3,7 +3,7 @@ PYTHON ?= python3
 WORKERS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all tables views check test signoff crossing gallery clean
+.PHONY: all tables views check test signoff crossing crossing-lota gallery clean
 
 all: views
 
@@ -27,10 +27,16 @@ signoff: views
 	@echo "make: signoff ends at $$(date +%s)"
 
 # Corner crossing, kept out of check and CI
-crossing: views
+crossing: views crossing-lota
 	@echo "make: crossing starts at $$(date +%s)"
 	signoff run -j $(WORKERS) signoff/opamp_crossing.toml
 	@echo "make: crossing ends at $$(date +%s)"
+
+# LOTA and forward path on the schematic, at the corners and the crossing
+crossing-lota: views
+	@echo "make: LOTA crossing starts at $$(date +%s)"
+	signoff run -j $(WORKERS) signoff/lota_crossing.toml
+	@echo "make: LOTA crossing ends at $$(date +%s)"
 
 # Primitives that no block uses yet, for signoff run signoff/primitives.toml --only drc,lvs
 gallery:

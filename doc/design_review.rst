@@ -19,12 +19,12 @@ First review
      - serious
      - At G = 32 the 400 kOhm RF faces about 100 kOhm at the summing node X when its devices are plain L = 1 um, so the G = 32 cutoff falls to 1.4 MHz.
      - Every device at X is cascoded for 1 MOhm or more, and the TRA model of the tool includes Rout.
-     - The lota bench prints Rout at X (3.64 MOhm at tt in run L1 of the LOTA and XCMFB notes), and tests/test_lota.py holds it against the tool. The same test file takes the cascodes out in a copy (tests/faults/lota_no_cascodes.patch): Rout falls to 0.23 MOhm and the G = 32 cutoff from 1.93 to 1.20 MHz. The gain bench of the amplifier at every corner is not built yet (vga:amplifier).
+     - The lota bench prints Rout at X (3.64 MOhm at tt in run L2 of the LOTA and XCMFB notes), and tests/test_lota.py holds it against the tool. The same test file takes the cascodes out in a copy (tests/faults/lota_no_cascodes.patch): Rout falls to 0.23 MOhm and the G = 32 cutoff from 1.92 to 1.19 MHz. The gain bench of the amplifier at every corner is not built yet (vga:amplifier).
    * - DR2
      - serious
      - Nothing sets the common mode of X, and the LOTA copy error moves X by 127 to 176 mV at G = 32.
      - XCMFB senses the op-amp gates against VDDP and steers a sink into X and X'.
-     - The XCMFB is built (LOTA and XCMFB notes). The tra bench holds X within 0.72 mV at tt at both codes (run L1). With the XCMFB opened in a copy (tests/faults/xcmfb_opened.patch), X moves by only 10.7 mV at tt, because the cascoded copies are balanced at nominal; that test stays in as an expected failure. X over mismatch is not simulated yet (vga:xcmfb).
+     - The XCMFB is built (LOTA and XCMFB notes). The tra bench holds X within 0.74 mV at tt at both codes (run L2). With the XCMFB opened in a copy (tests/faults/xcmfb_opened.patch), X moves by only 10.7 mV at tt, because the cascoded copies are balanced at nominal; that test stays in as an expected failure. X over mismatch is not simulated yet (vga:xcmfb).
    * - DR3
      - serious
      - The integrator batteries alone give about 7 mV sigma, so about 13 of 40 samples exceed the 10 mV output DC row.
@@ -120,19 +120,19 @@ These findings came from the review of the next steps after the first block. DR1
      - serious
      - Off tap switches sized for 1 % of RF load X so that the G = 32 margin falls to 51 to 54 degrees.
      - The tool computes C_X from its widths, and the amplifier has a margin row at G = 1 and G = 32.
-     - The LOTA sizing lists C_X by contributor (298.5 fF at tt, 123.2 fF of it off tap switches by the plan's rule), and the tra bench at G = 32 carries the part that no block draws yet. Its differential margin is 80.4 degrees at tt (run L1). The extracted C_X and the amplifier's margin row come with the feedback array and the amplifier (vga:feedback_array, vga:amplifier).
+     - The LOTA sizing lists C_X by contributor (298.5 fF at tt, 123.2 fF of it off tap switches by the plan's rule), and the tra bench at G = 32 carries the part that no block draws yet. Its differential margin is 81.0 degrees at tt (run L2). The extracted C_X and the amplifier's margin row come with the feedback array and the amplifier (vga:feedback_array, vga:amplifier).
    * - DR14
      - serious
      - 5 uA of XCMFB gives a loop gain of at most 5 at G = 32, too little for the battery residual.
      - The XCMFB is sized from the tool's error-current budget, with a standing source at each X.
-     - The XCMFB is sized against the tool's budget (battery residual and three sigma of the LOTA copy mismatch, 1.22 uA, from run M2), and the xcmfb bench's loop gain is held against the tool's within 3 dB (tests/test_lota.py, 31.4 dB against 33.1 dB at G = 32). The budget asks for 152 uS a side and the design gives 106 uS, and the loop has 37.1 degrees at G = 32. Both stand on signoff/pending (vga:xcmfb).
+     - The XCMFB is sized against the tool's budget (battery residual and three sigma of the LOTA copy mismatch, 1.22 uA, from run M2), and the xcmfb bench's loop gain is held against the tool's within 3 dB (tests/test_lota.py, 30.9 dB against 32.8 dB at G = 32). The budget asks for 152 uS a side and the design gives 106 uS, and the common-mode step at G = 32 overshoots by 40 %. Both stand on signoff/pending (vga:xcmfb).
    * - DR15
      - serious
      - The LOTA copies and the battery sinks mirror a diode at one VGS, so a cascoded copy does not fit in 0.54 V at vdd = 1.08 V.
      - Low-voltage cascode mirrors in the LCCU cell, the master held near 0.2 V by its own cascode, and the headroom check over every stack from X to a rail.
-     - The LCCU cell and the battery sinks of the op-amp block (Op-amp block, section Circuit), tests/test_headroom.py, and run S3. The LOTA and XCMFB sizing checks every stack from X to a rail at 1.08 V (61 mV least, XCMFB sink), tests/test_lota.py refuses a stack 10 mV short of the margin and passes one 10 mV over, and the lota bench gives Rout at X at tt (run L1). Rout at every corner is predicted only (1.36 MOhm at least); the corner study is not run (vga:lota).
+     - The LCCU cell and the battery sinks of the op-amp block (Op-amp block, section Circuit), tests/test_headroom.py, and run S3. The LOTA and XCMFB sizing checks every stack from X to a rail at 1.08 V (61 mV least, XCMFB sink), tests/test_lota.py refuses a stack 10 mV short of the margin and passes one 10 mV over, and the lota bench gives Rout at X at tt (run L2). Rout at every corner is predicted only (1.36 MOhm at least); the corner study is not run (vga:lota).
    * - DR16
      - serious
      - The amplifier's sign-off with its gain passes does not fit CI on 2 cores.
      - The first amplifier solve is timed before the benches are planned, and searches are bounded by counts.
-     - Not built yet, covered by the amplifier's issue. Listed as vga:amplifier. The forward path's benches take 12 to 26 s a run at tt on one thread (run L1).
+     - Not built yet, covered by the amplifier's issue. Listed as vga:amplifier. The forward path's benches take 12 to 26 s a run at tt on one thread (run L2).

@@ -105,6 +105,15 @@ Three benches start the block. The 1 us ramp of the specification settles within
 
 The fault no_kick of signoff/opamp.toml removes the kick device MS3 in a copy (tests/faults/no_kick.patch) and must fail the release row. Run S3 shows that it does. Earlier control runs on copies of the schematic decks, which are not kept, had shown that the 10 ms ramp still started the core without the kick device, so only the release row is expected to catch it.
 
+LCCU loop and the cascode-gate loop
+-----------------------------------
+
+The lccu bench (benches/lccu.py) breaks the LCCU loop at the amplifier's output CP, with every gate on CP behind a Tian probe. CP closes two loops, one through MPB and R onto VA and one through MPC, CN, MX and RX onto VDDP. The bench prints the figures of LCCU3 in every sign-off run, and no row gates them yet. On the extracted block the phase margin is 5 to 13 degrees over the nine corners (run C15, CI on the commit that added the bench to the sign-off), with the crossover at 9 to 15 MHz, because the VDDP path lags by 130 to 190 degrees near the crossover and CP carries about 1 pF of gates. The same bench on a copy without the VDDP capacitor CX reads -3 to +3 degrees, and a kick on CP there leaves CP oscillating at about 45 mV peak to peak.
+
+The bias cell also has a second zero-current state. The gate VCP of the PMOS cascodes comes from the diode MPD, fed by a quarter copy of LCCU3's sink current, and that current reaches the sink master only through the cascode MPK that VCP drives. With CN off, VCP sits at VDDP, MPK is off, and VDDP stays at VDD. The schematic of the block stays there after the 1 us ramp at ss_cold_low (``signoff sim signoff/opamp.toml startup --schematic --corner ss_cold_low``), while the extracted block starts within 9.9 us.
+
+Both are mended on the branch opamp-lccu-startup (commit 6cc5b8e), which does not land. A second start-up leg senses CN, and while CN is off a follower from VDD lifts it. LCCU3's compensation capacitor grows to 70 um and returns to VSS, because a capacitor of that size on VDD holds CP at VDD through the ramp and the sink master stays off, and the VDDP capacitor grows to 40 um. Run S4, ``signoff run signoff/opamp.toml`` on that commit, gives an LCCU phase margin of 57.3 to 65.9 degrees, catches the removed VDDP capacitor (19.0 to 28.9 degrees), and starts the block within 6.0 us at every corner, with every other nominal row met. Its new layout redraws the mismatch samples, and two rows that held by 1.25 and 2.5 sigma now miss: the phase margin over mismatch reads 55.5 degrees and the output common mode 14.1 mV, both at fs_hot_low. The layout also grows to 343.5 um x 373.3 um. The fault no_kick's patch no longer applies to that layout's floorplan.
+
 Output swing
 ------------
 

@@ -15,25 +15,28 @@ from shivga.spice import header_for
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / os.environ.get("SHIVGA_BUILD", "build") / "netlist" / "opamp.spice"
 
-# margin of the schematic at tt with CC and CX of 10 um
+# margin of the schematic at tt with CC and CX of 10 um, as built at the time of writing
 MEASURED_PM_DEG = 19.0
 
 
-def _lccu_bench(kit, folder: Path, *args: str) -> tuple[subprocess.CompletedProcess, dict]:
-    if not NETLIST.is_file():
-        pytest.fail(f"no netlist {NETLIST}; run make views first")
-    corner = next(c for c in load_corners(ROOT / "signoff" / "opamp.limits.toml") if c.name == "tt")
+def _run(folder: Path, netlist: Path, header: str, vdd: float, *args: str) -> tuple[subprocess.CompletedProcess, dict]:
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(header_for(kit, corner))
-    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(NETLIST), SIGNOFF_DIR=str(folder),
-               SIGNOFF_VDD=str(corner.vdd), SIGNOFF_CORNER="tt")
+    (folder / "header.spice").write_text(header)
+    env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER="tt")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "lccu.py"), *args], env=env, cwd=ROOT,
                             capture_output=True, text=True)
     print(result.stdout + result.stderr)
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
     return result, figures
+
+
+def _lccu_bench(kit, folder: Path, *args: str) -> tuple[subprocess.CompletedProcess, dict]:
+    if not NETLIST.is_file():
+        pytest.fail(f"no netlist {NETLIST}; run make views first")
+    corner = next(c for c in load_corners(ROOT / "signoff" / "opamp.limits.toml") if c.name == "tt")
+    return _run(folder, NETLIST, header_for(kit, corner), corner.vdd, *args)
 
 
 @pytest.fixture(scope="module")
@@ -53,18 +56,56 @@ def test_lccu_margin_at_tt(single):
     assert figures["pm_deg"] == pytest.approx(MEASURED_PM_DEG, abs=3)
 
 
+# Two loops of one pole each in the op-amp's place. A square-law transistor
+# inverts each CP onto a load, and a transconductance feeds its drain back into
+# CP, which carries the pole.
+IDEAL = """* two ideal LCCU loops
+.model nch nmos level=1 vto=0.3 kp=100u
+.subckt opamp INP INN OUTP OUTN VDD VSS GND
+RI1 INP 0 1meg
+RI2 INN 0 1meg
+RO1 OUTP 0 1meg
+RO2 OUTN 0 1meg
+RVDDP vddp 0 1meg
+M1 d1 cp1 VSS VSS nch w=10u l=1u
+RL1 VDD d1 10k
+G1 0 cp1 d1 0 100u
+R1 cp1 0 10k
+C1 cp1 0 10p
+M2 d2 cp2 VSS VSS nch w=10u l=1u
+RL2 VDD d2 30k
+G2 0 cp2 d2 0 100u
+R2 cp2 0 10k
+C2 cp2 0 100p
+.ends opamp
+"""
+
+
 @pytest.mark.slow
-def test_lccu_second_probe_is_transparent(kit, single, tmp_path):
-    print("the same bench with a second probe at the gates on vddp, each loop printed with its net")
-    result, figures = _lccu_bench(kit, tmp_path, "opamp", "cp", "vddp")
+def test_lccu_bench_on_two_ideal_loops(tmp_path):
+    print("LCCU bench on two ideal one-pole loops, alone and together")
+    netlist = tmp_path / "ideal.spice"
+    netlist.write_text(IDEAL)
+    header = "* ideal parts only\n"
+    _, alone = _run(tmp_path / "cp1", netlist, header, 1.2, "opamp", "cp1")
+    result, both = _run(tmp_path / "both", netlist, header, 1.2, "opamp", "cp1", "cp2")
     assert result.returncode == 0
-    assert {"pm_deg_cp", "pm_deg_vddp", "ugf_hz_cp", "dc_gain_db_vddp", "pm_deg"} <= set(figures)
-    assert "dc_gain_db" not in figures
+    assert set(both) == {f"{name}_{net}" for name in ("dc_gain_db", "ugf_hz", "pm_deg") for net in ("cp1", "cp2")} | {"pm_deg"}
+
+    # each loop crosses over at sqrt(T0^2 - 1) times its pole, 90 degrees and that angle short of 180
+    for net, pole in (("cp1", 1 / (2 * math.pi * 10e3 * 10e-12)), ("cp2", 1 / (2 * math.pi * 10e3 * 100e-12))):
+        ratio = math.sqrt(10 ** (both[f"dc_gain_db_{net}"] / 10) - 1)
+        print(f"{net}: T0 {both[f'dc_gain_db_{net}']:.2f} dB, crossover {both[f'ugf_hz_{net}']:.4g} Hz "
+              f"(hand {ratio * pole:.4g}), margin {both[f'pm_deg_{net}']:.2f} deg "
+              f"(hand {180 - math.degrees(math.atan(ratio)):.2f})")
+        assert both[f"dc_gain_db_{net}"] > 10
+        assert both[f"ugf_hz_{net}"] == pytest.approx(ratio * pole, rel=0.01)
+        assert both[f"pm_deg_{net}"] == pytest.approx(180 - math.degrees(math.atan(ratio)), abs=0.5)
 
     # an idle probe changes nothing, and the worst margin is the figure
-    assert figures["pm_deg_cp"] == pytest.approx(single[1]["pm_deg"], abs=0.1)
-    assert figures["ugf_hz_cp"] == pytest.approx(single[1]["ugf_hz"], rel=0.01)
-    assert figures["pm_deg"] == min(figures["pm_deg_cp"], figures["pm_deg_vddp"])
+    assert both["pm_deg_cp1"] == pytest.approx(alone["pm_deg"], abs=0.01)
+    assert both["ugf_hz_cp1"] == pytest.approx(alone["ugf_hz"], rel=1e-4)
+    assert both["pm_deg"] == min(both["pm_deg_cp1"], both["pm_deg_cp2"])
 
 
 @pytest.mark.slow

@@ -59,6 +59,18 @@ def test_gates_move_through_the_hierarchy():
     assert ".subckt top VDD VSS IN NB cp_gates\n" in text
 
 
+def test_two_nets_of_one_cell_in_turn():
+    print("cp, then other: a cell placed on both nets keeps each placement's gates on its own probe")
+    text = split_gates(HIERARCHY, "top", "cp", "cp_gates")
+    text = split_gates(text, "top", "other", "other_gates")
+    print(text)
+    assert ".subckt copy VDD G D cp_gates other_gates\n" in text
+    assert _line(text, "XMP").startswith("XMP D other_gates VDD VDD")
+    assert _line(text, "Xa") == "Xa VDD cp da cp_gates cp_gates copy"
+    assert _line(text, "Xc") == "Xc VDD other dc other other_gates copy"
+    assert ".subckt top VDD VSS IN NB cp_gates other_gates\n" in text
+
+
 def test_gate_of_a_cell_port():
     print("the net reaches a gate and a drain inside one cell")
     text = split_gates(HIERARCHY, "top", "IN", "in_gates")

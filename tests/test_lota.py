@@ -150,11 +150,11 @@ def test_xcmfb_loop(benches, predicted, code):
     assert check.ok
 
 
-# The XCMFB loop at G = 32 crosses near 48 MHz, above the poles of its own
-# mirrors, and the common-mode step rings; a listed miss of the block.
+# The XCMFB loop at G = 32 holds its margin, but the common-mode step overshoots
+# and crosses its final value twice; a listed miss of the block.
 @pytest.mark.slow
 @pytest.mark.parametrize("code", (1, pytest.param(32, marks=pytest.mark.xfail(
-    strict=True, reason="XCMFB phase margin at G = 32 is about 9 degrees at tt, and the common-mode step rings"))))
+    strict=True, reason="the common-mode step at G = 32 overshoots by 40 % and crosses its final value twice at tt"))))
 def test_xcmfb_margin_and_step(benches, code):
     bench = benches[f"xcmfb_g{code}"]
     step = _post("cm_step.py", bench.folder, "--step-time", "5e-6", "--min-step", "1e-4", "--band", "2e-4")

@@ -47,10 +47,13 @@ class XcmfbSize:
     pair: Mos = Mos(4.0, 2.0, 2)
     tail: Mos = Mos(2.0, 1.0, 2)
     tail_units: int = 3
-    load: Mos = Mos(4.0, 1.0, 4)
+    # The loads and master at L = 0.75 um keep the mirror poles above the loop's
+    # crossover at G = 32, about 30 MHz, where L = 1 um left 37 degrees of
+    # margin. L = 0.5 um gave 65 degrees but took Rout at X below 1 MOhm.
+    load: Mos = Mos(2.0, 0.75, 6)
     # sink and source into each X, each this many times the master
     copies: int = 2
-    master: Mos = Mos(2.0, 1.0, 2)
+    master: Mos = Mos(1.5, 0.75, 2)
     master_cascode: Mos = Mos(2.0, 1.0, 4)
     source_cascode: Mos = Mos(4.0, 0.35, 4)
 

@@ -380,7 +380,6 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
     size_now = replace(start, opamp=opamp_size, lota=lota)
 
     # XCMFB from the error current budget at every corner
-    n_tt = tables.get("nfet_01v8_lvt", "tt", 27)
     residual = max(abs(opamp.battery_residual(tables, opamp_size, rmodels[c.res], c.process, c.temp, c.vdd))
                    for c in corners)
     copy_cm = spec.copy_error_sigma * spec.mismatch_sigmas
@@ -461,7 +460,7 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
 
 
 
-def write_report(design: LotaDesign, path, figures_path) -> "Path":
+def write_report(design: LotaDesign, path, figures_path):
     """Sizing report in Markdown, and the predictions as JSON for the tests."""
     import json
     from pathlib import Path
