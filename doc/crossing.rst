@@ -92,3 +92,14 @@ The G = 1 phase margin misses by 0.09 degrees at fs with high passives, 0 C and 
 Five loop points of run X3, the same crossing on commit c0eab7d, had left one of the bench's blocks without loop gain after ngspice's transient fallback: three gave no figure and two gave false G = 1 margins of 108 and 140 degrees. In run X4 the loop bench found the working point again with 15 source steps at five points, and every loop point gave figures.
 
 Run X2 is one ``make crossing WORKERS=8`` on commit 7a24e6c, the block of run S2 with its hand-fixed output stage. Its worst figures were 54.03 dB of loop gain, 11.14 MHz of crossover, 65.8 degrees of phase margin at fs, high passives, 0 C and 1.32 V, and 219.0 uA of supply current, and both start-up rows read 10.64 % at fs, high passives, 85 C and 1.32 V.
+
+LOTA and forward path
+---------------------
+
+signoff/lota_crossing.toml runs the LOTA's benches on the schematic (the blocks have no layout yet) at the nine corners of the specification and at the same 135 points. ``make crossing-lota`` runs it alone, and ``make crossing`` runs it first. The XCMFB benches run at the nine corners only, because each holds a transient. The start-up bench of the LOTA cell runs at the four extremes of temperature and supply, as the op-amp block's start-up rows do. Rows that the specification bounds at tt only (Gm1 and the gain error) and the bandwidth, which the amplifier must hold after calibration, are printed as stretch rows.
+
+Run X8 is one ``signoff run -j 8 signoff/lota_crossing.toml`` on commit 354df54. The LOTA notes (section Corners) give its figures. The misses are these:
+
+- The LOTA cell does not start at 0 C with ss and sf devices: at sf_cold_low, ss_cold_low and 12 of the 60 crossing points (X8).
+- At 6 of the 135 points of each tra bench and 2 of the lota bench, the operating point search gave no figure, and two more gave figures from such a state (X8). A supply ramp at two of the tra points ended on the working point.
+- The XCMFB's common-mode step at G = 32 crosses its final value 2 to 3 times at every corner (X8).

@@ -132,35 +132,35 @@ The sizing report gives the other corners as predictions. The forecast of the am
 Corners
 -------
 
-Run X5 is ``signoff run -j 5 signoff/lota_crossing.toml`` on the design of run L2, on the schematic at the nine corners of the specification and at the 135 points of the crossing (five processes, three passive settings, 0, 27 and 85 C, 1.08, 1.2 and 1.32 V). The XCMFB benches ran at the nine corners only. Run X6 is ``signoff sim signoff/lota_crossing.toml lota_startup --schematic`` with the temperatures 0 and 85 C and the supplies 1.08 and 1.32 V at every corner of the same configuration.
+Run X8 is ``signoff run -j 8 signoff/lota_crossing.toml`` on commit 354df54, on the schematic at the nine corners of the specification and at the 135 points of the crossing (five processes, three passive settings, 0, 27 and 85 C, 1.08, 1.2 and 1.32 V). The XCMFB benches ran at the nine corners only, and the start-up bench at 0 and 85 C and 1.08 and 1.32 V. The crossing column gives the worst of the points that gave a figure.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
    * - Figure
-     - Nine corners (X5)
-     - Crossing (X5)
+     - Nine corners (X8)
+     - Crossing (X8)
      - Limit
    * - LOTA pole
      - 14.15 MHz (fs_hot_low)
-     - see below
+     - 14.15 MHz (fs, high, 85 C, 1.08 V), 133 points
      - 8 MHz or more
    * - Rout of the LOTA at X
      - 3.04 MOhm (sf_cold_low)
-     - 2.58 MOhm
+     - 2.58 MOhm (ff, low, 85 C, 1.08 V)
      - 1 MOhm or more
    * - Gm1
      - 33.8 to 46.8 uS
-     - 
+     -
      - 40 uS +-5 % at tt
    * - X common mode, G = 1 and G = 32
      - -3.19 and -4.10 mV (fs_hot_low)
-     - see below
+     - -3.29 and -4.31 mV, 129 points
      - within 10 mV
    * - Differential loop phase margin, G = 1 and G = 32
      - 88.4 and 76.8 deg
-     - see below
+     - 77.6 and 73.4 deg, 129 points
      - 60 deg or more
    * - Gain error, G = 1 and G = 32
      - -4.55 and -3.50 % (fs_hot_low)
@@ -168,7 +168,7 @@ Run X5 is ``signoff run -j 5 signoff/lota_crossing.toml`` on the design of run L
      - within 2 % at tt
    * - -3 dB frequency, G = 1 and G = 32
      - 1.62 and 1.47 MHz (ss_hot_low)
-     -
+     - 1.55 and 1.30 MHz
      - 2 MHz for the amplifier, after calibration
    * - XCMFB phase margin, G = 1 and G = 32
      - 119.0 and 46.4 deg (ff_hot_high)
@@ -179,22 +179,20 @@ Run X5 is ``signoff run -j 5 signoff/lota_crossing.toml`` on the design of run L
      - not run
      - at most 1
 
-At 6 of the 135 crossing points of each tra bench, and at 2 of the lota bench, source stepping ended off the working point and the bench gave no figure. A 1 us supply ramp in .tran at two of the tra points (fs, typical passives, 27 C, 1.08 V and tt, low passives, 85 C, 1.32 V) ended with X within 2.2 mV of GND, so those misses are of the solver. The two lota points (sf, high passives, 0 C, 1.32 V and ss, typical passives, 0 C, 1.2 V) are not.
+At 6 of the 135 crossing points of each tra bench, and at 2 of the lota bench, source stepping ended off the working point and the bench gave no figure. Two more points gave figures from such a state (a G = 1 gain error of -50.9 % at fs, typical passives, 27 C, 1.2 V, and probably the G = 32 bandwidth of 1.30 MHz at ff, typical passives, 27 C, 1.2 V). A 1 us supply ramp in .tran at two of the tra points (fs, typical passives, 27 C, 1.08 V and tt, low passives, 85 C, 1.32 V) ended with X within 2.2 mV of GND, so those misses are of the solver. The two lota points (sf, high passives, 0 C, 1.32 V and ss, typical passives, 0 C, 1.2 V) are not.
 
-Run X6 finds that the LOTA cell does not start at 0 C with ss and sf devices, at every passive setting and supply (18 of 96 points): VDDP stays at VDD. The cause is in the bias cell that the op-amp block shares. The gate VCP of the PMOS cascodes comes from the diode MPD, fed by a copy of LCCU3's sink current (MXD, gate CN), and that sink current reaches CN only through the cascode MPK that VCP drives. With CN off, VCP sits at VDDP, MPK is off, no current reaches CN, and RX carries nothing. The op-amp block's own schematic stays in that state after the 1 us ramp at ss_cold_low (``signoff sim signoff/opamp.toml startup --schematic --corner ss_cold_low``), while its extracted netlist starts in the sign-off. A second start-up leg on CN (a weak pull-up on a sense node, an NMOS on CN that pulls it down, and a follower from VDD into CN) starts the block, and is kept with the LCCU3 compensation below on the branch opamp-lccu-startup, because its new layout fails two mismatch rows of the op-amp block (run S4 in the op-amp block's notes).
-
-Run M2 is ``python3 benches/lota_spread.py`` on the same commit, 40 fixed seeds at tt. The common mode of the two summing-node currents spreads by 0.40 uA sigma (0.94 uA at most), and each node's current by 0.68 uA sigma. During the sizing, one sample of an earlier LOTA found an operating point with about 30 uA into each summing node. The design of this page did not repeat it in run M2, and whether it was a state of the circuit or of the solver has not been settled.
+The start-up bench finds that the LOTA cell does not start at 0 C with ss and sf devices: at sf_cold_low and ss_cold_low, and at 12 of the 60 crossing points, all at 0 C with ss or sf devices. VDDP stays at VDD. The cause is in the bias cell that the op-amp block shares. The gate VCP of the PMOS cascodes comes from the diode MPD, fed by a copy of LCCU3's sink current (MXD, gate CN), and that sink current reaches CN only through the cascode MPK that VCP drives. With CN off, VCP sits at VDDP, MPK is off, no current reaches CN, and RX carries nothing. The op-amp block's own schematic stays in that state after the 1 us ramp at ss_cold_low, while its extracted netlist starts in the sign-off. The op-amp block's notes (section LCCU loop and the cascode-gate loop) give the fix, which is kept on a branch.
 
 Open items
 ----------
 
 The following are misses, each on signoff/pending:
 
-- The common-mode step of 1 uA into X at G = 32 overshoots its final value by 40 % and crosses it twice at tt, against at most 10 % and one crossing, and it crosses 2 to 3 times at every corner of run X5. The loop's margin there is 50.7 degrees and its crossover 29.9 MHz. A step into X rises on C_X alone until the loop acts, so its peak exceeds the final value, which the loop gain makes small. The G = 1 loop holds 125.6 degrees and its step overshoots by 5.1 %.
+- The common-mode step of 1 uA into X at G = 32 overshoots its final value by 40 % and crosses it twice at tt, against at most 10 % and one crossing, and it crosses 2 to 3 times at every corner of run X8. The loop's margin there is 50.7 degrees and its crossover 29.9 MHz. A step into X rises on C_X alone until the loop acts, so its peak exceeds the final value, which the loop gain makes small. The G = 1 loop holds 125.6 degrees and its step overshoots by 5.1 %.
 - The XCMFB gives 106 uS a side at its weakest corner against the 152 uS that the budget asks for. With more tail current or copies of three, source stepping in the tra bench at G = 32 ended with X 90 to 210 mV from GND after minutes, and the design keeps three tail units and copies of two.
 - The -3 dB frequency of the forward path at tt is 2.10 MHz at G = 1 and 1.92 MHz at G = 32, against the amplifier's 2 MHz row that later work must hold at every corner. The TRA's loop gain has a shelf near 4 between 1 and 20 MHz, so the op-amp block's crossover of about 20 MHz does not give the closed-loop bandwidth that equation (1) with that crossover suggests.
-- The LOTA cell does not start at 0 C with ss and sf devices (run X6), through the bias cell's cascode-gate loop. The fix is not landed.
-- At ss_hot_low the forward path's -3 dB frequency is 1.62 MHz at G = 1 and 1.47 MHz at G = 32 (run X5).
+- The LOTA cell does not start at 0 C with ss and sf devices (run X8), through the bias cell's cascode-gate loop. The fix is not landed.
+- At ss_hot_low the forward path's -3 dB frequency is 1.62 MHz at G = 1 and 1.47 MHz at G = 32 (run X8).
 - The XCMFB's common mode over 40 mismatch samples and with the battery-current difference has not been simulated.
 - LCCU1 and LCCU2 are not probed by the lccu bench. The bench's only test environment is the op-amp block.
 - Opening the XCMFB moves X by 10.7 mV at tt, not by the 100 mV of the review's case, because the cascoded copies are balanced at nominal. The test stays in as an expected failure.

@@ -108,7 +108,7 @@ The fault no_kick of signoff/opamp.toml removes the kick device MS3 in a copy (t
 LCCU loop and the cascode-gate loop
 -----------------------------------
 
-The lccu bench (benches/lccu.py) breaks the LCCU loop at the amplifier's output CP, with every gate on CP behind a Tian probe. CP closes two loops, one through MPB and R onto VA and one through MPC, CN, MX and RX onto VDDP. The bench prints the figures of LCCU3 in every sign-off run, and no row gates them yet. On the extracted block the phase margin is 5 to 13 degrees over the nine corners (run C15, CI on the commit that added the bench to the sign-off), with the crossover at 9 to 15 MHz, because the VDDP path lags by 130 to 190 degrees near the crossover and CP carries about 1 pF of gates. The same bench on a copy without the VDDP capacitor CX reads -3 to +3 degrees, and a kick on CP there leaves CP oscillating at about 45 mV peak to peak.
+The lccu bench (benches/lccu.py) breaks the LCCU loop at the amplifier's output CP, with every gate on CP behind a Tian probe. CP closes two loops, one through MPB and R onto VA and one through MPC, CN, MX and RX onto VDDP. The bench is listed in signoff/opamp.toml, but no row uses it yet, so ``signoff run`` skips it and you run it with ``signoff sim signoff/opamp.toml lccu``. Run K1 is that command on the extracted block of commit 354df54. Its phase margin is 5.2 to 12.7 degrees over the nine corners (least at ff_cold_high), with the crossover at 8.9 to 14.9 MHz and 41.6 to 53.0 dB of DC loop gain. Exploration runs at tt, whose copies are not kept, put the cause in the VDDP path, which lags by 130 to 190 degrees near the crossover, and in about 1 pF of gates on CP. The same bench on such a copy without the VDDP capacitor CX read -3 to +3 degrees.
 
 The bias cell also has a second zero-current state. The gate VCP of the PMOS cascodes comes from the diode MPD, fed by a quarter copy of LCCU3's sink current, and that current reaches the sink master only through the cascode MPK that VCP drives. With CN off, VCP sits at VDDP, MPK is off, and VDDP stays at VDD. The schematic of the block stays there after the 1 us ramp at ss_cold_low (``signoff sim signoff/opamp.toml startup --schematic --corner ss_cold_low``), while the extracted block starts within 9.9 us.
 
