@@ -68,7 +68,7 @@ The tra and xcmfb benches load each summing node with the 268 fF that no built b
 Results
 -------
 
-Run L2 is ``python3 -m pytest -s tests/test_lota.py`` on the commit that gave the XCMFB its 0.75 um mirrors, on the schematic at tt. The predictions are those of the sizing report of the same build.
+Run L2 is ``python3 -m pytest -s tests/test_lota.py`` on the commit that gave the XCMFB its 0.75 um mirrors, on the schematic at tt. The predictions are those of the sizing report of the same build, except the gain, which comes from the later commit that stopped the sizing from counting the copy error twice.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ Run L2 is ``python3 -m pytest -s tests/test_lota.py`` on the commit that gave th
      - 0.0048 %
      -
    * - Gain error, G = 1 and G = 32
-     - -1.02 % and -1.03 %
+     - -0.58 % and -0.59 %
      - -1.64 % and -0.88 %
      - within 2 %
    * - -3 dB frequency, G = 1 and G = 32
@@ -195,4 +195,5 @@ The following are misses, each on signoff/pending:
 - At ss_hot_low the forward path's -3 dB frequency is 1.62 MHz at G = 1 and 1.47 MHz at G = 32 (run X8).
 - The XCMFB's common mode over 40 mismatch samples and with the battery-current difference has not been simulated.
 - LCCU1 and LCCU2 are not probed by the lccu bench. The bench's only test environment is the op-amp block.
+- The tool predicts the G = 1 gain 1.08 % above the tra bench at tt (0.9942 against 0.9836), beyond the 1 % that its test allows. The test stays in as an expected failure. The bench's summing-node swing puts the op-amp's loop gain at 10 kHz near 100 at G = 1, while the half circuit's prediction implies about 800.
 - Opening the XCMFB moves X by 10.7 mV at tt, not by the 100 mV of the review's case, because the cascoded copies are balanced at nominal. The test stays in as an expected failure.

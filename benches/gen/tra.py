@@ -46,6 +46,33 @@ OPERATING = [
     ]
 
 
+def tian(probe_p: str, probe_n: str, drive_p: str, drive_n: str, load_p: str, load_n: str,
+         sign: int) -> list[str]:
+    """Loop gain from the voltage and current injections of two Tian probes.
+
+    sign is -1 for a differential loop and 1 for a common-mode one. The voltage
+    sources V<probe> sit between each driving and loading node, and the current
+    sources I<probe> feed the loading side.
+    """
+    op = "-" if sign < 0 else "+"
+    return [f"alter @V{probe_p}[acmag]=1", f"alter @V{probe_n}[acmag]={sign}",
+            "ac dec 40 10 1e9",
+            "set voltage_plot = $curplot",
+            f"let vd = (v({drive_p}){op}v({drive_n}))/2", f"let vl = (v({load_p}){op}v({load_n}))/2",
+            f"alter @V{probe_p}[acmag]=0", f"alter @V{probe_n}[acmag]=0",
+            f"alter @I{probe_p}[acmag]=1", f"alter @I{probe_n}[acmag]={sign}",
+            "ac dec 40 10 1e9",
+            f"let id = (i(V{probe_p}){op}i(V{probe_n}))/2", "let il = id+1",
+            "let tv = -{$voltage_plot}.vd/{$voltage_plot}.vl",
+            "let t = (-tv*id-il)/(tv*il-id+2*il)",
+            "let tdb = db(t)", "let tph = 180/pi*cph(t)",
+            "meas ac loop_db find tdb at=10",
+            "meas ac ugf_hz when tdb=0 fall=1",
+            "meas ac phase find tph when tdb=0 fall=1",
+            "let pm_deg = 180+phase",
+            "print pm_deg"]
+
+
 def feedback(code: int, x_p: str, x_n: str) -> list[str]:
     """RF strings of LOTA resistor units and CF, from each output's probe to the opposite summing node."""
     units = CODES[code]
@@ -91,22 +118,7 @@ def deck(code: int) -> str:
               "print gain_error_pct", "",
               "* differential loop gain by the Tian probes, inputs at rest",
               "alter @VIP[acmag]=0", "alter @VIN[acmag]=0",
-              "alter @VPP[acmag]=1", "alter @VPN[acmag]=-1",
-              "ac dec 40 10 1e9",
-              "set voltage_plot = $curplot",
-              "let vd = (v(OUTP)-v(OUTN))/2", "let vl = (v(FBP)-v(FBN))/2",
-              "alter @VPP[acmag]=0", "alter @VPN[acmag]=0",
-              "alter @IPP[acmag]=1", "alter @IPN[acmag]=-1",
-              "ac dec 40 10 1e9",
-              "let id = (i(VPP)-i(VPN))/2", "let il = id+1",
-              "let tv = -{$voltage_plot}.vd/{$voltage_plot}.vl",
-              "let t = (-tv*id-il)/(tv*il-id+2*il)",
-              "let tdb = db(t)", "let tph = 180/pi*cph(t)",
-              "meas ac loop_db find tdb at=10",
-              "meas ac ugf_hz when tdb=0 fall=1",
-              "meas ac phase find tph when tdb=0 fall=1",
-              "let pm_deg = 180+phase",
-              "print pm_deg",
+              *tian("PP", "PN", "OUTP", "OUTN", "FBP", "FBN", -1),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -131,22 +143,7 @@ def xcmfb_deck(code: int) -> str:
               ".nodeset v(XP)=0 v(XN)=0 v(xdut.vddp)={0.22*vdd}",
               ".option noopiter gminsteps=0 srcsteps=40", "",
               ".control", *OPERATING,
-              "alter @VQP[acmag]=1", "alter @VQN[acmag]=1",
-              "ac dec 40 10 1e9",
-              "set voltage_plot = $curplot",
-              "let vd = (v(XCP)+v(XCN))/2", "let vl = (v(XP)+v(XN))/2",
-              "alter @VQP[acmag]=0", "alter @VQN[acmag]=0",
-              "alter @IQP[acmag]=1", "alter @IQN[acmag]=1",
-              "ac dec 40 10 1e9",
-              "let id = (i(VQP)+i(VQN))/2", "let il = id+1",
-              "let tv = -{$voltage_plot}.vd/{$voltage_plot}.vl",
-              "let t = (-tv*id-il)/(tv*il-id+2*il)",
-              "let tdb = db(t)", "let tph = 180/pi*cph(t)",
-              "meas ac loop_db find tdb at=10",
-              "meas ac ugf_hz when tdb=0 fall=1",
-              "meas ac phase find tph when tdb=0 fall=1",
-              "let pm_deg = 180+phase",
-              "print pm_deg", "",
+              *tian("QP", "QN", "XCP", "XCN", "XP", "XN", 1), "",
               "* step response of the summing nodes' common mode",
               "tran 10n 20u 0 20n",
               "let xcm = (v(XP)+v(XN))/2",

@@ -97,12 +97,8 @@ class LotaDesign:
 CODES = (1, 32)
 
 
-def _vgs(table, l: float, density: float, vds: float, vsb: float = 0.0) -> float:
-    return headroom._vgs_for(table, l, density, vds, vsb)
-
-
 def _point(table, device: Mos, current: float, vds: float, vsb: float = 0.0):
-    return table.at_vgs(device.l, _vgs(table, device.l, current / device.w, vds, vsb), vds, vsb)
+    return table.at_vgs(device.l, headroom._vgs_for(table, device.l, current / device.w, vds, vsb), vds, vsb)
 
 
 def lccu_current(tables: Tables, opamp_size, size: LotaSize, rmodel, process: str, temp: float,
@@ -126,8 +122,8 @@ def copy_loss(p, size: LotaSize, iq: float, vx: float) -> float:
 
 
 def _lccu_response(tables: Tables, opamp_size, size: LotaSize, rmodel, process: str, temp: float, vdd: float,
-                   cap: str, freqs: np.ndarray) -> tuple[np.ndarray, float]:
-    """Output current of the LOTA over N Vs / R, and the DC loop gain of the LCCU."""
+                   cap: str, freqs: np.ndarray) -> np.ndarray:
+    """Output current of the LOTA over N Vs / R."""
     n = tables.get("nfet_01v8_lvt", process, temp)
     p = tables.get("pfet_01v8_lvt", process, temp)
     lccu = size.lccu
@@ -172,7 +168,7 @@ def _lccu_response(tables: Tables, opamp_size, size: LotaSize, rmodel, process: 
     ratio_p = size.source_fingers / lccu.bat_p.nf * (1 - loss)
     ratio_n = size.sink_fingers / lccu.sink.nf * (1 - loss)
     response = closed * (ratio_p + ratio_n / (1 + s * c_cn / gm_cn)) / (2 * size.n)
-    return response, float(abs(loop[0]))
+    return response
 
 
 def _minus_3db(freqs: np.ndarray, magnitude: np.ndarray) -> float:
@@ -302,7 +298,7 @@ def _corner_figures(tables: Tables, opamp_size, size: ForwardSize, rmodels, corn
     lota, xcmfb = size.lota, size.xcmfb
     n = tables.get("nfet_01v8_lvt", corner.process, corner.temp)
     vddp, r, iq = lccu_current(tables, opamp_size, lota, rmodel, corner.process, corner.temp, corner.vdd)
-    response, _ = _lccu_response(tables, opamp_size, lota, rmodel, corner.process, corner.temp, corner.vdd,
+    response = _lccu_response(tables, opamp_size, lota, rmodel, corner.process, corner.temp, corner.vdd,
                                  corner.cap, FREQS)
     ib, _ = opamp._bias_current(tables, opamp_size, rmodel, corner.process, corner.temp, corner.vdd)
     tail = lota.lccu.tail_units * opamp._nb_copy(n, opamp_size.bias, lota.lccu.tail, ib)
@@ -342,7 +338,7 @@ def tra_response(tables: Tables, opamp_size, opamp_spec, size: ForwardSize, rmod
     loop = opamp_loop.return_ratio(circuit, feedback, opamp_spec.load_cap, cx, FREQS)
     s = 2j * math.pi * FREQS
     tra = loop / (1 + loop) / (1 + s * rf * feedback.cf)
-    response, _ = _lccu_response(tables, opamp_size, lota, rmodel, process, temp, vdd, cap, FREQS)
+    response = _lccu_response(tables, opamp_size, lota, rmodel, process, temp, vdd, cap, FREQS)
     return tra, tra * response
 
 
@@ -423,7 +419,7 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
     for code in CODES:
         tra, whole = tra_response(tables, opamp_size, opamp_spec, size_now, rmodels, code, total)
         ideal = equations.gain(spec.n, code * r / (2 * spec.n), r)
-        gain_10k = float(np.interp(4.0, np.log10(FREQS), np.abs(whole))) * ideal * tt.gm1 / (spec.n / r)
+        gain_10k = float(np.interp(4.0, np.log10(FREQS), np.abs(whole))) * ideal
         bw = _minus_3db(FREQS, np.abs(whole))
         bw_tra = _minus_3db(FREQS, np.abs(tra))
         gains.append((code, gain_10k, bw, bw_tra, equations.bw_lota_tra(tt.pole, bw_tra)))

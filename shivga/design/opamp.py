@@ -482,8 +482,12 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
                       high.crossover, high.phase_margin, unity.dc_gain_db)
 
 
-def _operating(tables: Tables, size: OpampSize, rmodel, process: str, temp: float, vdd: float) -> dict:
-    """Operating points of the signal path, with VDDP and the battery current of the corner."""
+def _operating(tables: Tables, size: OpampSize, rmodel, process: str, temp: float, vdd: float,
+               output_scale: float = 1.0, pair_scale: float = 1.0) -> dict:
+    """Operating points of the signal path, with VDDP and the battery current of the corner.
+
+    output_scale and pair_scale multiply the output-stage and pair currents, as mismatch would.
+    """
     ib, ib_p = _bias_current(tables, size, rmodel, process, temp, vdd)
     n = tables.get("nfet_01v8_lvt", process, temp)
     p = tables.get("pfet_01v8_lvt", process, temp)
@@ -491,7 +495,8 @@ def _operating(tables: Tables, size: OpampSize, rmodel, process: str, temp: floa
     r_lccu = rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count
     battery = max(vdd / 2 - vx, 0.0) / r_lccu
     return opamp_loop.operating_points(
-        n, p, size, ib, ib_p, lambda device: _nb_copy(n, size.bias, device, ib), vx, battery, r_lccu, vdd)
+        n, p, size, ib, ib_p, lambda device: _nb_copy(n, size.bias, device, ib), vx, battery, r_lccu, vdd,
+        output_scale, pair_scale)
 
 
 def loop_circuit(tables: Tables, size: OpampSize, rmodels, process: str, temp: float, passive: str, vdd: float,
@@ -547,19 +552,10 @@ class _Loops:
         self.tables = tables
         self.entries = []
         for corner in corners:
-            n = tables.get("nfet_01v8_lvt", corner.process, corner.temp)
-            p = tables.get("pfet_01v8_lvt", corner.process, corner.temp)
             rmodel = rmodels[corner.res]
-            ib, ib_p = _bias_current(tables, size, rmodel, corner.process, corner.temp, corner.vdd)
-            vx = _vx(tables, size, rmodel, corner.process, corner.temp, corner.vdd)
-            r_lccu = rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count
-            battery = max(corner.vdd / 2 - vx, 0.0) / r_lccu
-            shifted = []
-            for output, pair in _SHIFTS:
-                shifted.append(opamp_loop.operating_points(
-                    n, p, size, ib, ib_p, lambda device, n=n, ib=ib: _nb_copy(n, size.bias, device, ib), vx,
-                    battery, r_lccu, corner.vdd, 1 + output * spec.output_current_sigma,
-                    1 + pair * spec.pair_current_sigma))
+            shifted = [_operating(tables, size, rmodel, corner.process, corner.temp, corner.vdd,
+                                  1 + output * spec.output_current_sigma, 1 + pair * spec.pair_current_sigma)
+                       for output, pair in _SHIFTS]
             self.entries.append((corner, rmodel, shifted))
 
     def _circuit(self, size: OpampSize, spec: OpampSpec, corner, rmodel, operating):
