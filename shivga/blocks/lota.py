@@ -27,9 +27,9 @@ class LotaSize:
     source_fingers: int = 64
     sink_fingers: int = 64
     # Gate of the PMOS cascodes: a diode at their density under a replica of RX,
-    # fed by a cascoded copy of LCCU3 and a quarter, as RX is.
-    cascode_diode: Mos = Mos(1.0, 0.35, 5)
-    feed_fingers: int = 5
+    # fed by a cascoded copy of LCCU3 and a half, as RX is.
+    cascode_diode: Mos = Mos(1.0, 0.35, 6)
+    feed_fingers: int = 6
 
     @property
     def source_cascode(self) -> Mos:

@@ -22,8 +22,8 @@ class BiasSize:
     start_kick: Mos = Mos(1.0, 1.0, 1)
     vx_r: ResistorUnit = ResistorUnit(1.41, 8.45)
     vx_r_count: int = 10
-    vddp_cap: float = 10.0
-    cascode_ratio: int = 4
+    vddp_cap: float = 40.0
+    cascode_ratio: int = 2
     cascode_r_count: int = 7
 
 
@@ -39,7 +39,7 @@ class LccuSize:
     source_cascode: Mos = Mos(8.0, 0.35, 4)
     r_unit: ResistorUnit = ResistorUnit(0.69, 3.96)
     r_count: int = 16
-    comp_cap: float = 10.0
+    comp_cap: float = 70.0
 
 
 @dataclass(frozen=True)
@@ -110,13 +110,10 @@ def bias_cell(size: BiasSize, lccu: LccuSize) -> Subckt:
     nmos(cell, "MS3", "PB", "st", "NB", size.start_kick)
 
     # VDDP below VDD by a copy of the LCCU current through RX, so that Vx is a
-    # fixed fraction of the supply. A quarter copy through a PMOS diode sets the
-    # gate of the PMOS cascodes one VSG below VDDP at the density of those cascodes.
+    # fixed fraction of the supply
     resistor_chain(cell, "RX", "VDD", "VDDP", size.vx_r, size.vx_r_count)
     nmos(cell, "MXK", "VDDP", "VCN", "xs", lccu.sink_cascode)
     nmos(cell, "MX", "xs", "CN", "VSS", lccu.sink)
-    pmos(cell, "MPD", "VCP", "VCP", "VDDP", lccu.source_cascode.divided(size.cascode_ratio))
-    nmos(cell, "MXD", "VCP", "CN", "VSS", lccu.sink.divided(size.cascode_ratio))
     mim(cell, "CX", "VDDP", "VDD", size.vddp_cap)
 
     # Gate of the low-voltage NMOS cascodes: a diode at the cascodes' density plus
@@ -124,6 +121,13 @@ def bias_cell(size: BiasSize, lccu: LccuSize) -> Subckt:
     pmos(cell, "MCS", "VCN", "CP", "VDD", lccu.bat_p)
     resistor_chain(cell, "RCS", "VCN", "cq", lccu.r_unit, size.cascode_r_count)
     nmos(cell, "MCQ", "cq", "cq", "VSS", lccu.sink_cascode)
+
+    # Gate of the PMOS cascodes, one VSG of the diode MPD below VDDP. MXD mirrors
+    # the diode MCQ, which CP feeds directly, so VCP exists as soon as the LCCU
+    # amplifier drives CP. A feed from CN would reach the sink master only through
+    # the cascodes that VCP biases, and that loop holds a second zero-current state.
+    pmos(cell, "MPD", "VCP", "VCP", "VDDP", lccu.source_cascode.divided(size.cascode_ratio))
+    nmos(cell, "MXD", "VCP", "cq", "VSS", lccu.sink_cascode.divided(size.cascode_ratio))
     return cell
 
 
@@ -138,8 +142,10 @@ def lccu_cell(size: LccuSize, name: str = "shv_lccu") -> Subckt:
     pmos(cell, "MD4", "CP", "da", "VDD", size.load)
     for i in range(size.tail_units):
         nmos(cell, f"MDT{i}", "dt", "NB", "VSS", size.tail)
+    # Compensation on VSS: on VDD a capacitor of this size holds CP at VDD
+    # through the supply ramp, and the sink master stays off.
     if size.comp_cap:
-        mim(cell, "CC", "CP", "VDD", size.comp_cap)
+        mim(cell, "CC", "CP", "VSS", size.comp_cap)
 
     # current into R
     pmos(cell, "MPB", "VA", "CP", "VDD", size.bat_p)

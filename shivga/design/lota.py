@@ -367,6 +367,15 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
     typical = rmodels["typical"]
     lota = replace(start.lota, n=spec.n)
 
+    # replica of RX fed as RX is, with LCCU3's copy and the VCP feed
+    master = opamp_size.lccu.sink.nf
+    feed = master + master // opamp_size.bias.cascode_ratio
+    if master % opamp_size.bias.cascode_ratio:
+        raise LotaSizingError(f"the sink master's {master} fingers do not divide by the VCP feed ratio "
+                              f"{opamp_size.bias.cascode_ratio}")
+    lota = replace(lota, feed_fingers=feed,
+                   cascode_diode=Mos(lota.cascode_diode.finger_w, lota.cascode_diode.l, feed))
+
     # R for Gm1 = N / R, a whole number of units
     unit = typical.value(lota.lccu.r_unit.width, lota.lccu.r_unit.length)
     count = max(1, round(spec.n / spec.gm1 / unit))

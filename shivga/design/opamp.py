@@ -100,14 +100,14 @@ def headroom_study(tables: Tables, size: OpampSize, rmodels, vdd: float, temps,
                 bounds.append(headroom.Bound("sink master feed", label, -math.inf,
                                              vdd - vgs_master - cascode_sat - headroom.MARGIN, scale))
 
-                # cascode gate reference: the quarter copy under the PMOS diode below VDDP
+                # cascode gate reference: the copy of MCQ under the PMOS diode below VDDP
                 vcn = _vcn(n, p, size, battery, rmodel)
                 cascode_n = headroom.Branch(lccu.sink_cascode.l, battery / lccu.sink_cascode.w)
                 vgs_cascode = headroom._vgs_for(n, cascode_n.l, cascode_n.density, 0.3, 0.15)
                 held = vcn - headroom._vgs_for(n, cascode_n.l, cascode_n.density, 0.3, max(vcn - vgs_cascode, 0.0))
-                _, quarter_sat = headroom.gate_drive(n, sink, 0.2)
+                _, feed_sat = headroom.gate_drive(n, cascode_n, 0.2)
                 bounds.append(headroom.Bound("cascode reference", label, -math.inf,
-                                             vdd - vsg_cascode - quarter_sat - headroom.MARGIN, scale))
+                                             vdd - vsg_cascode - feed_sat - headroom.MARGIN, scale))
 
                 # CMFB pair, its gates at the pulled-up sense level
                 r_unit = rmodel.value(cmfb.r_unit.width, cmfb.r_unit.length)
@@ -142,7 +142,7 @@ def _vgs_nb(n, bias, ib: float) -> float:
 
 
 def _vx(tables: Tables, size: OpampSize, rmodel, process: str, temp: float, vdd: float) -> float:
-    """Drop across RX, which carries a copy and a quarter of the LCCU current (VDDP - GND) / R."""
+    """Drop across RX, which carries a copy of the LCCU current (VDDP - GND) / R and the VCP feed."""
     bias, lccu = size.bias, size.lccu
     rx = rmodel.value(bias.vx_r.width, bias.vx_r.length) * bias.vx_r_count
     r = rmodel.value(lccu.r_unit.width, lccu.r_unit.length) * lccu.r_count
@@ -158,9 +158,9 @@ def battery_residual(tables: Tables, size: OpampSize, rmodel, process: str, temp
 
     The source copy MPT sees the VSD of MPB when the summing node is at GND. The
     sinks copy the master, which is fed by MPC under its cascode MPK. MPK's gate
-    sits one VSG of MPD below VDDP, but MPD carries the quarter copy MXD, which
-    runs at its own VDS with no cascode, so MPC's VSD and current differ a little
-    from MPB's. That difference is what the summing node receives.
+    sits one VSG of MPD below VDDP, but MPD carries MXD's copy of the diode MCQ,
+    which runs at its own VDS with no cascode, so MPC's VSD and current differ a
+    little from MPB's. That difference is what the summing node receives.
     """
     bias, lccu = size.bias, size.lccu
     n = tables.get("nfet_01v8_lvt", process, temp)
@@ -172,14 +172,17 @@ def battery_residual(tables: Tables, size: OpampSize, rmodel, process: str, temp
     # gate of MPB and of its copies at a VSD of Vx
     vsg_source = headroom._vgs_for(p, lccu.bat_p.l, battery / lccu.bat_p.w, vx, 0.0)
 
-    # quarter copy at its own VDS below MPD, against the master at the held level
+    # MXD at its own VDS below MPD, against the diode MCQ
     diode = lccu.source_cascode.divided(bias.cascode_ratio)
+    reference = lccu.sink_cascode
+    vgs_reference = headroom._vgs_for(n, reference.l, battery / reference.w, 0.4, 0.0)
+    vgs_reference = headroom._vgs_for(n, reference.l, battery / reference.w, vgs_reference, 0.0)
+    diode_current = n.id_at(reference.l, vgs_reference, vgs_reference, 0.0)
     vgs_master = headroom._vgs_for(n, lccu.sink.l, battery / lccu.sink.w, HELD_SINK, 0.0)
-    held_current = n.id_at(lccu.sink.l, vgs_master, HELD_SINK, 0.0)
     vsg_diode = headroom._vgs_for(p, diode.l, battery / bias.cascode_ratio / diode.w, 0.3, vx)
     for _ in range(4):
         vds = max(vdd - vx - vsg_diode, 0.05)
-        current = battery / bias.cascode_ratio * n.id_at(lccu.sink.l, vgs_master, vds, 0.0) / held_current
+        current = battery / bias.cascode_ratio * n.id_at(reference.l, vgs_reference, vds, 0.0) / diode_current
         vsg_diode = headroom._vgs_for(p, diode.l, current / diode.w, vsg_diode, vx)
 
     # MPC under MPK, which carries the full battery current down to the master's gate
