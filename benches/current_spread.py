@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,7 +26,7 @@ def deck(netlist: Path, corner, seed: int, steps: int | None = None) -> str:
     body = [line for line in body if not line.startswith(".include")]
     text = "\n".join(body)
     if steps:
-        text = text.replace(".option noopiter gminsteps=0", f".option noopiter gminsteps=0 srcsteps={steps}")
+        text = re.sub(r"(?m)^\.option noopiter gminsteps=0.*$", f".option noopiter gminsteps=0 srcsteps={steps}", text)
     probes = "".join(f"let {name} = @m.xdut.xota.x{device}.msky130_fd_pr__nfet_01v8_lvt[id]\nprint {name}\n"
                      for name, device in DEVICES.items())
     text = text.replace("\nop\n", "\nop\n" + probes, 1)
