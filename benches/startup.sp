@@ -20,7 +20,9 @@ Cln OUTN 0 {cl}
 
 .control
 * every node starts at 0 V, no operating point
-tran 5n 60u 0 5n uic
+* The stop lies 2 us past the 30 us record that the settle script needs,
+* because the first row is written just after 0 s.
+tran 20n 32u 0 20n uic
 
 * watched currents and common mode
 * The bias currents are seen through the supply currents and through the
