@@ -19,8 +19,8 @@ MAX_CM_ERROR_MV = 100.0
 DEVICES = {"pair_a": "m1a", "pair_b": "m1b", "output_a": "mona", "output_b": "monb"}
 
 
-def deck(netlist: Path, corner, seed: int, steps: int | None = None) -> str:
-    """The op bench at one corner with the kit's mismatch on, printing the drain currents of the pair and output NMOS."""
+def deck(netlist: Path, corner, seed: int, steps: int | None = None, mismatch: bool = True, extra: str = "") -> str:
+    """The op bench at one corner, printing the drain currents of the pair and output NMOS and then running extra."""
     body = (ROOT / "benches" / "op.sp").read_text().splitlines()[1:]
     body = [line for line in body if not line.startswith(".include")]
     text = "\n".join(body)
@@ -28,10 +28,11 @@ def deck(netlist: Path, corner, seed: int, steps: int | None = None) -> str:
         text = text.replace(".option noopiter gminsteps=0", f".option noopiter gminsteps=0 srcsteps={steps}")
     probes = "".join(f"let {name} = @m.xdut.xota.x{device}.msky130_fd_pr__nfet_01v8_lvt[id]\nprint {name}\n"
                      for name, device in DEVICES.items())
-    text = text.replace("\nop\n", "\nop\n" + probes, 1)
+    text = text.replace("\nop\n", "\nop\n" + probes + extra, 1)
     kit = get_kit()
-    return ("* current spread\n" + corner_header(kit, corner.process, corner.temp, corner.res, corner.cap, mismatch=True)
-            + f".option seed={seed}\n.param vdd={corner.vdd} cl=5e-12\n" + netlist.read_text() + "\n" + text)
+    header = corner_header(kit, corner.process, corner.temp, corner.res, corner.cap, mismatch=mismatch)
+    return ("* current spread\n" + header + f".option seed={seed}\n.param vdd={corner.vdd} cl=5e-12\n"
+            + netlist.read_text() + "\n" + text)
 
 
 def main(argv=None) -> int:
