@@ -27,6 +27,7 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | `python3 benches/lota_spread.py` | Runs 40 fixed-seed mismatch samples of the LOTA at tt and prints the spread of the current that it leaves in the summing nodes, which the XCMFB's error-current budget takes as an input |
 | `python3 benches/gen/tra.py` | Writes the forward-path benches tra_g1, tra_g32, xcmfb_g1 and xcmfb_g32 |
 | `python3 benches/current_spread.py` | Runs 40 fixed-seed mismatch samples of the op bench on the sized schematic at tt and prints the spread of the first-stage tail and output-stage currents, which the sizing's mismatch margin takes as inputs |
+| `python3 benches/tail_spread.py` | Runs the same 40 samples with the slope of the tail and output-stage currents against every transistor's threshold shift and every resistor unit, and prints each device's and each group's share of the spread, with the residual of the linear sum. It ends with an error where that residual exceeds 10 % of the sigma or the shifts that it reads do not spread as the kit's mismatch |
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
 | `make crossing` | Runs the corner crossing of the op-amp block (signoff/opamp_crossing.toml) over 15 process and passive settings, 0, 27 and 85 C and 1.08, 1.2 and 1.32 V. It takes about half an hour on 8 cores and is not part of `make check` or CI; doc/crossing.rst gives its figures. It first runs `make crossing-lota`, the LOTA and forward-path benches on the schematic at the nine corners of the specification and the same crossing (signoff/lota_crossing.toml) |
 | `make gallery` | Writes one cell and its schematic into build/gallery/ for each primitive that no block uses yet: the native switch, transistors with end dummies, a single resistor, via stacks and wires |
