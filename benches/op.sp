@@ -21,10 +21,15 @@ Cln OUTN 0 {cl}
 * up as a start-up does. A plain Newton start or gmin stepping can swing a
 * resistor body so far that the kit's voltage-coefficient term overflows, and
 * ngspice prints an error even where it then finds the operating point. The
-* default ten source steps did that in one mismatch sample, so 30 are taken.
-.option noopiter gminsteps=0 srcsteps=30
+* default ten source steps did that in one mismatch sample, and 30 failed to
+* reach full supply with the long bias core, so 100 are taken.
+.option noopiter gminsteps=0 srcsteps=100
 
 .control
+* Where source stepping fails, ngspice's transient fallback runs only 10 us by
+* default, which leaves the compensation capacitors still charging and the
+* supply current off by tens of uA. The fallback therefore runs 200 us.
+optran 0 1 1 100n 200u 0
 op
 let iq_ua = -i(Vdd)*1e6
 let cm_error_mv = abs(v(OUTP)+v(OUTN))/2*1e3

@@ -12,9 +12,12 @@ PORTS = ("INP", "INN", "OUTP", "OUTN", "VDD", "VSS", "GND")
 
 @dataclass(frozen=True)
 class BiasSize:
-    core_n: Mos = Mos(2.0, 1.0, 2)
+    # The core's mismatch moves every bias current of the block together, so its
+    # devices are long. MN1 is drawn as one unit of the first-stage tail, and the
+    # widths keep NB and PB near the levels of a 4 um x 1 um core at tt.
+    core_n: Mos = Mos(2.0, 4.0, 4)
     core_ratio: int = 4
-    core_p: Mos = Mos(2.0, 1.0, 2)
+    core_p: Mos = Mos(2.0, 4.0, 10)
     core_r: ResistorUnit = ResistorUnit(0.69, 7.9)
     core_r_count: int = 1
     start_pull: Mos = Mos(0.42, 20.0, 1)
@@ -56,8 +59,11 @@ class CoreSize:
     pull_down: Mos = Mos(1.0, 2.0, 1)
     out_p: Mos = Mos(7.0, 0.7, 20)
     out_n: Mos = Mos(2.0, 1.25, 20)
-    out_bias_units: int = 1
-    out_bias_n: Mos = Mos(2.0, 1.25, 1)
+    # Four output bias units average the mismatch of the output bias. Each unit
+    # and each booster threshold is drawn as MP2, so that it copies PB exactly.
+    out_bias_units: int = 4
+    out_bias_p: Mos = Mos(2.0, 4.0, 10)
+    out_bias_n: Mos = Mos(2.0, 1.25, 4)
     r_large: ResistorUnit = ResistorUnit(0.35, 15.0)
     r_large_count: int = 8
     c_bat: float = 16.0
@@ -67,13 +73,13 @@ class CoreSize:
     sense: Mos = Mos(1.2, 0.6, 1)
     sense_mirror: Mos = Mos(1.0, 1.0, 1)
     sense_sink: Mos = Mos(1.0, 1.0, 4)
-    threshold: Mos = Mos(0.84, 1.0, 1)
+    threshold: Mos = Mos(2.0, 4.0, 2)
     booster: Mos = Mos(4.0, 0.5, 4)
 
 
 @dataclass(frozen=True)
 class CmfbSize:
-    pair: Mos = Mos(8.0, 1.0, 8)
+    pair: Mos = Mos(8.0, 1.5, 8)
     tail: Mos = Mos(2.0, 4.0, 4)
     tail_units: int = 4
     feedforward_cap: float = 10.0
@@ -192,7 +198,7 @@ def core_cell(size: CoreSize) -> Subckt:
 
     # output NMOS bias
     for i in range(size.out_bias_units):
-        pmos(cell, f"MBS{i}", "nbo", "PB", "VDD", Mos(2.0, 1.0, 2))
+        pmos(cell, f"MBS{i}", "nbo", "PB", "VDD", size.out_bias_p)
     nmos(cell, "MBO", "nbo", "nbo", "VSS", size.out_bias_n)
 
     # class-AB output stages

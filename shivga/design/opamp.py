@@ -46,6 +46,27 @@ def _nb_copy(n, bias, device: Mos, ib: float, vds: float = 0.3) -> float:
     return ib * device.w * n.id_at(device.l, vgs, vds, 0.0) / (bias.core_n.w * n.id_at(bias.core_n.l, vgs, vgs, 0.0))
 
 
+def _pb_copy(p, bias, device: Mos, ib_p: float, vsd: float = 0.3) -> float:
+    """Current of a PB copy of any length, from the table at the diode MP2's VSG."""
+    vsg = headroom._vgs_for(p, bias.core_p.l, ib_p / bias.core_p.w, 0.5, 0.0)
+    vsg = headroom._vgs_for(p, bias.core_p.l, ib_p / bias.core_p.w, vsg, 0.0)
+    return ib_p * device.w * p.id_at(device.l, vsg, vsd, 0.0) / (bias.core_p.w * p.id_at(bias.core_p.l, vsg, vsg, 0.0))
+
+
+def output_current(n, p, size: OpampSize, ib_p: float, vdd: float) -> float:
+    """Quiescent current of each output stage: the output bias units mirrored by the output NMOS.
+
+    Each bias unit sources into the diode MBO, so its VSD is the supply less MBO's VGS.
+    """
+    core = size.core
+    vgs_diode = 0.45
+    for _ in range(2):
+        bias = core.out_bias_units * _pb_copy(p, size.bias, core.out_bias_p, ib_p, vdd - vgs_diode)
+        vgs_diode = headroom._vgs_for(n, core.out_bias_n.l, bias / core.out_bias_n.w, vgs_diode, 0.0)
+        vgs_diode = headroom._vgs_for(n, core.out_bias_n.l, bias / core.out_bias_n.w, vgs_diode, 0.0)
+    return core.out_n.w / core.out_bias_n.w * bias
+
+
 def headroom_study(tables: Tables, size: OpampSize, rmodels, vdd: float, temps,
                    processes=PROCESSES) -> tuple[headroom.Window, list[headroom.Bound], list[headroom.Stack]]:
     """Bounds of every pair near the upper rail and every stack to a rail, at each corner.
@@ -70,7 +91,7 @@ def headroom_study(tables: Tables, size: OpampSize, rmodels, vdd: float, temps,
                 label = f"{process} {temp:g} C, resistors {passive}"
                 r_lccu = rmodel.value(lccu.r_unit.width, lccu.r_unit.length) * lccu.r_count
                 battery = max(vdd / 2 - vx, 1e-9) / r_lccu
-                out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * ib_p
+                out_current = output_current(n, p, size, ib_p, vdd)
 
                 # op-amp pair, its loads are the output PMOS gates
                 tail = core.tail_units * _nb_copy(n, bias, core.tail, ib)
@@ -248,8 +269,8 @@ class OpampSpec:
 
     # mismatch spread in sigmas of the pair and output-stage currents
     mismatch_sigmas: float = 3.0
-    pair_current_sigma: float = 0.122
-    output_current_sigma: float = 0.099
+    pair_current_sigma: float = 0.050
+    output_current_sigma: float = 0.046
     loop_gain_min: float = 50.0
     loop_gain_margin: float = 2.0
 
@@ -326,31 +347,6 @@ class OpampDesign:
     stacks: list[headroom.Stack] = field(default_factory=list)
     worst: Worst | None = None
     trials: list[str] = field(default_factory=list)
-
-
-def _units_current(size: OpampSize) -> float:
-    """Quiescent current from VDD in units of the bias current, divider currents aside."""
-    core = size.core
-    cmfb = size.cmfb
-    lccu = size.lccu
-    out_ratio = core.out_n.w / core.out_bias_n.w
-    units = (
-        2                                   # bias core
-        + lccu.tail_units                   # LCCU3 amplifier
-        + core.tail_units                   # first stage
-        + 2 * core.pull_down.w / core.pull_down.l / (2.0 * 2 / 1.0)
-        + core.out_bias_units
-        + 2 * out_ratio * core.out_bias_units
-        + cmfb.tail_units + cmfb.trim_tail.w / cmfb.trim_tail.l / 4.0
-        + _p_units(size)
-    )
-    return units
-
-
-def _p_units(size: OpampSize) -> float:
-    """Currents of the booster thresholds, in PB units."""
-    core = size.core
-    return 2 * core.threshold.w / core.threshold.l / (2.0 * 2 / 1.0)
 
 
 def _core_currents(n, p, bias, rb: float, vdd: float) -> tuple[float, float]:
@@ -438,19 +434,30 @@ def _cmfb_balance(n, p, size: OpampSize, ib: float) -> CmfbSize:
 
 
 def quiescent_current(tables: Tables, size: OpampSize, rmodel, process: str, temp: float, vdd: float) -> float:
-    """Current from VDD with the outputs at GND: bias units, dividers, batteries and boosters."""
+    """Current from VDD with the outputs at GND, each mirror copy from the tables at its own length."""
+    n = tables.get("nfet_01v8_lvt", process, temp)
+    p = tables.get("pfet_01v8_lvt", process, temp)
     ib, ib_p = _bias_current(tables, size, rmodel, process, temp, vdd)
-    core, cmfb = size.core, size.cmfb
+    bias, core, cmfb, lccu = size.bias, size.core, size.cmfb, size.lccu
     vx = _vx(tables, size, rmodel, process, temp, vdd)
-    r_lccu = rmodel.value(size.lccu.r_unit.width, size.lccu.r_unit.length) * size.lccu.r_count
+    r_lccu = rmodel.value(lccu.r_unit.width, lccu.r_unit.length) * lccu.r_count
     battery = max(vdd / 2 - vx, 0.0) / r_lccu
     r_sense = rmodel.value(cmfb.r_unit.width, cmfb.r_unit.length)
     divider = 2 * (vdd / 2) / (r_sense * (cmfb.r_pull_count + cmfb.r_sense_count / 2))
-    out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * ib_p
-    units_p = core.out_bias_units * (1 + 2 * core.out_n.w / core.out_bias_n.w) + 1 + _p_units(size)
+
+    # NB copies: LCCU3 amplifier, first-stage tail and pull-downs, CMFB tail and trim
+    sinks = (lccu.tail_units * _nb_copy(n, bias, lccu.tail, ib)
+             + core.tail_units * _nb_copy(n, bias, core.tail, ib)
+             + 2 * _nb_copy(n, bias, core.pull_down, ib, 0.7)
+             + cmfb.tail_units * _nb_copy(n, bias, cmfb.tail, ib) + _nb_copy(n, bias, cmfb.trim_tail, ib))
+
+    # PB copies: output bias and booster thresholds, and the output stages
+    out_current = output_current(n, p, size, ib_p, vdd)
+    out_bias = out_current * core.out_bias_n.w / core.out_n.w
+    thresholds = 2 * _pb_copy(p, bias, core.threshold, ib_p, 0.3)
     booster = 2 * out_current * core.sense.w / core.out_p.w
-    return ((_units_current(size) - units_p) * ib + units_p * ib_p + divider
-            + (6 + 1 / size.bias.cascode_ratio) * battery + booster)
+    return (ib + ib_p + sinks + out_bias + 2 * out_current + thresholds + divider
+            + (6 + 1 / bias.cascode_ratio) * battery + booster)
 
 
 def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: str, temp: float,
@@ -499,7 +506,7 @@ def _operating(tables: Tables, size: OpampSize, rmodel, process: str, temp: floa
     battery = max(vdd / 2 - vx, 0.0) / r_lccu
     return opamp_loop.operating_points(
         n, p, size, ib, ib_p, lambda device: _nb_copy(n, size.bias, device, ib), vx, battery, r_lccu, vdd,
-        output_scale, pair_scale)
+        output_scale, pair_scale, output_current(n, p, size, ib_p, vdd))
 
 
 def loop_circuit(tables: Tables, size: OpampSize, rmodels, process: str, temp: float, passive: str, vdd: float,
@@ -745,14 +752,20 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
 
     # VDDP from the headroom window of every pair and stack. RX is made of LCCU
     # resistor units, and its count puts Vx at the lowest supply nearest the middle.
-    win, _, _ = headroom_study(tables, sized, rmodels, spec.vdd_min, spec.temps)
-    best = None
-    for count in range(1, 4 * sized.lccu.r_count + 1):
-        trial = replace(sized, bias=replace(sized.bias, vx_r=sized.lccu.r_unit, vx_r_count=count))
-        distance = abs(_vx(tables, trial, typical, "tt", 27.0, spec.vdd_min) - win.middle)
-        if best is None or distance < best[0]:
-            best = (distance, trial)
-    sized = best[1]
+    # Vx moves the window too, so the count is chosen again on the window that it gives.
+    counts = []
+    for _ in range(4):
+        win, _, _ = headroom_study(tables, sized, rmodels, spec.vdd_min, spec.temps)
+        best = None
+        for count in range(1, 4 * sized.lccu.r_count + 1):
+            trial = replace(sized, bias=replace(sized.bias, vx_r=sized.lccu.r_unit, vx_r_count=count))
+            distance = abs(_vx(tables, trial, typical, "tt", 27.0, spec.vdd_min) - win.middle)
+            if best is None or distance < best[0]:
+                best = (distance, trial)
+        sized = best[1]
+        if sized.bias.vx_r_count in counts:
+            break
+        counts.append(sized.bias.vx_r_count)
     win, bounds, stacks = headroom_study(tables, sized, rmodels, spec.vdd_min, spec.temps)
     vx = _vx(tables, sized, typical, "tt", 27.0, spec.vdd_min)
     if headroom.problem(win):

@@ -105,13 +105,18 @@ def half_circuit(tables, size, rmodel, process: str, temp: float, vdd: float, ca
 
 
 def operating_points(n, p, size, bias_n: float, bias_p: float, nb_copy, vx: float, battery: float,
-                     r_lccu: float, vdd: float, output_scale: float = 1.0, pair_scale: float = 1.0) -> dict:
+                     r_lccu: float, vdd: float, output_scale: float = 1.0, pair_scale: float = 1.0,
+                     out_current: float | None = None) -> dict:
     """Table points of the devices in the signal path, with the outputs at GND.
 
     output_scale multiplies the output stage's current, as a mismatch of its mirror would.
+    out_current is the output stage's current from the tables; without it each
+    output bias unit is taken to carry the PB current.
     """
     core, lccu = size.core, size.lccu
-    out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * bias_p * output_scale
+    if out_current is None:
+        out_current = core.out_n.w / core.out_bias_n.w * core.out_bias_units * bias_p
+    out_current *= output_scale
     vsg_out = headroom._vgs_for(p, core.out_p.l, out_current / core.out_p.w, vdd / 2, 0.0)
     upper = p.at_vgs(core.out_p.l, vsg_out, vdd / 2, 0.0)
     lower = n.at_vgs(core.out_n.l, headroom._vgs_for(n, core.out_n.l, out_current / core.out_n.w, vdd / 2, 0.0),
