@@ -16,7 +16,8 @@ from shivga.loopbreak import LoopBreakError, split_gates  # noqa: E402
 from shivga.spice import SimulationError, run  # noqa: E402
 
 # Surroundings of each cell that the bench can place, with the start of its
-# operating point search. The op-amp sits in the op bench's arrangement of G = 1.
+# operating point search. The op-amp sits in the op bench's arrangement of G = 1,
+# and the LOTA has its inputs and summing nodes held at GND as in the lota bench.
 SURROUNDINGS = {
     "opamp": """Vdd VDD 0 {vdd/2}
 Vss VSS 0 {-vdd/2}
@@ -27,6 +28,14 @@ Cfn OUTN INP 3.2p
 Clp OUTP 0 {cl}
 Cln OUTN 0 {cl}
 .nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={0.22*vdd}
+""",
+    "lota": """Vdd VDD 0 {vdd/2}
+Vss VSS 0 {-vdd/2}
+Vip INP 0 0
+Vin INN 0 0
+Vxp XP 0 0
+Vxn XN 0 0
+.nodeset v(xdut.vddp)={0.22*vdd}
 """,
 }
 

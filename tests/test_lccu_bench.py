@@ -10,12 +10,13 @@ import numpy as np
 import pytest
 
 from shivga.kit import load_corners
-from shivga.spice import header_for
+from shivga.spice import header_for, run
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / os.environ.get("SHIVGA_BUILD", "build") / "netlist" / "opamp.spice"
+LOTA_NETLIST = NETLIST.with_name("lota.spice")
 
-# margin of the schematic at tt with CC and CX of 10 um, as built at the time of writing
+# margin of LCCU3 on the schematic at tt with the sized CC and CX (run K5)
 MEASURED_PM_DEG = 19.0
 
 
@@ -32,11 +33,11 @@ def _run(folder: Path, netlist: Path, header: str, vdd: float, *args: str) -> tu
     return result, figures
 
 
-def _lccu_bench(kit, folder: Path, *args: str) -> tuple[subprocess.CompletedProcess, dict]:
-    if not NETLIST.is_file():
-        pytest.fail(f"no netlist {NETLIST}; run make views first")
+def _lccu_bench(kit, folder: Path, *args: str, netlist: Path = NETLIST) -> tuple[subprocess.CompletedProcess, dict]:
+    if not netlist.is_file():
+        pytest.fail(f"no netlist {netlist}; run make views first")
     corner = next(c for c in load_corners(ROOT / "signoff" / "opamp.limits.toml") if c.name == "tt")
-    return _run(folder, NETLIST, header_for(kit, corner), corner.vdd, *args)
+    return _run(folder, netlist, header_for(kit, corner), corner.vdd, *args)
 
 
 @pytest.fixture(scope="module")
@@ -112,15 +113,96 @@ def test_lccu_bench_on_two_ideal_loops(tmp_path):
 @pytest.mark.parametrize("args, message", [
     (("opamp", "cq"), "no MOS gate on cq"),
     (("opamp", "cp", "cpx"), "no MOS gate on cpx"),
-    (("lota", "cp"), "no surroundings"),
+    (("tra", "cp1"), "no surroundings"),
     (("opamp", "INP"), "is a port of opamp"),
+    (("lota", "cp1", "cp3"), "no MOS gate on cp3"),
+    (("lota", "XP"), "is a port of lota"),
 ])
 def test_lccu_bench_refuses_garbled_input(kit, tmp_path, args, message):
     print(f"LCCU bench with the arguments {' '.join(args)}")
-    result, figures = _lccu_bench(kit, tmp_path, *args)
+    netlist = LOTA_NETLIST if args[0] == "lota" else NETLIST
+    result, figures = _lccu_bench(kit, tmp_path, *args, netlist=netlist)
     assert result.returncode != 0
     assert message in result.stderr
     assert not figures
+
+
+def _operating_point(kit, folder: Path) -> dict:
+    """Small-signal figures of LCCU1 and LCCU2's devices at tt, in the bench's surroundings."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    from lccu import SURROUNDINGS
+    corner = next(c for c in load_corners(ROOT / "signoff" / "opamp.limits.toml") if c.name == "tt")
+    prints = []
+    for unit in ("xlccu1", "xlccu2"):
+        for device, kind, names in (("md1", "n", "gm"), ("md2", "n", "gds"), ("md4", "p", "gds"),
+                                    ("mpb", "p", "gm gds id")):
+            for name in names.split():
+                prints += [f"let {unit}_{device}_{name} = @m.xdut.{unit}.x{device}.msky130_fd_pr__{kind}fet_01v8_lvt[{name}]",
+                           f"print {unit}_{device}_{name}"]
+        prints += [f"let {unit}_va = v(xdut.{unit}.va)", f"print {unit}_va"]
+    deck = "\n".join(["* LCCU1 and LCCU2 at their operating point", header_for(kit, corner), LOTA_NETLIST.read_text(),
+                      f".param vdd={corner.vdd}", "XDUT INP INN XP XN VDD VSS 0 lota", SURROUNDINGS["lota"],
+                      ".option noopiter gminsteps=0", ".control", "op", *prints, ".endc", ".end"])
+    values = run(deck, folder, "op").values
+    return {unit: {"gm_pair": values[f"{unit}_md1_gm"], "gds_pair": values[f"{unit}_md2_gds"],
+                   "gds_load": values[f"{unit}_md4_gds"], "gm_source": values[f"{unit}_mpb_gm"],
+                   "gds_source": values[f"{unit}_mpb_gds"], "id_source": abs(values[f"{unit}_mpb_id"]),
+                   "va": values[f"{unit}_va"]} for unit in ("xlccu1", "xlccu2")}
+
+
+@pytest.fixture(scope="module")
+def lota_loops(kit, tmp_path_factory):
+    print("LCCU bench on the LOTA's schematic at tt, loops broken at cp1 and cp2")
+    return _lccu_bench(kit, tmp_path_factory.mktemp("lccu_lota"), "lota", "cp1", "cp2", netlist=LOTA_NETLIST)
+
+
+@pytest.mark.slow
+def test_lota_loops_dc_gain_by_hand(kit, tmp_path, lota_loops):
+    result, figures = lota_loops
+    assert result.returncode == 0
+    assert figures["pm_deg"] == min(figures["pm_deg_cp1"], figures["pm_deg_cp2"])
+    found = _operating_point(kit, tmp_path)
+
+    # the pair over the amplifier's output conductance, then MPB into R (from VA at GND) and its own gds
+    for net, unit in (("cp1", "xlccu1"), ("cp2", "xlccu2")):
+        op = found[unit]
+        r = op["va"] / op["id_source"]
+        hand = op["gm_pair"] / (op["gds_pair"] + op["gds_load"]) * op["gm_source"] / (1 / r + op["gds_source"])
+        print(f"{net}: gm {op['gm_pair'] * 1e6:.2f} uS over {(op['gds_pair'] + op['gds_load']) * 1e6:.3f} uS, "
+              f"MPB {op['gm_source'] * 1e6:.2f} uS into R {r / 1e3:.1f} kOhm: {20 * math.log10(hand):.2f} dB by hand, "
+              f"{figures[f'dc_gain_db_{net}']:.2f} dB from the bench")
+        assert figures[f"dc_gain_db_{net}"] == pytest.approx(20 * math.log10(hand), abs=1.5)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("block", ["opamp", "lota"])
+def test_model_against_bench_at_tt(kit, tables, resistors, design, corners, block, tmp_path):
+    from shivga.blocks.lota import lota_library
+    from shivga.blocks.opamp import library
+    from shivga.design import compare, lccu, lota
+    from shivga.design.opamp import OpampSpec
+    from shivga.netlist.writer import write
+
+    # the model and the bench on the same sized block, its schematic without wiring
+    tt = next(corner for corner in corners if corner.name == "tt")
+    if block == "opamp":
+        netlist = write(library(design.size), tmp_path / "opamp.spice", "test netlist")
+        model = lccu.lccu3_figures(tables, design.size, resistors, tt)
+        args = ("opamp", "cp")
+    else:
+        forward = lota.size(tables, design, OpampSpec(), lota.LotaSpec(), resistors, corners)
+        netlist = write(lota_library(forward.size), tmp_path / "lota.spice", "test netlist")
+        model = lccu.lota_figures(tables, design.size, forward.size.lota, resistors, tt)
+        args = ("lota", "cp1")
+    print(f"LCCU model against the lccu bench on the {block} schematic at tt")
+    result, figures = _lccu_bench(kit, tmp_path / "bench", *args, netlist=netlist)
+    assert result.returncode == 0
+    checks = [compare.absolute("DC loop gain (dB)", model.dc_gain_db, figures["dc_gain_db"], 2.0),
+              compare.relative("crossover", model.crossover, figures["ugf_hz"], 0.20),
+              compare.absolute("phase margin (deg)", model.phase_margin, figures["pm_deg"], 3.0)]
+    for check in checks:
+        print(check.line())
+    assert all(check.ok for check in checks)
 
 
 def _margins():

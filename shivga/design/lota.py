@@ -10,7 +10,7 @@ import numpy as np
 from ..blocks.lota import ForwardSize, LotaSize, XcmfbSize
 from ..blocks.parts import Mos
 from ..gmid import Tables
-from . import equations, headroom, opamp, opamp_loop, passives
+from . import equations, headroom, lccu, opamp, opamp_loop, passives
 
 
 class LotaSizingError(ValueError):
@@ -51,8 +51,17 @@ class LotaSpec:
     # fingers a copy may add to the master's N-fold count to make up the cascode's loss
     copy_extra_max: int = 4
 
+    # Phase margin of LCCU1 and LCCU2, with the LCCU model's error: it reads the
+    # schematic between 2.1 degrees low and 0.3 degrees high (run K4). The LOTA has
+    # no layout yet, so its loops carry no wiring.
+    lccu_pm_min: float = 60.0
+    lccu_pm_error: float = 2.0
+    lccu_wire_cap: float = 0.0
+    lccu_cap_max: float = 60.0
+
     def __post_init__(self):
-        for name in ("gm1", "pole_min", "pole_min_slow", "rout_min", "x_cm_max", "current_max"):
+        for name in ("gm1", "pole_min", "pole_min_slow", "rout_min", "x_cm_max", "current_max", "lccu_pm_min",
+                     "lccu_cap_max"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not value > 0:
                 raise LotaSizingError(f"specification key '{name}' must be a positive number, got {value!r}")
@@ -87,6 +96,7 @@ class LotaDesign:
     stacks: tuple[headroom.Stack, ...]
     forecast: tuple[tuple[str, float, float], ...]
     notes: list[str] = field(default_factory=list)
+    lccu_loop: lccu.Compensation | None = None
 
     @property
     def cx_total(self) -> float:
@@ -382,6 +392,12 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
     lota = replace(lota, lccu=replace(lota.lccu, r_count=count))
     r = unit * count
     lota = _choose_copies(tables, opamp_size, lota, spec, rmodels)
+
+    # LCCU1 and LCCU2's compensation, the least that holds their margin
+    try:
+        lota, lccu_loop = lccu.size_lota_lccu(tables, opamp_size, lota, spec, rmodels, corners)
+    except lccu.LccuLoopError as error:
+        raise LotaSizingError(str(error)) from error
     size_now = replace(start, opamp=opamp_size, lota=lota)
 
     # XCMFB from the error current budget at every corner
@@ -405,13 +421,14 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
     if abs(tt.gm1 / spec.gm1 - 1) > spec.gm1_tolerance:
         raise LotaSizingError(f"Gm1 at tt is predicted at {tt.gm1 * 1e6:.2f} uS, outside {spec.gm1 * 1e6:.0f} uS "
                               f"+- {spec.gm1_tolerance:.0%}")
+    compensation = f"with {lota.lccu.comp_cap:g} um on each LCCU's CP"
     if tt.pole < spec.pole_min:
-        raise LotaSizingError(f"the LOTA's pole at tt is predicted at {tt.pole / 1e6:.1f} MHz, below "
+        raise LotaSizingError(f"the LOTA's pole at tt is predicted at {tt.pole / 1e6:.1f} MHz {compensation}, below "
                               f"{spec.pole_min / 1e6:.0f} MHz")
     slow = min(figures, key=lambda f: f.pole)
     if slow.pole < spec.pole_min_slow:
-        raise LotaSizingError(f"the LOTA's pole at {slow.corner} is predicted at {slow.pole / 1e6:.1f} MHz, below "
-                              f"{spec.pole_min_slow / 1e6:.0f} MHz")
+        raise LotaSizingError(f"the LOTA's pole at {slow.corner} is predicted at {slow.pole / 1e6:.1f} MHz "
+                              f"{compensation}, below {spec.pole_min_slow / 1e6:.0f} MHz")
     low = min(figures, key=lambda f: f.rout_lota)
     if low.rout_lota < spec.rout_min:
         raise LotaSizingError(f"the LOTA's Rout at X is predicted at {low.rout_lota / 1e6:.2f} MOhm at "
@@ -461,7 +478,7 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
             raise LotaSizingError(f"the amplifier's current is forecast at {total_current * drift * 1e6:.0f} uA "
                                   f"at {name} with the resistor drift, above {spec.current_max * 1e6:.0f} uA")
     return LotaDesign(size_now, r, tt, figures, tuple(cx), tuple(gains), tuple(budget), tuple(found),
-                      tuple(forecast), notes)
+                      tuple(forecast), notes, lccu_loop)
 
 
 
@@ -484,6 +501,13 @@ def write_report(design: LotaDesign, path, figures_path):
         lines.append(f"| {f.corner} | {f.iq * 1e6:.2f} | {f.gm1 * 1e6:.2f} | {f.pole / 1e6:.1f} | "
                      f"{f.rout_lota / 1e6:.2f} | {f.rout / 1e6:.2f} | {f.xcmfb_gm * 1e6:.0f} | "
                      f"{f.lota_current * 1e6:.1f} | {f.xcmfb_current * 1e6:.1f} |")
+    cap = lota.lccu.comp_cap
+    lines += ["", f"LCCU1 and LCCU2 are the same loop, predicted by the LCCU model with the input at GND and "
+              f"{'no capacitor' if not cap else f'{cap:g} um x {cap:g} um'} from CP to VSS, the least that holds "
+              f"{design.lccu_loop.target:.1f} degrees at every corner.", "",
+              "| Corner | DC loop gain (dB) | Crossover (MHz) | Phase margin (deg) |", "|---|---|---|---|"]
+    lines += [f"| {f.corner} | {f.dc_gain_db:.1f} | {f.crossover / 1e6:.2f} | {f.phase_margin:.1f} |"
+              for f in design.lccu_loop.figures]
     lines += ["", "C_X at tt by contributor:", "", "| Contributor | fF |", "|---|---|"]
     lines += [f"| {name} | {value * 1e15:.1f} |" for name, value in design.cx]
     lines += [f"| total | {design.cx_total * 1e15:.1f} |", "",
@@ -504,10 +528,14 @@ def write_report(design: LotaDesign, path, figures_path):
         lines += ["Design errors:", ""] + [f"- {note}" for note in design.notes] + [""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
-    figures = {"r": design.r, "n": lota.n,
+    loops = {f.corner: f for f in design.lccu_loop.figures}
+    figures = {"r": design.r, "n": lota.n, "lccu_comp_cap": lota.lccu.comp_cap,
+               "lccu_pm_target": design.lccu_loop.target,
                "corners": {f.corner: {"gm1": f.gm1, "pole": f.pole, "rout": f.rout, "rout_lota": f.rout_lota,
                                       "xcmfb_gm": f.xcmfb_gm, "iq": f.iq,
-                                      "battery_residual": f.battery_residual} for f in design.corners},
+                                      "battery_residual": f.battery_residual,
+                                      "lccu_pm": loops[f.corner].phase_margin,
+                                      "lccu_crossover": loops[f.corner].crossover} for f in design.corners},
                "cx": dict(design.cx), "cx_total": design.cx_total,
                "gains": {str(code): {"gain": gain, "bw": bw, "bw_tra": bw_tra, "equation_1": eq1}
                          for code, gain, bw, bw_tra, eq1 in design.gains},

@@ -9,7 +9,7 @@ from ..blocks.opamp import CmfbSize, OpampSize
 from ..blocks.parts import Mos, ResistorUnit
 from ..gmid import Tables
 from ..kit import PASSIVES, PROCESSES
-from . import headroom, opamp_loop, passives
+from . import headroom, lccu, opamp_loop, passives
 
 # Parts that the sizing leaves as drawn, each with the reason
 FIXED_CHOICES = (
@@ -18,7 +18,8 @@ FIXED_CHOICES = (
     ("LCCU3 resistor (16 units of 0.69 um x 3.96 um)", "sets IBat = VDDP/R, and the amplifier's LCCUs use the same unit"),
     ("LCCU amplifier, battery sources, sinks and cascodes", "drawn for the headroom study at the lowest supply, "
      "which the tool runs and reports on every corner"),
-    ("VDDP, LCCU and battery capacitors", "drawn for the LCCU loop, which no bench checks yet"),
+    ("battery bypass capacitor", "carries the summing node to the pair's gate past RBat, and the loop model "
+     "counts it"),
     ("first-stage tail and loads", "the tail is a unit mirror of NB, and the loads' density is set by the headroom "
      "under the output PMOS, which the headroom study checks"),
     ("output finger sizes and the output bias diode", "the unit count is sized, and the finger keeps the output "
@@ -260,8 +261,18 @@ class OpampSpec:
     max_output_units: int = 60
     temps: tuple[float, ...] = (0.0, 85.0)
 
+    # LCCU3's phase margin, with the LCCU model's error and an allowance for mismatch.
+    # The model reads the extracted block 1.0 to 1.7 degrees low and the schematic
+    # within 0.7 degrees (runs K2 and K3), and 40 mismatch samples of the extracted
+    # block spread the margin by 1.58 degrees of sigma at ff_cold_high (run M3).
+    lccu_pm_min: float = 45.0
+    lccu_pm_error: float = 2.0
+    lccu_pm_mismatch: float = 5.0
+    lccu_cap_max: float = 100.0
+
     def __post_init__(self):
-        for name in ("vdd_min", "load_cap", "ugf_min", "current_max", "unit_current", "pair_gm_id"):
+        for name in ("vdd_min", "load_cap", "ugf_min", "current_max", "unit_current", "pair_gm_id", "lccu_pm_min",
+                     "lccu_cap_max"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or value <= 0:
                 raise SizingError(f"specification key '{name}' must be a positive number, got {value!r}")
@@ -326,6 +337,7 @@ class OpampDesign:
     stacks: list[headroom.Stack] = field(default_factory=list)
     worst: Worst | None = None
     trials: list[str] = field(default_factory=list)
+    lccu_loop: lccu.Compensation | None = None
 
 
 def _units_current(size: OpampSize) -> float:
@@ -758,6 +770,12 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     if headroom.problem(win):
         notes.append(f"design error: {headroom.problem(win)}")
 
+    # LCCU3's compensation and VDDP capacitors for its margin at every corner
+    try:
+        sized, lccu_loop = lccu.size_lccu3(tables, sized, spec, rmodels, corners)
+    except lccu.LccuLoopError as error:
+        raise SizingError(str(error)) from error
+
     # output stage, nulling resistor and Miller capacitor from the load and the margins
     sized, worst, trials = _size_output(tables, sized, spec, rmodels, corners)
 
@@ -780,4 +798,4 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     slow = predict(tables, sized, spec, rmodels, "ss", 0, "high", spec.vdd_min, "ss_cold_low", spec.wire_cap)
     typical_prediction = predict(tables, sized, spec, rmodels, "tt", 27, "typical", 1.2, "tt")
     return OpampDesign(sized, win, vx, typical_prediction, slow, worst.current, fast_drift, notes, bounds, stacks,
-                       worst, trials)
+                       worst, trials, lccu_loop)

@@ -55,6 +55,19 @@ def write_report(design, path: Path, corners: dict | None = None) -> Path:
     if design.trials:
         lines += ["Output unit counts tried, from the least:", ""] + [f"- {trial}" for trial in design.trials] + [""]
 
+    # LCCU3's loop
+    if design.lccu_loop:
+        bias, lccu = design.size.bias, design.size.lccu
+        lines += ["## LCCU3 loop", "",
+                  f"LCCU3 has {lccu.comp_cap:g} um x {lccu.comp_cap:g} um from CP to VSS and VDDP "
+                  f"{bias.vddp_cap:g} um x {bias.vddp_cap:g} um to VDD, the pair of least area that holds "
+                  f"{design.lccu_loop.target:.1f} degrees of phase margin at every corner with the wiring budget "
+                  f"on every node of both loops.", "",
+                  "| Corner | DC loop gain (dB) | Crossover (MHz) | Phase margin (deg) |", "|---|---|---|---|"]
+        lines += [f"| {f.corner} | {f.dc_gain_db:.1f} | {f.crossover / 1e6:.2f} | {f.phase_margin:.1f} |"
+                  for f in design.lccu_loop.figures]
+        lines.append("")
+
     # predictions
     lines += ["| Figure | tt | ss_cold_low |", "|---|---|---|"]
     rows = [("bias current (uA)", "bias_current", 1e6), ("quiescent current (uA)", "iq", 1e6),
