@@ -17,7 +17,7 @@ NETLIST = ROOT / os.environ.get("SHIVGA_BUILD", "build") / "netlist" / "opamp.sp
 LOTA_NETLIST = NETLIST.with_name("lota.spice")
 
 # margin of LCCU3 on the schematic at tt with the sized CC and CX (run K5)
-MEASURED_PM_DEG = 19.0
+MEASURED_PM_DEG = 68.2
 
 
 def _run(folder: Path, netlist: Path, header: str, vdd: float, *args: str) -> tuple[subprocess.CompletedProcess, dict]:

@@ -52,7 +52,7 @@ class LotaSpec:
     copy_extra_max: int = 4
 
     # Phase margin of LCCU1 and LCCU2, with the LCCU model's error: it reads the
-    # schematic between 2.1 degrees low and 0.3 degrees high (run K4). The LOTA has
+    # schematic between 2.1 degrees low and 0.3 degrees high (run K7). The LOTA has
     # no layout yet, so its loops carry no wiring.
     lccu_pm_min: float = 60.0
     lccu_pm_error: float = 2.0

@@ -262,9 +262,10 @@ class OpampSpec:
     temps: tuple[float, ...] = (0.0, 85.0)
 
     # LCCU3's phase margin, with the LCCU model's error and an allowance for mismatch.
-    # The model reads the extracted block 1.0 to 1.7 degrees low and the schematic
-    # within 0.7 degrees (runs K2 and K3), and 40 mismatch samples of the extracted
-    # block spread the margin by 1.58 degrees of sigma at ff_cold_high (run M3).
+    # With the wiring budget the model reads the extracted block 1.0 to 1.7 degrees
+    # low (run K6), and without it the schematic up to 0.7 degrees high (run K5).
+    # 40 mismatch samples of the extracted block spread the margin by 1.54 degrees
+    # of sigma at ff_cold_high (run M5).
     lccu_pm_min: float = 45.0
     lccu_pm_error: float = 2.0
     lccu_pm_mismatch: float = 5.0
