@@ -22,7 +22,7 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | Command | What it does |
 |---|---|
 | `shivga tables` | Sweeps nfet_01v8_lvt and pfet_01v8_lvt in ngspice at tt, ss, ff, sf and fs and at 0, 27 and 85 C, and writes build/gmid/ |
-| `shivga build` | Sizes the op-amp block, then the LOTA and the XCMFB on it (build/netlist/lota.spice, build/netlist/tra.spice, build/reports/lota_sizing.md and lota.json), writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md (headroom study, output stage and compensation with the least loop figures over the corners, predictions, fixed choices, battery residual) and build/reports/opamp_corners.json, the predicted currents at every corner of the specification and every point of the corner crossing |
+| `shivga build` | Sizes the op-amp block, then the LOTA and the XCMFB on it (build/netlist/lota.spice, build/netlist/tra.spice, build/reports/lota_sizing.md and lota.json, with LCCU1 and LCCU2's loop at every corner), writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md (headroom study, output stage and compensation with the least loop figures over the corners, LCCU3's capacitors with its loop at every corner, predictions, fixed choices, battery residual) and build/reports/opamp_corners.json, the predicted currents at every corner of the specification and every point of the corner crossing |
 | `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys, for example another `load_cap`; an unknown or garbled key, or a design that cannot hold its phase margins within the current budget, stops the build before anything is written |
 | `python3 benches/lota_spread.py` | Runs 40 fixed-seed mismatch samples of the LOTA at tt and prints the spread of the current that it leaves in the summing nodes, which the XCMFB's error-current budget takes as an input |
 | `python3 benches/gen/tra.py` | Writes the forward-path benches tra_g1, tra_g32, xcmfb_g1 and xcmfb_g32 |
