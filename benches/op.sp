@@ -1,8 +1,9 @@
 * Op-amp block operating point
 .include ../build/netlist/opamp.spice
 
-Vdd VDD 0 {vdd/2}
-Vss VSS 0 {-vdd/2}
+* supplies ramp from 0 V together, as at power-up
+Vdd VDD 0 pwl(0 0 1u {vdd/2})
+Vss VSS 0 pwl(0 0 1u {-vdd/2})
 XDUT INP INN OUTP OUTN VDD VSS 0 opamp
 
 * transresistance arrangement of G = 1, inputs fed by no current
@@ -13,31 +14,31 @@ Cfn OUTN INP 3.2p
 Clp OUTP 0 {cl}
 Cln OUTN 0 {cl}
 
-* start the search with the summing nodes at GND, away from the CMFB's saturated
-* equilibrium, and VDDP near its level of about 0.22 vdd
-.nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={0.22*vdd}
-
-* Find the operating point by source stepping alone, which brings the supplies
-* up as a start-up does. A plain Newton start or gmin stepping can swing a
-* resistor body so far that the kit's voltage-coefficient term overflows, and
-* ngspice prints an error even where it then finds the operating point. The
-* default ten source steps did that in one mismatch sample, and 30 failed to
-* reach full supply with the long bias core, so 100 are taken.
-.option noopiter gminsteps=0 srcsteps=100
+* The block with its free summing nodes has several DC solutions, some of them
+* unphysical, and a DC search lands on one of them in some mismatch samples
+* whether it steps the sources or gmin. The operating point is therefore the
+* state that the block settles to after the supply ramp of the start-up bench,
+* read as the mean over the last 10 us of 60 us.
+.option method=gear
 
 .control
-* Where source stepping fails, ngspice's transient fallback runs only 10 us by
-* default, which leaves the compensation capacitors still charging and the
-* supply current off by tens of uA. The fallback therefore runs 200 us.
-optran 0 1 1 100n 200u 0
-op
-let iq_ua = -i(Vdd)*1e6
-let cm_error_mv = abs(v(OUTP)+v(OUTN))/2*1e3
+tran 0.5u 60u 0 0.5u uic
+let iq = -i(Vdd)*1e6
+let cm = abs(v(OUTP)+v(OUTN))/2*1e3
+let battery_p = (v(INP)-v(OUTN))/12.5k*1e9
+let battery_n = (v(INN)-v(OUTP))/12.5k*1e9
+meas tran iq_ua avg iq from=50u to=60u
+meas tran cm_error_mv avg cm from=50u to=60u
 
 * current that each input battery leaves in its summing node, carried off through RF
-let battery_p_na = (v(INP)-v(OUTN))/12.5k*1e9
-let battery_n_na = (v(INN)-v(OUTP))/12.5k*1e9
-print iq_ua cm_error_mv battery_p_na battery_n_na
-print v(xdut.xlccu.va) v(OUTP) v(OUTN) v(xdut.gp) v(xdut.gn) v(xdut.vddp) v(xdut.xota.a1) v(xdut.xota.a2) v(xdut.xota.tail) v(xdut.cp) v(xdut.cn) v(xdut.nb) v(xdut.pb) v(xdut.vcmfb) v(xdut.xcmfb.sense) v(xdut.xcmfb.ref) v(xdut.xota.xga) v(xdut.xota.nbo)
+meas tran battery_p_na avg battery_p from=50u to=60u
+meas tran battery_n_na avg battery_n from=50u to=60u
+
+* supply current 20 us earlier, against which the settled state is judged
+meas tran iq_early avg iq from=30u to=40u
+let settle_pct = abs(iq_ua-iq_early)/iq_ua*100
+print settle_pct
+let last = length(time)-1
+print v(xdut.xlccu.va)[last] v(OUTP)[last] v(OUTN)[last] v(xdut.gp)[last] v(xdut.gn)[last] v(xdut.vddp)[last] v(xdut.cp)[last] v(xdut.cn)[last] v(xdut.nb)[last] v(xdut.pb)[last] v(xdut.vcmfb)[last]
 .endc
 .end
