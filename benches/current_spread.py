@@ -22,7 +22,7 @@ DEVICES = {"pair_a": "m1a", "pair_b": "m1b", "output_a": "mona", "output_b": "mo
 
 def deck(netlist: Path, corner, seed: int, steps: int | None = None, mismatch: bool = True, extra: str = "") -> str:
     """The op bench at one corner, printing the drain currents of the pair and output NMOS and then running extra."""
-    body = (ROOT / "benches" / "op.sp").read_text().splitlines()[1:]
+    body = (ROOT / "benches" / "op_dc.sp").read_text().splitlines()[1:]
     body = [line for line in body if not line.startswith(".include")]
     text = "\n".join(body)
     if steps:

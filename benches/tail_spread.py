@@ -170,7 +170,7 @@ def flatten(text: str, top: str, nets: tuple[str, ...]) -> tuple[list[Device], l
 
 def bench_nets() -> tuple[str, ...]:
     """Nets of the op bench on the ports of XDUT."""
-    for line in (ROOT / "benches" / "op.sp").read_text().splitlines():
+    for line in (ROOT / "benches" / "op_dc.sp").read_text().splitlines():
         words = line.lower().split()
         if words and words[0] == "xdut":
             return tuple(words[1:-1])

@@ -55,7 +55,7 @@ class CoreSize:
     pair: Mos = Mos(4.0, 0.5, 4)
     tail: Mos = Mos(2.0, 4.0, 4)
     tail_units: int = 4
-    load: Mos = Mos(4.0, 1.25, 8)
+    load: Mos = Mos(4.0, 2.5, 16)
     pull_down: Mos = Mos(1.0, 2.0, 1)
     out_p: Mos = Mos(7.0, 0.7, 20)
     out_n: Mos = Mos(2.0, 1.25, 20)
@@ -79,7 +79,7 @@ class CoreSize:
 
 @dataclass(frozen=True)
 class CmfbSize:
-    pair: Mos = Mos(8.0, 1.5, 8)
+    pair: Mos = Mos(8.0, 2.0, 8)
     tail: Mos = Mos(2.0, 4.0, 4)
     tail_units: int = 4
     feedforward_cap: float = 10.0
