@@ -419,15 +419,19 @@ def sample_point(netlist: Path, corner, devices: list[Device], seed: int, nomina
     extra = readout(devices)
 
     # Source stepping in ten steps overflows a resistor body in a few samples, as in the
-    # current spread, so a failed sample is run once more with the finer steps.
-    try:
-        result = run(current_spread.deck(netlist, corner, seed, mismatch=True, extra=extra), folder, "op")
-    except SimulationError as error:
-        print(f"sample {seed}: {str(error).splitlines()[-1]}; again with 30 source steps", flush=True)
-        result = run(current_spread.deck(netlist, corner, seed, 30, mismatch=True, extra=extra), folder,
-                     "op_steps")
+    # current spread, and in others it lands on an unphysical solution, so such a
+    # sample is run again with 30, then 100 fixed steps.
     where = f"sample {seed}"
-    check_working_point(result.printed, "", where)
+    for steps in (None, 30, 100):
+        name = "op" if steps is None else f"op_{steps}"
+        try:
+            result = run(current_spread.deck(netlist, corner, seed, steps, mismatch=True, extra=extra), folder, name)
+            check_working_point(result.printed, "", where)
+            break
+        except (SimulationError, StudyError) as error:
+            if steps == 100:
+                raise
+            print(f"sample {seed}: {str(error).splitlines()[-1]}; again with finer source steps", flush=True)
     figures = {name: value(result.printed, name, where) for name in FIGURES}
     sides = {name: value(result.printed, name, where) for name in current_spread.DEVICES}
     found = parameters(result.printed, devices, where)

@@ -135,8 +135,7 @@ def test_forward_path_against_prediction(benches, predicted, code):
 # under the 12.5 kOhm load, where the half circuit's 0.13 % loss implies
 # about 800. A listed miss of the model.
 @pytest.mark.slow
-@pytest.mark.parametrize("code", (pytest.param(1, marks=pytest.mark.xfail(
-    strict=True, reason="the G = 1 gain is predicted about 1.1 % high at tt")), 32))
+@pytest.mark.parametrize("code", (1, 32))
 def test_forward_gain_against_prediction(benches, predicted, code):
     tra = benches[f"tra_g{code}"].values
     check = compare.relative("gain at 10 kHz", predicted["gains"][str(code)]["gain"],

@@ -283,12 +283,14 @@ class OpampSpec:
     temps: tuple[float, ...] = (0.0, 85.0)
 
     # LCCU3's phase margin, with the LCCU model's error and an allowance for mismatch.
-    # With the wiring budget the model reads the extracted block 1.0 to 1.7 degrees
-    # low (run K6), and without it the schematic up to 0.7 degrees high (run K5).
-    # 40 mismatch samples of the extracted block spread the margin by 1.54 degrees
-    # of sigma at ff_cold_high (run M5).
+    # With the wiring budget the model read the extracted block of the first sized
+    # layout 1.0 to 1.7 degrees low (run K6), but the layout of the long bias core
+    # and loads routes CP and VDDP further, and the model read 52.0 degrees at
+    # ff_cold_high against 49.0 extracted (run A4). 40 mismatch samples of the
+    # extracted block spread the margin by 1.54 degrees of sigma at ff_cold_high
+    # (run M5), so the allowance holds three sigma.
     lccu_pm_min: float = 45.0
-    lccu_pm_error: float = 2.0
+    lccu_pm_error: float = 4.0
     lccu_pm_mismatch: float = 5.0
     lccu_cap_max: float = 100.0
 
