@@ -20,9 +20,8 @@ Cln OUTN 0 {cl}
 * Find the operating point by source stepping alone, which brings the supplies
 * up as a start-up does. A plain Newton start or gmin stepping can swing a
 * resistor body so far that the kit's voltage-coefficient term overflows, and
-* ngspice prints an error even where it then finds the operating point. The
-* default ten source steps did that in one mismatch sample, so 30 are taken.
-.option noopiter gminsteps=0 srcsteps=30
+* ngspice prints an error even where it then finds the operating point.
+.option noopiter gminsteps=0
 
 .control
 op
