@@ -32,8 +32,8 @@ RECORDS = {
 }
 MIN_FINAL_ROWS = 10
 
-# A record whose supply current still moves by more than 1 % of the sized
-# value over the hold has no end state to judge, so it is refused.
+# A record whose supply current or Vx still moves by more than 1 % of its
+# predicted value over the hold has no end state to judge, so it is refused.
 DRIFT_FRACTION = 0.01
 SUPPLY_TOLERANCE_V = 1e-3
 
@@ -61,15 +61,19 @@ def _point_key() -> tuple | None:
     return os.environ["SIGNOFF_PROCESS"], res, cap, temp, vdd
 
 
-def _current(entry, where: str) -> float:
-    value = entry.get("iq_ua") if isinstance(entry, dict) else None
+def _positive(entry, key: str, where: str) -> float:
+    value = entry.get(key) if isinstance(entry, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CheckError(f"the sizing report gives iq_ua = {value!r} at {where}")
+        raise CheckError(f"the sizing report gives {key} = {value!r} at {where}")
     return float(value)
 
 
-def sized_current(corner: str | None) -> float:
-    """The tool's predicted supply current at this run's process, passives, temperature and supply.
+def _prediction(entry, where: str) -> tuple[float, float]:
+    return _positive(entry, "iq_ua", where), _positive(entry, "vx_mv", where)
+
+
+def sized_current(corner: str | None) -> tuple[float, float]:
+    """The tool's predicted supply current and Vx at this run's process, passives, temperature and supply.
 
     A crossing point has only its setting's name as SIGNOFF_CORNER, so the
     prediction is looked up by the point itself wherever signoff gives it, and
@@ -92,7 +96,7 @@ def sized_current(corner: str | None) -> float:
                 raise CheckError(f"{path} holds a garbled point {point!r}")
             if ((point.get("process"), point.get("res"), point.get("cap")) == (process, res, cap)
                     and abs(point.get("temp", math.nan) - temp) < 1e-6 and abs(point.get("vdd", math.nan) - vdd) < 1e-6):
-                return _current(point, f"{process}, resistors {res}, capacitors {cap}, {temp:g} C, {vdd:g} V")
+                return _prediction(point, f"{process}, resistors {res}, capacitors {cap}, {temp:g} C, {vdd:g} V")
         raise CheckError(f"{path} holds no prediction for {process}, resistors {res}, capacitors {cap}, "
                          f"{temp:g} C, {vdd:g} V")
 
@@ -101,7 +105,7 @@ def sized_current(corner: str | None) -> float:
         raise CheckError("SIGNOFF_CORNER is not set")
     if not isinstance(corners.get(corner), dict):
         raise CheckError(f"{path} holds no corner {corner}")
-    return _current(corners[corner], corner)
+    return _prediction(corners[corner], corner)
 
 
 def half_supply() -> float:
@@ -123,8 +127,8 @@ def find_record(folder: Path) -> tuple[Path, Record]:
     return folder / found[0], RECORDS[found[0]]
 
 
-def check(folder: Path, corner: str | None) -> float:
-    sized = sized_current(corner)
+def check(folder: Path, corner: str | None) -> tuple[float, float]:
+    sized, sized_vx = sized_current(corner)
     supply = half_supply()
     path, record = find_record(folder)
 
@@ -151,11 +155,15 @@ def check(folder: Path, corner: str | None) -> float:
         raise CheckError(f"VDD is {worst * 1e3:.4g} mV away from {supply:.4g} V "
                          f"in the last {record.hold_s * 1e6:.4g} us")
 
-    # refuse a current that is still moving
+    # refuse a current or Vx that is still moving
     moved = drift(times, columns["idd_ua"], record.hold_s)
     if moved > DRIFT_FRACTION * sized:
         raise CheckError(f"idd_ua still moves by {moved:.4g} uA over the last "
                          f"{record.hold_s * 1e6:.4g} us, against {sized:.6g} uA sized")
+    moved = drift(times, columns["rx_drop"] * 1e3, record.hold_s)
+    if moved > DRIFT_FRACTION * sized_vx:
+        raise CheckError(f"rx_drop still moves by {moved:.4g} mV over the last "
+                         f"{record.hold_s * 1e6:.4g} us, against {sized_vx:.6g} mV predicted")
 
     # average the end of the record
     final = times >= times[-1] - record.final_window_s
@@ -167,17 +175,23 @@ def check(folder: Path, corner: str | None) -> float:
         print(f"startup_check: {name} ends at {value:.6g}")
     deviation = (ends["idd_ua"] - sized) / sized * 100
     print(f"startup_check: {path.name} at {corner}, sized iq_ua {sized:.6g}, deviation {deviation:+.3g} %")
-    return abs(deviation)
+
+    # A bias cell held in its cascode-gate state draws nearly its sized supply
+    # current with VDDP at VDD, so Vx is judged too.
+    vx_deviation = (ends["rx_drop"] * 1e3 - sized_vx) / sized_vx * 100
+    print(f"startup_check: predicted vx_mv {sized_vx:.6g}, deviation {vx_deviation:+.3g} %")
+    return abs(deviation), abs(vx_deviation)
 
 
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        error_pct = check(folder, os.environ.get("SIGNOFF_CORNER"))
+        error_pct, vx_error_pct = check(folder, os.environ.get("SIGNOFF_CORNER"))
     except (CheckError, WaveformError) as error:
         print(f"startup_check: {error}", file=sys.stderr)
         return 1
     print(f"iq_error_pct = {error_pct:.4g}")
+    print(f"vx_error_pct = {vx_error_pct:.4g}")
     return 0
 
 

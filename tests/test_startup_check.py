@@ -12,17 +12,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "benches" / "startup_check.py"
-SIZED = {"tt": {"bias_current_ua": 2.3514, "iq_ua": 136.26},
-         "ss_cold_low": {"bias_current_ua": 1.885, "iq_ua": 107.815}}
+SIZED = {"tt": {"bias_current_ua": 2.3514, "iq_ua": 136.26, "vx_mv": 360.0},
+         "ss_cold_low": {"bias_current_ua": 1.885, "iq_ua": 107.815, "vx_mv": 296.62}}
 COLUMNS = ("idd_ua", "iss_ua", "rx_drop", "cm", "vdd_half")
 
 
-def tolerance(bench):
-    rows = tomllib.loads((ROOT / "signoff" / "opamp.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["figure"] == f"{bench}.iq_error_pct")
+def tolerance(bench, figure="iq_error_pct", config="opamp.toml"):
+    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
+    return next(row["max"] for row in rows if row["figure"] == f"{bench}.{figure}")
 
 
-def write_record(folder, bench, idd_final, vdd=1.2, stop=None, tau=None, columns=COLUMNS):
+def write_record(folder, bench, idd_final, vdd=1.2, stop=None, tau=None, columns=COLUMNS, vx_final=0.36):
     # slow ramp on a 2 us grid, release on a 20 ns grid
     if bench == "startup_slow":
         times = np.linspace(0.0, stop or 10.5e-3, 5251)
@@ -33,7 +33,7 @@ def write_record(folder, bench, idd_final, vdd=1.2, stop=None, tau=None, columns
         supply = np.full_like(times, vdd / 2)
         rise = 1.0 - np.exp(-times / (tau or 1e-6))
     traces = {"idd_ua": idd_final * rise, "iss_ua": 0.98 * idd_final * rise,
-              "rx_drop": 0.36 * rise, "cm": 4e-3 * rise, "vdd_half": supply}
+              "rx_drop": vx_final * rise, "cm": 4e-3 * rise, "vdd_half": supply}
     rows = np.column_stack([times] + [traces[name] for name in columns])
     text = " ".join(("time",) + tuple(columns)) + "\n"
     text += "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
@@ -56,9 +56,9 @@ def run_check(folder, corner="tt", vdd="1.2", point=None, report=None):
     return result
 
 
-def figure(result):
+def figure(result, name="iq_error_pct"):
     assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if line.startswith("iq_error_pct = ")]
+    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{name} = ")]
     assert len(lines) == 1
     return float(lines[0].split("=")[1])
 
@@ -66,6 +66,7 @@ def figure(result):
 def refused(result):
     assert result.returncode != 0
     assert "iq_error_pct" not in result.stdout
+    assert "vx_error_pct" not in result.stdout
     assert result.stderr.strip()
 
 
@@ -157,8 +158,9 @@ def test_refuses_a_broken_report(tmp_path):
 
 
 POINTS = dict(SIZED, points=[
-    {"process": "ss", "res": "high", "cap": "high", "temp": 85.0, "vdd": 1.32, "iq_ua": 150.0},
-    {"process": "ss", "res": "typical", "cap": "typical", "temp": 85.0, "vdd": 1.32, "iq_ua": 140.0}])
+    {"process": "ss", "res": "high", "cap": "high", "temp": 85.0, "vdd": 1.32, "iq_ua": 150.0, "vx_mv": 360.0},
+    {"process": "ss", "res": "typical", "cap": "typical", "temp": 85.0, "vdd": 1.32, "iq_ua": 140.0,
+     "vx_mv": 360.0}])
 
 
 def test_crossing_point_from_the_report(tmp_path):
@@ -186,3 +188,58 @@ def test_garbled_point_refused(tmp_path):
     write_record(tmp_path, "startup_release", 150.0, vdd=1.32)
     refused(run_check(tmp_path, corner="ss_rc_high", vdd="1.32", point=("ss", "high", "high", "85"),
                       report=dict(SIZED, points=["ss high high 85"])))
+
+
+@pytest.mark.parametrize("bench", ["startup_slow", "startup_release"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_vx_tolerance_edges(tmp_path, bench, sign):
+    limit = tolerance(bench, "vx_error_pct", "startup_study.toml")
+    for offset, inside in ((-0.1, True), (0.1, False)):
+        print(f"{bench}, Vx {sign * (limit + offset):+.1f} % from the predicted 360 mV")
+        write_record(tmp_path, bench, 136.26, vx_final=0.36 * (1 + sign * (limit + offset) / 100))
+        result = run_check(tmp_path)
+        assert figure(result) == pytest.approx(0.0, abs=1e-3)
+        value = figure(result, "vx_error_pct")
+        assert value == pytest.approx(limit + offset, abs=0.01)
+        assert (value <= limit) is inside
+
+
+def test_vx_hand_calculation(tmp_path):
+    # 293.6 mV at ss_cold_low, from the schematic run of the release, against 296.62 mV predicted
+    print("release ending with Vx at 293.6 mV against 296.62 mV predicted")
+    write_record(tmp_path, "startup_release", 107.815, vdd=1.08, vx_final=0.2936)
+    expected = abs(293.6 - 296.62) / 296.62 * 100
+    print(f"hand figure {expected:.4f} %")
+    assert figure(run_check(tmp_path, corner="ss_cold_low", vdd="1.08"), "vx_error_pct") == pytest.approx(
+        expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["startup_slow", "startup_release"])
+def test_cascode_gate_state_fails_on_vx(tmp_path, bench):
+    # The cell held with CN off draws its sized supply current within a few
+    # per cent, with VDDP at VDD, so only Vx shows it.
+    print(f"{bench}, supply current as sized and Vx at 0.3 mV: the current passes, Vx fails")
+    write_record(tmp_path, bench, 136.26 * 0.95, vx_final=3e-4)
+    result = run_check(tmp_path)
+    assert figure(result) <= tolerance(bench)
+    assert figure(result, "vx_error_pct") > tolerance(bench, "vx_error_pct", "startup_study.toml")
+
+
+@pytest.mark.parametrize("entry", [{"iq_ua": 136.26}, {"iq_ua": 136.26, "vx_mv": "360"},
+                                   {"iq_ua": 136.26, "vx_mv": 0.0}, {"iq_ua": 136.26, "vx_mv": float("nan")}])
+def test_refuses_a_report_without_vx(tmp_path, entry):
+    print(f"refusing the prediction {entry}")
+    write_record(tmp_path, "startup_release", 136.26)
+    refused(run_check(tmp_path, report={"tt": entry}))
+
+
+def test_refuses_a_moving_vx(tmp_path):
+    print("refusing a release whose Vx still falls by 2 % over the hold")
+    path = write_record(tmp_path, "startup_release", 136.26)
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    for row in rows:
+        row[names.index("rx_drop")] = 0.36 * (1 - 0.02 * max(0.0, row[0] - 40e-6) / 20e-6)
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+    refused(run_check(tmp_path))

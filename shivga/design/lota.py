@@ -110,6 +110,16 @@ def lccu_current(tables: Tables, opamp_size, size: LotaSize, rmodel, process: st
     return vddp, r, equations.iq(vddp, r)
 
 
+def iq_points(tables: Tables, opamp_size, size: LotaSize, rmodels, points) -> list[dict]:
+    """Predicted IQ of the LOTA's LCCUs at each (process, res, cap, temp, vdd), for the start-up checks."""
+    found = []
+    for process, res, cap, temp, vdd in sorted(points):
+        _, _, iq = lccu_current(tables, opamp_size, size, rmodels[res], process, temp, vdd)
+        found.append({"process": process, "res": res, "cap": cap, "temp": temp, "vdd": vdd,
+                      "iq_ua": round(iq * 1e6, 4)})
+    return found
+
+
 def copy_loss(p, size: LotaSize, iq: float, vx: float) -> float:
     """Share of a source copy's signal current that its cascode's source admittance takes."""
     master = size.lccu.bat_p
@@ -465,8 +475,8 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
 
 
 
-def write_report(design: LotaDesign, path, figures_path):
-    """Sizing report in Markdown, and the predictions as JSON for the tests."""
+def write_report(design: LotaDesign, path, figures_path, points: list[dict] | None = None):
+    """Sizing report in Markdown, and the predictions as JSON for the tests and the start-up checks."""
     import json
     from pathlib import Path
 
@@ -512,7 +522,8 @@ def write_report(design: LotaDesign, path, figures_path):
                "gains": {str(code): {"gain": gain, "bw": bw, "bw_tra": bw_tra, "equation_1": eq1}
                          for code, gain, bw, bw_tra, eq1 in design.gains},
                "error_budget": dict(design.error_budget),
-               "forecast": {name: [plain, drift] for name, plain, drift in design.forecast}}
+               "forecast": {name: [plain, drift] for name, plain, drift in design.forecast},
+               "points": points or []}
     figures_path.write_text(json.dumps(figures, indent=1) + "\n")
     (figures_path.parent / "forward_size.txt").write_text(repr(design.size) + "\n")
     return path
