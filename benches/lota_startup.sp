@@ -19,5 +19,14 @@ let input_ua = min(i(VIP)[last], i(VIN)[last])*1e6
 let vx_mv = (v(VDD)[last]-v(xdut.vddp)[last])*1e3
 let x_ua = max(abs(i(VXP)[last]), abs(i(VXN)[last]))*1e6
 print input_ua vx_mv x_ua
+
+* waveforms for lota_startup_check.py
+let input_p_ua = i(VIP)*1e6
+let input_n_ua = i(VIN)*1e6
+let vdd_half = v(VDD)
+let vx = v(VDD)-v(xdut.vddp)
+set wr_singlescale
+set wr_vecnames
+wrdata lota_startup.txt input_p_ua input_n_ua vdd_half vx
 .endc
 .end
