@@ -20,6 +20,7 @@ Cln OUTN 0 {cl}
 .ic v(VDD)={vdd/2} v(VSS)={-vdd/2}
 .ic v(xdut.nb)={-vdd/2} v(xdut.pb)={vdd/2} v(xdut.vddp)={vdd/2}
 .ic v(xdut.cp)={vdd/2} v(xdut.cn)={-vdd/2}
+.ic v(xdut.vcp)={vdd/2} v(xdut.vcn)={-vdd/2}
 
 * Gear integration, because the trapezoidal rule leaves the capacitor currents
 * in the supply current alternating from step to step once the block has settled.
