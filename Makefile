@@ -3,7 +3,7 @@ PYTHON ?= python3
 WORKERS ?= $(shell nproc)
 BUILD := build
 
-.PHONY: all tables views check test signoff crossing crossing-lota gallery clean
+.PHONY: all tables views check test signoff crossing crossing-lota startup-study gallery clean
 
 all: views
 
@@ -37,6 +37,13 @@ crossing-lota: views
 	@echo "make: LOTA crossing starts at $$(date +%s)"
 	signoff run -j $(WORKERS) signoff/lota_crossing.toml
 	@echo "make: LOTA crossing ends at $$(date +%s)"
+
+# Start-up of the op-amp block and the LOTA cell over corners, crossing and
+# mismatch, kept out of check and CI
+startup-study: views
+	@echo "make: startup study starts at $$(date +%s)"
+	signoff run -j $(WORKERS) signoff/startup_study.toml
+	@echo "make: startup study ends at $$(date +%s)"
 
 # Primitives that no block uses yet, for signoff run signoff/primitives.toml --only drc,lvs
 gallery:
