@@ -22,13 +22,14 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | Command | What it does |
 |---|---|
 | `shivga tables` | Sweeps nfet_01v8_lvt and pfet_01v8_lvt in ngspice at tt, ss, ff, sf and fs and at 0, 27 and 85 C, and writes build/gmid/ |
-| `shivga build` | Sizes the op-amp block, then the LOTA and the XCMFB on it (build/netlist/lota.spice, build/netlist/tra.spice, build/reports/lota_sizing.md and lota.json), writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md (headroom study, output stage and compensation with the least loop figures over the corners, predictions, fixed choices, battery residual) and build/reports/opamp_corners.json, the predicted currents at every corner of the specification and every point of the corner crossing |
+| `shivga build` | Sizes the op-amp block, then the LOTA and the XCMFB on it (build/netlist/lota.spice, build/netlist/tra.spice, build/reports/lota_sizing.md, and lota.json with the LCCUs' predicted IQ at every corner and crossing point), writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md (headroom study, output stage and compensation with the least loop figures over the corners, predictions, fixed choices, battery residual) and build/reports/opamp_corners.json, the predicted currents and Vx at every corner of the specification and every point of the corner crossing |
 | `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys, for example another `load_cap`; an unknown or garbled key, or a design that cannot hold its phase margins within the current budget, stops the build before anything is written |
 | `python3 benches/lota_spread.py` | Runs 40 fixed-seed mismatch samples of the LOTA at tt and prints the spread of the current that it leaves in the summing nodes, which the XCMFB's error-current budget takes as an input |
 | `python3 benches/gen/tra.py` | Writes the forward-path benches tra_g1, tra_g32, xcmfb_g1 and xcmfb_g32 |
 | `python3 benches/current_spread.py` | Runs 40 fixed-seed mismatch samples of the op bench on the sized schematic at tt and prints the spread of the first-stage tail and output-stage currents, which the sizing's mismatch margin takes as inputs |
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
 | `make crossing` | Runs the corner crossing of the op-amp block (signoff/opamp_crossing.toml) over 15 process and passive settings, 0, 27 and 85 C and 1.08, 1.2 and 1.32 V. It takes about half an hour on 8 cores and is not part of `make check` or CI; doc/crossing.rst gives its figures. It first runs `make crossing-lota`, the LOTA and forward-path benches on the schematic at the nine corners of the specification and the same crossing (signoff/lota_crossing.toml) |
+| `make startup-study` | Starts the extracted op-amp block and the LOTA cell's schematic from a 1 us ramp, a 10 ms ramp and the released zero-current state (signoff/startup_study.toml), at the nine corners of the specification, at 0 and 85 C and 1.08 and 1.32 V for each setting of the crossing, and over 40 mismatch samples at ss_cold_low and sf_cold_low. It is not part of `make check` or CI |
 | `make gallery` | Writes one cell and its schematic into build/gallery/ for each primitive that no block uses yet: the native switch, transistors with end dummies, a single resistor, via stacks and wires |
 
 ## Layout of the repository
@@ -36,7 +37,7 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | Folder | Contents |
 |---|---|
 | shivga/ | The tool: kit, gm/ID tables, sizing, netlists, layout primitives, placer and router, LEF |
-| benches/ | ngspice testbenches of the sign-off (op, loop, cmfb, startup, slew, and the project's own startup_slow, startup_release and swing), and of the LOTA and the forward path (lota, tra_g1, tra_g32, xcmfb_g1, xcmfb_g32, with the THD and common-mode step scripts) |
+| benches/ | ngspice testbenches of the sign-off (op, loop, cmfb, startup, slew, and the project's own startup_slow, startup_release and swing), and of the LOTA and the forward path (lota, lota_startup, lota_startup_slow, lota_startup_release, tra_g1, tra_g32, xcmfb_g1, xcmfb_g32, with the THD, common-mode step and start-up scripts) |
 | signoff/ | The sign-off configuration, the locked specification copies and the pending list |
 | tests/ | pytest tests; tests/cases holds inputs that the project writes, tests/fixtures files from elsewhere |
 | doc/ | Design notes and the design review table |
