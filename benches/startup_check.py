@@ -22,13 +22,17 @@ class Record:
     min_span_s: float
     hold_s: float
     final_window_s: float
+    supply_column: bool = True
 
 
 # The slow ramp reaches full supply at 10 ms and the release starts at full
 # supply. The last hold_s of each record must be at full supply and still.
+# The 1 us ramp's record has no supply column. Its sources reach full supply
+# at 1 us, long before the hold, so only its span is checked.
 RECORDS = {
     "startup_slow.txt": Record(min_span_s=10.4e-3, hold_s=200e-6, final_window_s=50e-6),
     "startup_release.txt": Record(min_span_s=50e-6, hold_s=20e-6, final_window_s=5e-6),
+    "startup.txt": Record(min_span_s=30e-6, hold_s=10e-6, final_window_s=2e-6, supply_column=False),
 }
 MIN_FINAL_ROWS = 10
 
@@ -137,7 +141,7 @@ def check(folder: Path, corner: str | None) -> tuple[float, float]:
         columns = read_wrdata(path, MIN_ROWS)
     except WaveformError as error:
         raise CheckError(str(error)) from None
-    missing = [name for name in COLUMNS if name not in columns]
+    missing = [name for name in COLUMNS if name not in columns and (record.supply_column or name != "vdd_half")]
     if missing:
         raise CheckError(f"{path} lacks {', '.join(missing)}")
     times = columns["time"]
@@ -149,11 +153,12 @@ def check(folder: Path, corner: str | None) -> tuple[float, float]:
                          f"{record.min_span_s * 1e3:.4g} ms are needed")
 
     # insist on full supply over the hold
-    hold = times >= times[-1] - record.hold_s
-    worst = float(np.max(np.abs(columns["vdd_half"][hold] - supply)))
-    if worst > SUPPLY_TOLERANCE_V:
-        raise CheckError(f"VDD is {worst * 1e3:.4g} mV away from {supply:.4g} V "
-                         f"in the last {record.hold_s * 1e6:.4g} us")
+    if record.supply_column:
+        hold = times >= times[-1] - record.hold_s
+        worst = float(np.max(np.abs(columns["vdd_half"][hold] - supply)))
+        if worst > SUPPLY_TOLERANCE_V:
+            raise CheckError(f"VDD is {worst * 1e3:.4g} mV away from {supply:.4g} V "
+                             f"in the last {record.hold_s * 1e6:.4g} us")
 
     # refuse a current or Vx that is still moving
     moved = drift(times, columns["idd_ua"], record.hold_s)

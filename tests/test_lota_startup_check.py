@@ -21,9 +21,13 @@ REPORT = {"r": 99911.3, "points": [
     {"process": "ss", "res": "typical", "cap": "typical", "temp": 0.0, "vdd": 1.08, "iq_ua": 2.436}]}
 
 
-def tolerance(bench):
+def limits(bench):
     rows = tomllib.loads((ROOT / "signoff" / "startup_study.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["figure"] == f"{bench}.iq_error_pct")
+    return [row["max"] for row in rows if row["figure"] == f"{bench}.iq_error_pct"]
+
+
+def tolerance(bench, loosest=False):
+    return max(limits(bench)) if loosest else limits(bench)[0]
 
 
 def write_record(folder, bench, input_p, input_n=None, vdd=1.2, stop=None, tau=None, columns=COLUMNS, creep=0.0):
@@ -81,8 +85,8 @@ def refused(result):
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("side", ["p", "n"])
 def test_tolerance_edges(tmp_path, bench, sign, side):
-    limit = tolerance(bench)
-    for offset, inside in ((-0.1, True), (0.1, False)):
+    for limit, offset, inside in ((limit, offset, inside) for limit in sorted(set(limits(bench)))
+                                  for offset, inside in ((-0.1, True), (0.1, False))):
         print(f"{bench}, input {side} {sign * (limit + offset):+.1f} % from IQ, the other 1 % off")
         off = 2.7066 * (1 + sign * (limit + offset) / 100)
         near = 2.7066 * 1.01
@@ -107,7 +111,7 @@ def test_cell_that_did_not_start_fails_the_row(tmp_path, bench, state, current):
     # 6.005 uA is VDD / R at 1.2 V, the current of an LCCU whose VDDP stays at VDD
     print(f"{bench}, {state}: both inputs end at {current} uA against 2.7066 uA")
     write_record(tmp_path, bench, current)
-    assert figure(run_check(tmp_path)) > tolerance(bench)
+    assert figure(run_check(tmp_path)) > tolerance(bench, loosest=True)
 
 
 def test_point_by_its_own_passives(tmp_path):

@@ -17,17 +17,23 @@ SIZED = {"tt": {"bias_current_ua": 2.3514, "iq_ua": 136.26, "vx_mv": 360.0},
 COLUMNS = ("idd_ua", "iss_ua", "rx_drop", "cm", "vdd_half")
 
 
-def tolerance(bench, figure="iq_error_pct", config="opamp.toml"):
+def tolerance(bench, figure="iq_error_pct", config="opamp.toml", loosest=False):
     rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
-    return next(row["max"] for row in rows if row["figure"] == f"{bench}.{figure}")
+    limits = [row["max"] for row in rows if row["figure"] == f"{bench}.{figure}"]
+    return max(limits) if loosest else limits[0]
 
 
 def write_record(folder, bench, idd_final, vdd=1.2, stop=None, tau=None, columns=COLUMNS, vx_final=0.36):
-    # slow ramp on a 2 us grid, release on a 20 ns grid
+    # slow ramp on a 2 us grid, 1 us ramp and release on a 20 ns grid
     if bench == "startup_slow":
         times = np.linspace(0.0, stop or 10.5e-3, 5251)
         supply = vdd / 2 * np.minimum(times / 10e-3, 1.0)
         rise = 1.0 - np.exp(-times / (tau or 0.3e-3))
+    elif bench == "startup":
+        times = np.linspace(0.0, stop or 60e-6, 3001)
+        supply = vdd / 2 * np.minimum(times / 1e-6, 1.0)
+        rise = 1.0 - np.exp(-times / (tau or 1e-6))
+        columns = tuple(name for name in columns if name != "vdd_half")
     else:
         times = np.linspace(0.0, stop or 60e-6, 3001)
         supply = np.full_like(times, vdd / 2)
@@ -73,8 +79,9 @@ def refused(result):
 @pytest.mark.parametrize("bench", ["startup_slow", "startup_release"])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_tolerance_edges(tmp_path, bench, sign):
-    limit = tolerance(bench)
-    for offset, inside in ((-0.1, True), (0.1, False)):
+    bars = {tolerance(bench), tolerance(bench, config="startup_study.toml", loosest=True)}
+    for limit, offset, inside in ((limit, offset, inside) for limit in sorted(bars)
+                                  for offset, inside in ((-0.1, True), (0.1, False))):
         print(f"{bench}, current {sign * (limit + offset):+.1f} % from the sized value")
         write_record(tmp_path, bench, 136.26 * (1 + sign * (limit + offset) / 100))
         value = figure(run_check(tmp_path))
@@ -97,6 +104,8 @@ def test_dead_or_half_block_fails_the_row(tmp_path, bench, idd_final):
     print(f"{bench}, block ending at {idd_final} uA against 136.26 uA sized")
     write_record(tmp_path, bench, idd_final)
     assert figure(run_check(tmp_path)) > tolerance(bench)
+    if idd_final < 1:
+        assert figure(run_check(tmp_path)) > tolerance(bench, config="startup_study.toml", loosest=True)
 
 
 def test_corner_from_the_report(tmp_path):
@@ -222,7 +231,7 @@ def test_cascode_gate_state_fails_on_vx(tmp_path, bench):
     write_record(tmp_path, bench, 136.26 * 0.95, vx_final=3e-4)
     result = run_check(tmp_path)
     assert figure(result) <= tolerance(bench)
-    assert figure(result, "vx_error_pct") > tolerance(bench, "vx_error_pct", "startup_study.toml")
+    assert figure(result, "vx_error_pct") > tolerance(bench, "vx_error_pct", "startup_study.toml", loosest=True)
 
 
 @pytest.mark.parametrize("entry", [{"iq_ua": 136.26}, {"iq_ua": 136.26, "vx_mv": "360"},
@@ -242,4 +251,29 @@ def test_refuses_a_moving_vx(tmp_path):
     for row in rows:
         row[names.index("rx_drop")] = 0.36 * (1 - 0.02 * max(0.0, row[0] - 40e-6) / 20e-6)
     path.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+    refused(run_check(tmp_path))
+
+
+def test_fast_ramp_record(tmp_path):
+    print("1 us ramp, which writes no supply column: a started block and its Vx are judged")
+    write_record(tmp_path, "startup", 136.26 * 1.2, vx_final=0.36 * 0.95)
+    result = run_check(tmp_path)
+    assert figure(result) == pytest.approx(20.0, abs=0.01)
+    assert figure(result, "vx_error_pct") == pytest.approx(5.0, abs=0.01)
+
+    print("1 us ramp of a block that stayed off")
+    write_record(tmp_path, "startup", 0.4, vx_final=3e-4)
+    result = run_check(tmp_path)
+    assert figure(result) > 90 and figure(result, "vx_error_pct") > 90
+
+
+@pytest.mark.parametrize("case", ["short span", "no rx_drop", "still moving"])
+def test_fast_ramp_refused(tmp_path, case):
+    print(f"refusing a 1 us ramp record: {case}")
+    if case == "short span":
+        write_record(tmp_path, "startup", 136.26, stop=25e-6)
+    elif case == "no rx_drop":
+        write_record(tmp_path, "startup", 136.26, columns=("idd_ua", "iss_ua", "cm"))
+    else:
+        write_record(tmp_path, "startup", 136.26, tau=15e-6)
     refused(run_check(tmp_path))
