@@ -12,28 +12,34 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "benches" / "startup_check.py"
-SIZED = {"tt": {"bias_current_ua": 2.3514, "iq_ua": 136.26},
-         "ss_cold_low": {"bias_current_ua": 1.885, "iq_ua": 107.815}}
+SIZED = {"tt": {"bias_current_ua": 2.3514, "iq_ua": 136.26, "vx_mv": 360.0},
+         "ss_cold_low": {"bias_current_ua": 1.885, "iq_ua": 107.815, "vx_mv": 296.62}}
 COLUMNS = ("idd_ua", "iss_ua", "rx_drop", "cm", "vdd_half")
 
 
-def tolerance(bench):
-    rows = tomllib.loads((ROOT / "signoff" / "opamp.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["figure"] == f"{bench}.iq_error_pct")
+def tolerance(bench, figure="iq_error_pct", config="opamp.toml", loosest=False):
+    rows = tomllib.loads((ROOT / "signoff" / config).read_text())["spec"]
+    limits = [row["max"] for row in rows if row["figure"] == f"{bench}.{figure}"]
+    return max(limits) if loosest else limits[0]
 
 
-def write_record(folder, bench, idd_final, vdd=1.2, stop=None, tau=None, columns=COLUMNS):
-    # slow ramp on a 2 us grid, release on a 20 ns grid
+def write_record(folder, bench, idd_final, vdd=1.2, stop=None, tau=None, columns=COLUMNS, vx_final=0.36):
+    # slow ramp on a 2 us grid, 1 us ramp and release on a 20 ns grid
     if bench == "startup_slow":
         times = np.linspace(0.0, stop or 10.5e-3, 5251)
         supply = vdd / 2 * np.minimum(times / 10e-3, 1.0)
         rise = 1.0 - np.exp(-times / (tau or 0.3e-3))
+    elif bench == "startup":
+        times = np.linspace(0.0, stop or 60e-6, 3001)
+        supply = vdd / 2 * np.minimum(times / 1e-6, 1.0)
+        rise = 1.0 - np.exp(-times / (tau or 1e-6))
+        columns = tuple(name for name in columns if name != "vdd_half")
     else:
         times = np.linspace(0.0, stop or 60e-6, 3001)
         supply = np.full_like(times, vdd / 2)
         rise = 1.0 - np.exp(-times / (tau or 1e-6))
     traces = {"idd_ua": idd_final * rise, "iss_ua": 0.98 * idd_final * rise,
-              "rx_drop": 0.36 * rise, "cm": 4e-3 * rise, "vdd_half": supply}
+              "rx_drop": vx_final * rise, "cm": 4e-3 * rise, "vdd_half": supply}
     rows = np.column_stack([times] + [traces[name] for name in columns])
     text = " ".join(("time",) + tuple(columns)) + "\n"
     text += "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
@@ -56,9 +62,9 @@ def run_check(folder, corner="tt", vdd="1.2", point=None, report=None):
     return result
 
 
-def figure(result):
+def figure(result, name="iq_error_pct"):
     assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if line.startswith("iq_error_pct = ")]
+    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{name} = ")]
     assert len(lines) == 1
     return float(lines[0].split("=")[1])
 
@@ -66,14 +72,16 @@ def figure(result):
 def refused(result):
     assert result.returncode != 0
     assert "iq_error_pct" not in result.stdout
+    assert "vx_error_pct" not in result.stdout
     assert result.stderr.strip()
 
 
 @pytest.mark.parametrize("bench", ["startup_slow", "startup_release"])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_tolerance_edges(tmp_path, bench, sign):
-    limit = tolerance(bench)
-    for offset, inside in ((-0.1, True), (0.1, False)):
+    bars = {tolerance(bench), tolerance(bench, config="startup_study.toml", loosest=True)}
+    for limit, offset, inside in ((limit, offset, inside) for limit in sorted(bars)
+                                  for offset, inside in ((-0.1, True), (0.1, False))):
         print(f"{bench}, current {sign * (limit + offset):+.1f} % from the sized value")
         write_record(tmp_path, bench, 136.26 * (1 + sign * (limit + offset) / 100))
         value = figure(run_check(tmp_path))
@@ -96,6 +104,8 @@ def test_dead_or_half_block_fails_the_row(tmp_path, bench, idd_final):
     print(f"{bench}, block ending at {idd_final} uA against 136.26 uA sized")
     write_record(tmp_path, bench, idd_final)
     assert figure(run_check(tmp_path)) > tolerance(bench)
+    if idd_final < 1:
+        assert figure(run_check(tmp_path)) > tolerance(bench, config="startup_study.toml", loosest=True)
 
 
 def test_corner_from_the_report(tmp_path):
@@ -157,8 +167,9 @@ def test_refuses_a_broken_report(tmp_path):
 
 
 POINTS = dict(SIZED, points=[
-    {"process": "ss", "res": "high", "cap": "high", "temp": 85.0, "vdd": 1.32, "iq_ua": 150.0},
-    {"process": "ss", "res": "typical", "cap": "typical", "temp": 85.0, "vdd": 1.32, "iq_ua": 140.0}])
+    {"process": "ss", "res": "high", "cap": "high", "temp": 85.0, "vdd": 1.32, "iq_ua": 150.0, "vx_mv": 360.0},
+    {"process": "ss", "res": "typical", "cap": "typical", "temp": 85.0, "vdd": 1.32, "iq_ua": 140.0,
+     "vx_mv": 360.0}])
 
 
 def test_crossing_point_from_the_report(tmp_path):
@@ -186,3 +197,83 @@ def test_garbled_point_refused(tmp_path):
     write_record(tmp_path, "startup_release", 150.0, vdd=1.32)
     refused(run_check(tmp_path, corner="ss_rc_high", vdd="1.32", point=("ss", "high", "high", "85"),
                       report=dict(SIZED, points=["ss high high 85"])))
+
+
+@pytest.mark.parametrize("bench", ["startup_slow", "startup_release"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_vx_tolerance_edges(tmp_path, bench, sign):
+    limit = tolerance(bench, "vx_error_pct", "startup_study.toml")
+    for offset, inside in ((-0.1, True), (0.1, False)):
+        print(f"{bench}, Vx {sign * (limit + offset):+.1f} % from the predicted 360 mV")
+        write_record(tmp_path, bench, 136.26, vx_final=0.36 * (1 + sign * (limit + offset) / 100))
+        result = run_check(tmp_path)
+        assert figure(result) == pytest.approx(0.0, abs=1e-3)
+        value = figure(result, "vx_error_pct")
+        assert value == pytest.approx(limit + offset, abs=0.01)
+        assert (value <= limit) is inside
+
+
+def test_vx_hand_calculation(tmp_path):
+    # 293.6 mV at ss_cold_low, from the schematic run of the release, against 296.62 mV predicted
+    print("release ending with Vx at 293.6 mV against 296.62 mV predicted")
+    write_record(tmp_path, "startup_release", 107.815, vdd=1.08, vx_final=0.2936)
+    expected = abs(293.6 - 296.62) / 296.62 * 100
+    print(f"hand figure {expected:.4f} %")
+    assert figure(run_check(tmp_path, corner="ss_cold_low", vdd="1.08"), "vx_error_pct") == pytest.approx(
+        expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["startup_slow", "startup_release"])
+def test_cascode_gate_state_fails_on_vx(tmp_path, bench):
+    # The cell held with CN off draws its sized supply current within a few
+    # per cent, with VDDP at VDD, so only Vx shows it.
+    print(f"{bench}, supply current as sized and Vx at 0.3 mV: the current passes, Vx fails")
+    write_record(tmp_path, bench, 136.26 * 0.95, vx_final=3e-4)
+    result = run_check(tmp_path)
+    assert figure(result) <= tolerance(bench)
+    assert figure(result, "vx_error_pct") > tolerance(bench, "vx_error_pct", "startup_study.toml", loosest=True)
+
+
+@pytest.mark.parametrize("entry", [{"iq_ua": 136.26}, {"iq_ua": 136.26, "vx_mv": "360"},
+                                   {"iq_ua": 136.26, "vx_mv": 0.0}, {"iq_ua": 136.26, "vx_mv": float("nan")}])
+def test_refuses_a_report_without_vx(tmp_path, entry):
+    print(f"refusing the prediction {entry}")
+    write_record(tmp_path, "startup_release", 136.26)
+    refused(run_check(tmp_path, report={"tt": entry}))
+
+
+def test_refuses_a_moving_vx(tmp_path):
+    print("refusing a release whose Vx still falls by 2 % over the hold")
+    path = write_record(tmp_path, "startup_release", 136.26)
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    for row in rows:
+        row[names.index("rx_drop")] = 0.36 * (1 - 0.02 * max(0.0, row[0] - 40e-6) / 20e-6)
+    path.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+    refused(run_check(tmp_path))
+
+
+def test_fast_ramp_record(tmp_path):
+    print("1 us ramp, which writes no supply column: a started block and its Vx are judged")
+    write_record(tmp_path, "startup", 136.26 * 1.2, vx_final=0.36 * 0.95)
+    result = run_check(tmp_path)
+    assert figure(result) == pytest.approx(20.0, abs=0.01)
+    assert figure(result, "vx_error_pct") == pytest.approx(5.0, abs=0.01)
+
+    print("1 us ramp of a block that stayed off")
+    write_record(tmp_path, "startup", 0.4, vx_final=3e-4)
+    result = run_check(tmp_path)
+    assert figure(result) > 90 and figure(result, "vx_error_pct") > 90
+
+
+@pytest.mark.parametrize("case", ["short span", "no rx_drop", "still moving"])
+def test_fast_ramp_refused(tmp_path, case):
+    print(f"refusing a 1 us ramp record: {case}")
+    if case == "short span":
+        write_record(tmp_path, "startup", 136.26, stop=25e-6)
+    elif case == "no rx_drop":
+        write_record(tmp_path, "startup", 136.26, columns=("idd_ua", "iss_ua", "cm"))
+    else:
+        write_record(tmp_path, "startup", 136.26, tau=15e-6)
+    refused(run_check(tmp_path))
