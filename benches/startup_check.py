@@ -37,7 +37,9 @@ RECORDS = {
 MIN_FINAL_ROWS = 10
 
 # A record whose supply current or Vx still moves by more than 1 % of its
-# predicted value over the hold has no end state to judge, so it is refused.
+# predicted value over the hold has no end state, so it is judged by its
+# farthest point over the hold instead of its end. A block that starts late
+# then fails its row with a figure rather than an error.
 DRIFT_FRACTION = 0.01
 SUPPLY_TOLERANCE_V = 1e-3
 
@@ -160,16 +162,6 @@ def check(folder: Path, corner: str | None) -> tuple[float, float]:
             raise CheckError(f"VDD is {worst * 1e3:.4g} mV away from {supply:.4g} V "
                              f"in the last {record.hold_s * 1e6:.4g} us")
 
-    # refuse a current or Vx that is still moving
-    moved = drift(times, columns["idd_ua"], record.hold_s)
-    if moved > DRIFT_FRACTION * sized:
-        raise CheckError(f"idd_ua still moves by {moved:.4g} uA over the last "
-                         f"{record.hold_s * 1e6:.4g} us, against {sized:.6g} uA sized")
-    moved = drift(times, columns["rx_drop"] * 1e3, record.hold_s)
-    if moved > DRIFT_FRACTION * sized_vx:
-        raise CheckError(f"rx_drop still moves by {moved:.4g} mV over the last "
-                         f"{record.hold_s * 1e6:.4g} us, against {sized_vx:.6g} mV predicted")
-
     # average the end of the record
     final = times >= times[-1] - record.final_window_s
     if np.count_nonzero(final) < MIN_FINAL_ROWS:
@@ -178,14 +170,23 @@ def check(folder: Path, corner: str | None) -> tuple[float, float]:
     ends = {name: float(np.mean(columns[name][final])) for name in ("idd_ua", "iss_ua", "rx_drop")}
     for name, value in ends.items():
         print(f"startup_check: {name} ends at {value:.6g}")
-    deviation = (ends["idd_ua"] - sized) / sized * 100
-    print(f"startup_check: {path.name} at {corner}, sized iq_ua {sized:.6g}, deviation {deviation:+.3g} %")
 
     # A bias cell held in its cascode-gate state draws nearly its sized supply
     # current with VDDP at VDD, so Vx is judged too.
-    vx_deviation = (ends["rx_drop"] * 1e3 - sized_vx) / sized_vx * 100
-    print(f"startup_check: predicted vx_mv {sized_vx:.6g}, deviation {vx_deviation:+.3g} %")
-    return abs(deviation), abs(vx_deviation)
+    hold = times >= times[-1] - record.hold_s
+    figures = []
+    for name, scale, predicted, unit in (("idd_ua", 1.0, sized, "uA"), ("rx_drop", 1e3, sized_vx, "mV")):
+        deviation = (ends[name] * scale - predicted) / predicted * 100
+        moved = drift(times, columns[name] * scale, record.hold_s)
+        if moved > DRIFT_FRACTION * predicted:
+            farthest = float(np.max(np.abs(columns[name][hold] * scale - predicted))) / predicted * 100
+            print(f"startup_check: {name} still moves by {moved:.4g} {unit} over the last "
+                  f"{record.hold_s * 1e6:.4g} us, so its farthest point there is judged, {farthest:.3g} %")
+            deviation = max(abs(deviation), farthest)
+        print(f"startup_check: {path.name} at {corner}, {name} against {predicted:.6g} {unit} predicted, "
+              f"deviation {deviation:+.3g} %")
+        figures.append(abs(deviation))
+    return figures[0], figures[1]
 
 
 def main() -> int:

@@ -116,7 +116,7 @@ def test_corner_from_the_report(tmp_path):
 
 @pytest.mark.parametrize("case", [
     "missing", "empty", "garbled", "too few rows", "short span", "no idd_ua", "no vdd_half",
-    "both records", "still moving", "supply low",
+    "both records", "supply low",
 ])
 def test_refuses_bad_records(tmp_path, case):
     print(f"refusing a record: {case}")
@@ -140,8 +140,6 @@ def test_refuses_bad_records(tmp_path, case):
     elif case == "both records":
         write_record(tmp_path, "startup_release", 136.26)
         write_record(tmp_path, "startup_slow", 136.26)
-    elif case == "still moving":
-        write_record(tmp_path, "startup_release", 136.26, tau=20e-6)
     elif case == "supply low":
         write_record(tmp_path, "startup_slow", 136.26, vdd=1.19)
     refused(run_check(tmp_path))
@@ -242,16 +240,29 @@ def test_refuses_a_report_without_vx(tmp_path, entry):
     refused(run_check(tmp_path, report={"tt": entry}))
 
 
-def test_refuses_a_moving_vx(tmp_path):
-    print("refusing a release whose Vx still falls by 2 % over the hold")
+def _drifting_vx(tmp_path, fall):
     path = write_record(tmp_path, "startup_release", 136.26)
     lines = path.read_text().splitlines()
     names = lines[0].split()
     rows = [[float(word) for word in line.split()] for line in lines[1:]]
     for row in rows:
-        row[names.index("rx_drop")] = 0.36 * (1 - 0.02 * max(0.0, row[0] - 40e-6) / 20e-6)
+        row[names.index("rx_drop")] = 0.36 * (1 - fall * max(0.0, row[0] - 40e-6) / 20e-6)
     path.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
-    refused(run_check(tmp_path))
+
+
+@pytest.mark.parametrize("fall, passes", [(0.02, True), (0.105, False)])
+def test_moving_vx_judged_at_its_farthest(tmp_path, fall, passes):
+    print(f"a release whose Vx still falls by {fall:.1%} over the hold is judged at its farthest point")
+    _drifting_vx(tmp_path, fall)
+    found = figure(run_check(tmp_path), "vx_error_pct")
+    assert found == pytest.approx(fall * 100, rel=0.02)
+    assert (found <= tolerance("startup_release", "vx_error_pct")) == passes
+
+
+def test_late_start_fails_with_a_figure(tmp_path):
+    print("a release that starts only at the end of its record fails with its farthest point")
+    write_record(tmp_path, "startup_release", 136.26, tau=20e-6)
+    assert figure(run_check(tmp_path)) > tolerance("startup_release")
 
 
 def test_fast_ramp_record(tmp_path):
@@ -267,13 +278,11 @@ def test_fast_ramp_record(tmp_path):
     assert figure(result) > 90 and figure(result, "vx_error_pct") > 90
 
 
-@pytest.mark.parametrize("case", ["short span", "no rx_drop", "still moving"])
+@pytest.mark.parametrize("case", ["short span", "no rx_drop"])
 def test_fast_ramp_refused(tmp_path, case):
     print(f"refusing a 1 us ramp record: {case}")
     if case == "short span":
         write_record(tmp_path, "startup", 136.26, stop=25e-6)
-    elif case == "no rx_drop":
-        write_record(tmp_path, "startup", 136.26, columns=("idd_ua", "iss_ua", "cm"))
     else:
-        write_record(tmp_path, "startup", 136.26, tau=15e-6)
+        write_record(tmp_path, "startup", 136.26, columns=("idd_ua", "iss_ua", "cm"))
     refused(run_check(tmp_path))
