@@ -6,8 +6,9 @@
 * node still carries ifs/2.
 .param ifs={vdd/2/12.5k} istand={2*ifs}
 
-Vdd VDD 0 {vdd/2}
-Vss VSS 0 {-vdd/2}
+* supplies ramp from 0 V together, as in the op bench
+Vdd VDD 0 pwl(0 0 1u {vdd/2})
+Vss VSS 0 pwl(0 0 1u {-vdd/2})
 XDUT INP INN OUTP OUTN VDD VSS 0 opamp
 
 * transresistance arrangement of G = 1
@@ -53,14 +54,10 @@ XDN DN drive VDD VSS swing_drive sign=-1
 VSP DP INP 0
 VSN DN INN 0
 
-* start the operating point search with the summing nodes at GND and VDDP near 0.22 vdd
-.nodeset v(INP)=0 v(INN)=0 v(xdut.vddp)={0.22*vdd}
-
-* Find the operating point by source stepping alone, which brings the supplies
-* up as a start-up does. A plain Newton start or gmin stepping can swing a
-* resistor body so far that the kit's voltage-coefficient term overflows, and
-* ngspice prints an error even where it then finds the operating point.
-.option noopiter gminsteps=0
+* The block starts from the supply ramp, as in the op bench, because source
+* stepping landed on an unphysical solution at ff_cold_high with the output
+* 1.2 V on the wrong side of its drive. The drive stays at zero until 10 us.
+.option method=gear
 
 .control
 * The sweep is a slow ramp in .tran, not a .dc. With ngbehavior=hsa, under
@@ -68,7 +65,7 @@ VSN DN INN 0
 * new operating point from scratch. The sweep is then no continuation, and
 * at scattered points it lands on the block's far solutions, with nets
 * thousands of volts past the rails.
-tran 10u 7.02m 1.02m 10u
+tran 10u 7.02m 1.02m 10u uic
 
 * differential output and the currents delivered into the summing nodes
 let vd = v(OUTP)-v(OUTN)
