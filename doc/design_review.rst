@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found eleven faults before any design work, a second reading of the design added three cases, and a review of the next steps after the first block found five more. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S3 is the whole run of ``signoff run signoff/opamp.toml`` that the design notes of the op-amp block describe (Op-amp block, first section), at the nine corners of the specification with its mismatch samples.
+The design review found eleven faults before any design work, a second reading of the design added three cases, a review of the next steps after the first block found five more, and a review of the built op-amp block, LOTA and XCMFB found six more. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S3 is the whole run of ``signoff run signoff/opamp.toml`` that the design notes of the op-amp block describe (Op-amp block, first section), at the nine corners of the specification with its mismatch samples.
 
 First review
 ------------
@@ -136,3 +136,49 @@ These findings came from the review of the next steps after the first block. DR1
      - The amplifier's sign-off with its gain passes does not fit CI on 2 cores.
      - The first amplifier solve is timed before the benches are planned, and searches are bounded by counts.
      - Not built yet, covered by the amplifier's issue. Listed as vga:amplifier. The forward path's benches take 12 to 26 s a run at tt on one thread (run L2).
+
+Review of the built blocks
+--------------------------
+
+These findings came from a review of the built op-amp block, LOTA and XCMFB and of the feedback array's trim, worked by hand and checked against the schematic of the landed design. DR19, DR20 and DR22 changed the op-amp block, the others belong to later work. Run A6 is the whole ``signoff run signoff/opamp.toml`` of the mended block that the design notes of the op-amp block describe (Op-amp block, first section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR17
+     - serious
+     - The forward path's -3 dB at G = 32 is 1.92 MHz at tt and 1.47 MHz at ss_hot_low against the 2 MHz row, because the op-amp block's gain-bandwidth below its nulling zero is only 4.9 MHz and the TRA's own loop crosses over near 2 MHz.
+     - Compensate the op-amp block for the closed loop, with more gm1, a smaller RZ and the RF CF drift in the target.
+     - Not built yet, covered by the op-amp compensation work. Listed as vga:lota.
+   * - DR18
+     - serious
+     - The CT bank only adds capacitance across RF, so every step lowers the slowest code's bandwidth and the bisection rests at zero.
+     - Each code's fixed CF is its nominal value less the mid-scale CT.
+     - Not built yet (feedback array and calibration). Listed as vga:feedback_array and vga:calibration.
+   * - DR19
+     - serious
+     - The cascode-gate loop (MXD on CN, MPD, VCP, MPK) has a second zero-current state, in which the schematic stays after the 1 us ramp at ss_cold_low and the LOTA cell at sf_cold_low, ss_cold_low and 12 of 60 crossing points.
+     - MXD mirrors the diode MCQ, which CP feeds, so VCP exists as soon as the LCCU amplifier drives CP (Op-amp block, section Circuit). A feed from NB was not taken, because it would put a bias-current drop on RX and move Vx off its ratio of resistors.
+     - tests/test_startup_state.py (the schematic starts at ss_cold_low, and no device that feeds VCP has its gate on CN). The release benches hold VCP and VCN off too, and the slow-ramp and release rows judge Vx, which catches the state where the supply current alone does not (run A6). The start-up study (run U7, Corner crossing) starts both cells at every corner, at the crossing's extreme points and over 40 mismatch samples at ss_cold_low and sf_cold_low, and the fault cascode_gate_from_cn, which feeds MXD from CN again, must fail its LOTA rows. The loop bench's sample 38 at ss_cold_low on the schematic now has a return ratio of 679 (run A2).
+   * - DR20
+     - serious
+     - LCCU3's loop holds 5.2 to 12.7 degrees on the extracted block, and nothing probes LCCU1 and LCCU2.
+     - LCCU3's CC from CP to VSS and its VDDP capacitor are sized from the tool's LCCU loop model. LCCU1 and LCCU2 hold 60 degrees without any capacitor.
+     - The locked row lccu_phase_margin (run A6) and the fault vddp_cap_removed, which must fail it. The lccu bench on LCCU1 and LCCU2 in signoff/lota_crossing.toml at the nine corners and the crossing (runs K7 and K8), and tests/test_lccu_bench.py and tests/test_lccu_model.py.
+   * - DR21
+     - serious
+     - The XCMFB's error budget carries 0.40 uA of copy error from the LOTA's narrow sink fingers, so it asks for more transconductance than the XCMFB has, and a 1 uA step into X crosses its final value 2 to 3 times.
+     - Widen the LOTA sink fingers to 1 um and size the XCMFB from the new budget.
+     - Not built yet, covered by the XCMFB work. Listed as vga:xcmfb.
+   * - DR22
+     - serious
+     - The op-amp block's sign-off spends about 3400 thread-seconds, 1655 of them in the 1 us start-up and slew benches, so the amplifier's benches cannot fit in CI on 2 cores.
+     - Both benches are cut to about 15 s a run by their time steps, stop times and windows, with their figures within 2 % of the decks before the cut.
+     - tests/test_bench_cost.py on the committed output of run B4, and the cost of every bench a run in run A6 (Op-amp block, section Bench cost).
+
