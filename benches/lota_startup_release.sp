@@ -18,7 +18,11 @@ VXN XN 0 0
 .ic v(xdut.vcpl)={vdd/2}
 .ic v(xdut.cp1)={vdd/2} v(xdut.cn1)={-vdd/2} v(xdut.cp2)={vdd/2} v(xdut.cn2)={-vdd/2}
 
-.option method=gear
+* With the default relative tolerance the release jumped to a state with one
+* LCCU's input current at 2.6 mA in a mismatch sample at sf_cold_low, and
+* ended at 121 % of IQ at sf, typical passives, 85 C and 1.32 V. A tolerance
+* of 1e-4 follows both to the working point.
+.option method=gear reltol=1e-4
 
 .control
 * released at t = 0, no operating point

@@ -10,7 +10,9 @@ VIN INN 0 0
 VXP XP 0 0
 VXN XN 0 0
 
-.option method=gear
+* The relative tolerance is that of the release bench, which jumped off its
+* path with the default.
+.option method=gear reltol=1e-4
 
 .control
 * every node starts at 0 V, no operating point

@@ -3,7 +3,7 @@ LOTA and XCMFB
 
 The LOTA turns the differential input into a current into the summing nodes X and X' of the TRA. It contains two LCCUs, LCCU1 on INP and LCCU2 on INN, built by the same cell generator as LCCU3 of the op-amp block with sizes of their own. Each LCCU holds VA at VDDP, so its R carries IR = (VDDP - VIN) / R, and its MPBat and sink master carry the same current. Two output branches copy these currents N times. X takes the source copy of LCCU2 and the sink copy of LCCU1, so the current into X is N (VINP - VINN) / R and Gm1 = N / R (reference paper, section II-B, equations (2) to (5)). X' takes the other two copies.
 
-Every copy into X is cascoded. The sink copies use the low-voltage cascode mirror of the LCCU cell: the master's drain is held near 0.2 V by its own cascode (gate VCN), and each copy's cascode has the same density, so the copy sees the VDS of its master. The source copies sit under PMOS cascodes whose gate VCPL is one VSG below a replica of VDDP. The replica is a resistor string equal to RX, fed by a cascoded copy and a quarter of the LCCU3 current as RX is, so it tracks VDDP without loading it.
+Every copy into X is cascoded. The sink copies use the low-voltage cascode mirror of the LCCU cell: the master's drain is held near 0.2 V by its own cascode (gate VCN), and each copy's cascode has the same density, so the copy sees the VDS of its master. The source copies sit under PMOS cascodes whose gate VCPL is one VSG below a replica of VDDP. The replica is a resistor string equal to RX, fed by a cascoded copy and a half of the LCCU3 current as RX is, so it tracks VDDP without loading it.
 
 The cascode's source admittance takes part of each copy's signal current, about 1.4 % at tt with the copies at L = 2 um. The tool computes that loss from the tables and gives each copy one finger more than N times its master's 16 (65 fingers), which brings Gm1 within 0.3 % of its target at tt.
 
@@ -64,6 +64,49 @@ C_X at tt, by contributor, from the sizing report:
      - 298.5
 
 The tra and xcmfb benches load each summing node with the 268 fF that no built block draws yet.
+
+LCCU1 and LCCU2
+---------------
+
+Each LOTA LCCU is a single loop through MPB and R, with about 2 pF of gates on CP (MPB, MPC and the output branch's copy). Those gates set the dominant pole, so no capacitor is needed. The sizing chooses the least capacitor from CP to VSS that holds 60 degrees plus the model's 2 degrees at every corner, which with the default specification is none. The lccu bench probes both loops in the lota cell with the inputs and X held at GND (``signoff sim signoff/lota_crossing.toml lccu_lota --schematic --corner C``). Run K10 is that command at the nine corners on commit 3b40203, and run K8 the same over the crossing on commit 927530f, whose bias core was still 4 um x 1 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, run K10 (deg)
+     - Crossover, run K10 (MHz)
+   * - tt
+     - 68.8
+     - 14.4
+   * - ss_cold_low
+     - 72.4
+     - 10.9
+   * - ss_hot_low
+     - 71.1
+     - 10.4
+   * - ff_hot_high
+     - 67.0
+     - 16.9
+   * - ff_cold_high
+     - 66.0
+     - 19.3
+   * - sf_cold_low
+     - 69.8
+     - 13.8
+   * - fs_cold_low
+     - 72.8
+     - 11.3
+   * - ff_hot_low
+     - 72.0
+     - 10.4
+   * - fs_hot_low
+     - 75.6
+     - 8.8
+
+Over the crossing of run K8 the least is 64.95 degrees, at ff with high passives, 0 C and 1.32 V. The LCCU model reads the bench within 2.1 degrees and 5.3 % of crossover at the nine corners of run K7, the same command as K10 on commit 927530f. The margin is sensitive to wiring on VA: in the model, 35 fF there alone costs 13.7 degrees at ff_cold_high, so the LOTA's layout must keep VA short.
+
+Without a capacitor on CP the LOTA's pole keeps its targets. Run P1 (``signoff sim signoff/lota_crossing.toml lota --schematic --corner C`` on commit 3b40203) gives 22.3 MHz at tt, against 15 MHz, and 12.9 MHz at the slowest corner, fs_hot_low, against 8 MHz.
 
 Results
 -------
@@ -181,7 +224,7 @@ Run X8 is ``signoff run -j 8 signoff/lota_crossing.toml`` on commit 354df54, on 
 
 At 6 of the 135 crossing points of each tra bench, and at 2 of the lota bench, source stepping ended off the working point and the bench gave no figure. Two more points gave figures from such a state (a G = 1 gain error of -50.9 % at fs, typical passives, 27 C, 1.2 V, and probably the G = 32 bandwidth of 1.30 MHz at ff, typical passives, 27 C, 1.2 V). A 1 us supply ramp in .tran at two of the tra points (fs, typical passives, 27 C, 1.08 V and tt, low passives, 85 C, 1.32 V) ended with X within 2.2 mV of GND, so those misses are of the solver. The two lota points (sf, high passives, 0 C, 1.32 V and ss, typical passives, 0 C, 1.2 V) are not.
 
-The start-up bench finds that the LOTA cell does not start at 0 C with ss and sf devices: at sf_cold_low and ss_cold_low, and at 12 of the 60 crossing points, all at 0 C with ss or sf devices. VDDP stays at VDD. The cause is in the bias cell that the op-amp block shares. The gate VCP of the PMOS cascodes comes from the diode MPD, fed by a copy of LCCU3's sink current (MXD, gate CN), and that sink current reaches CN only through the cascode MPK that VCP drives. With CN off, VCP sits at VDDP, MPK is off, no current reaches CN, and RX carries nothing. The op-amp block's own schematic stays in that state after the 1 us ramp at ss_cold_low, while its extracted netlist starts in the sign-off. The op-amp block's notes (section LCCU loop and the cascode-gate loop) give the fix, which is kept on a branch.
+In run X8 the start-up bench found that the LOTA cell did not start at 0 C with ss and sf devices, at sf_cold_low and ss_cold_low and at 12 of the 60 crossing points, with VDDP at VDD. The cause was the bias cell's cascode-gate loop, which the op-amp block's notes (sections Circuit and Start-up) describe with its fix. Since the fix the cell starts from the 1 us ramp, the 10 ms ramp and the release at every point of the start-up study (Corner crossing, section Start-up study), which judges each LCCU's input current against the predicted IQ.
 
 Open items
 ----------
@@ -191,9 +234,7 @@ The following are misses, each on signoff/pending:
 - The common-mode step of 1 uA into X at G = 32 overshoots its final value by 40 % and crosses it twice at tt, against at most 10 % and one crossing, and it crosses 2 to 3 times at every corner of run X8. The loop's margin there is 50.7 degrees and its crossover 29.9 MHz. A step into X rises on C_X alone until the loop acts, so its peak exceeds the final value, which the loop gain makes small. The G = 1 loop holds 125.6 degrees and its step overshoots by 5.1 %.
 - The XCMFB gives 106 uS a side at its weakest corner against the 152 uS that the budget asks for. With more tail current or copies of three, source stepping in the tra bench at G = 32 ended with X 90 to 210 mV from GND after minutes, and the design keeps three tail units and copies of two.
 - The -3 dB frequency of the forward path at tt is 2.10 MHz at G = 1 and 1.92 MHz at G = 32, against the amplifier's 2 MHz row that later work must hold at every corner. The TRA's loop gain has a shelf near 4 between 1 and 20 MHz, so the op-amp block's crossover of about 20 MHz does not give the closed-loop bandwidth that equation (1) with that crossover suggests.
-- The LOTA cell does not start at 0 C with ss and sf devices (run X8), through the bias cell's cascode-gate loop. The fix is not landed.
 - At ss_hot_low the forward path's -3 dB frequency is 1.62 MHz at G = 1 and 1.47 MHz at G = 32 (run X8).
 - The XCMFB's common mode over 40 mismatch samples and with the battery-current difference has not been simulated.
-- LCCU1 and LCCU2 are not probed by the lccu bench. The bench's only test environment is the op-amp block.
-- The tool predicts the G = 1 gain 1.08 % above the tra bench at tt (0.9942 against 0.9836), beyond the 1 % that its test allows. The test stays in as an expected failure. The bench's summing-node swing puts the op-amp's loop gain at 10 kHz near 100 at G = 1, while the half circuit's prediction implies about 800.
+- LCCU1 and LCCU2 hold 60 degrees only without wiring on VA (section LCCU1 and LCCU2), which the LOTA's layout, not built yet, must respect.
 - Opening the XCMFB moves X by 10.7 mV at tt, not by the 100 mV of the review's case, because the cascoded copies are balanced at nominal. The test stays in as an expected failure.

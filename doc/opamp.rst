@@ -3,7 +3,7 @@ Op-amp block
 
 The op-amp block is the fully differential two-stage op-amp of the amplifier with everything that it needs to run on its own: the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the free class-AB Miller op-amp and the low-voltage CMFB. It runs from VDD = +vdd/2 and VSS = -vdd/2 with vdd from 1.08 V to 1.32 V, and its inputs sit at GND. The substrate is VSS.
 
-Run S3, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 2076ac6 of 23 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name. Every row of the specification and of the project was met. The run ended in SIGNOFF FAIL only because the pending list still held output_common_mode_mismatch, which the run no longer missed, and the list has dropped it since. Run C11, the sign-off inside .ci/run on a clean clone of commit 7d73e20 on 2 cores, gave the same figures and ended in SIGNOFF PASS. Run S2 is the same on commit 7a24e6c, the block before its output stage and compensation were sized from the load, and the section Attempts quotes it.
+Run A6, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 669317d of 24 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name, met every row of the specification and of the project, caught both planted faults and ended in SIGNOFF PASS. Runs A1 to A5 are the same command on the intermediate commits that the section Attempts names. Run S3 is the same on commit 2076ac6, the block before the bias cell and LCCU3 were mended, and the sections Attempts and Mismatch quote it.
 
 Ports
 -----
@@ -30,19 +30,19 @@ Ports
 Circuit
 -------
 
-The bias core is a constant-gm cell (MN1, MN2 with RB, MP1, MP2) that sets NB and PB. Its start-up leg (MS1, MS2, MS3) is a long PMOS that pulls a sense node up, a small NMOS on NB that pulls it down once the core runs, and a kick device that injects current from PB into NB while the sense node is high.
+The bias core is a constant-gm cell (MN1, MN2 with RB, MP1, MP2) that sets NB and PB. Its devices are long (L = 4 um), because their mismatch moves every bias current of the block together (section Mismatch). MN1 is drawn as one unit of the first-stage tail (8 um x 4 um), MN2 is four of them, and MP1 and MP2 are 20 um x 4 um, which keeps NB and PB near the levels of the former 4 um x 1 um core at tt. Its start-up leg (MS1, MS2, MS3) is a long PMOS that pulls a sense node up, a small NMOS on NB that pulls it down once the core runs, and a kick device that injects current from PB into NB while the sense node is high.
 
-LCCU3 forces VDDP across its resistor R of 16 units (200 kOhm) to GND, so its current IR is VDDP/R. The sourcing PMOS (MPB) drives R, and every source copy (MPC, the two battery sources MPT, MCS) shares its gate CP. The sinks are low-voltage cascode mirrors: the master MNC is fed by MPC through its PMOS cascode MPK, and its own cascode MNK holds its drain at about 0.2 V above VSS, the level that every cascoded copy (the battery sinks MNT with MNTK) sees too. Each battery's sink therefore carries the current of the source path that feeds the master, and MPC runs at the VSD of MPB because MPK's gate sits one VSG below VDDP at the same current density.
+LCCU3 forces VDDP across its resistor R of 16 units (200 kOhm) to GND, so its current IR is VDDP/R. The sourcing PMOS (MPB) drives R, and every source copy (MPC, the two battery sources MPT, MCS) shares its gate CP. The sinks are low-voltage cascode mirrors: the master MNC is fed by MPC through its PMOS cascode MPK, and its own cascode MNK holds its drain at about 0.2 V above VSS, the level that every cascoded copy (the battery sinks MNT with MNTK) sees too. Each battery's sink therefore carries the current of the source path that feeds the master, and MPC runs at the VSD of MPB because MPK's gate sits one VSG below VDDP at the same current density. A 68.5 um x 68.5 um MIM capacitor from CP to VSS compensates the loop (section LCCU loop).
 
-VDDP is not set by the bias current. A copy of IR and a quarter copy flow through RX from VDD, so Vx = VDD - VDDP is the fraction 1.25 RX/(1.25 RX + R) of vdd/2, fixed by unit counts (Vx is 300 mV at 1.08 V and 333 mV at 1.2 V). The quarter copy flows through the PMOS diode MPD, which sets the gate VCP of the PMOS cascodes. The gate VCN of the NMOS cascodes is a diode at the cascodes' density plus the drop of an IR copy across RCS.
+VDDP is not set by the bias current. A copy of IR through MX and a half copy through MPD flow through RX from VDD, so Vx = VDD - VDDP is the fraction 1.5 RX/(1.5 RX + R) of vdd/2, fixed by unit counts (RX is 14 units, and Vx is 306 mV at 1.08 V and 341 mV at 1.2 V). A 40 um x 40 um MIM capacitor holds VDDP to VDD. The gate VCN of the NMOS cascodes is a diode (MCQ) at the cascodes' density plus the drop of an IR copy (MCS) across RCS. The gate VCP of the PMOS cascodes is the PMOS diode MPD below VDDP, fed by MXD, a half copy of MCQ. CP drives MCQ's feed directly, so VCP exists as soon as the LCCU amplifier drives CP, whatever state CN is in. The former feed of MPD was a copy of the sink master CN, which the master reaches only through the cascode MPK that VCP drives, and that loop had a second zero-current state (section Start-up). A feed from NB, the other way to break the loop, was not taken, because the core's current through RX would put a drop on VDDP that tracks neither the supply nor R, and move Vx by about 12 mV over the corners against a headroom window of 14 mV.
 
 Each battery is an RBat string of 16 units between INP and the pair's gate, fed by MPT and the cascoded sink, and bypassed by a 20 um x 20 um MIM capacitor.
 
-The first stage is an NMOS pair (L = 0.5 um, 4 fingers) with a four-unit tail of L = 4 um and PMOS loads of L = 1.25 um whose gates the CMFB drives. The loads run at a gm/ID near 12, because at fs and 85 C the output PMOS's VSG, which is all the VSD that they get, falls to about 0.25 V. The output stage drives each output with a PMOS from the first-stage node and an NMOS whose gate is coupled to the same node through Cbat and biased from a diode through large resistors, which makes the stage class AB. It has 8 units, each a 7 um x 0.7 um PMOS finger and a 2 um x 1.25 um NMOS finger that carries one PB unit of current. A Miller capacitor of 40 um x 40 um with a nulling resistor of two 5.73 um x 30 um units compensates each side. The nulling zero lies at about 2.6 MHz at tt, well below the crossover, so above it the loop gain stays nearly flat until the output pole rolls it off.
+The first stage is an NMOS pair (L = 0.5 um, 4 fingers) with a four-unit tail of L = 4 um and PMOS loads of 64 um x 2.5 um whose gates the CMFB drives. The loads run at a gm/ID near 12, because at fs and 85 C the output PMOS's VSG, which is all the VSD that they get, falls to about 0.25 V, and their length sets the matching that the output common mode needs (section Mismatch). The output stage drives each output with a PMOS from the first-stage node and an NMOS whose gate is coupled to the same node through Cbat and biased from a diode through large resistors, which makes the stage class AB. It has 8 units, each a 7 um x 0.7 um PMOS finger and a 2 um x 1.25 um NMOS finger. The diode MBO has four such fingers, fed by four output bias units, each drawn as MP2, so that each copies PB exactly and their mismatch averages. A Miller capacitor of 40 um x 40 um with a nulling resistor of two 5.73 um x 30 um units compensates each side. The nulling zero lies at about 2.6 MHz at tt, well below the crossover, so above it the loop gain stays nearly flat until the output pole rolls it off.
 
-Below about 0.2 MHz the output NMOS only sees its bias, so an output that has to sink more than that bias lets its summing node rise and the output fold back. Each side therefore has a sink booster: a 1/100 copy of the output PMOS is compared with a threshold current of about a quarter of the copy's quiescent current, and once the PMOS falls below it, the comparison node swings up and turns on an NMOS (MSB) from the output to VSS. At quiescence the node sits at VSS and the booster carries nothing.
+Below about 0.2 MHz the output NMOS only sees its bias, so an output that has to sink more than that bias lets its summing node rise and the output fold back. Each side therefore has a sink booster: a 1/100 copy of the output PMOS is compared with a threshold current of a little less than half the copy's quiescent current (0.47 uA against 1.06 uA at tt), drawn as two fingers of MP2, and once the PMOS falls below it, the comparison node swings up and turns on an NMOS (MSB) from the output to VSS. At quiescence the node sits at VSS and the booster carries nothing.
 
-The CMFB senses the output common mode through 0.69 um resistor dividers that are pulled up towards VDD, so that an NMOS pair can compare it with the same divider on GND. The pair's diode loads set VCMFB. The diode MPS is the same finger and length as the first-stage loads and carries the same current, and the tool sizes a small trim tail so that the pair is balanced with the outputs at GND. A feed-forward MIM capacitor across each sense divider keeps the loop's phase at high frequency.
+The CMFB senses the output common mode through 0.69 um resistor dividers that are pulled up towards VDD, so that an NMOS pair (64 um x 2 um) can compare it with the same divider on GND. The pair's diode loads set VCMFB. The diode MPS is the same finger and length as the first-stage loads and carries the same current, and the tool sizes a small trim tail so that the pair is balanced with the outputs at GND. A feed-forward MIM capacitor across each sense divider keeps the loop's phase at high frequency.
 
 Sizing
 ------
@@ -52,8 +52,10 @@ Sizing
 - RB is solved for a unit current of 2.35 uA at tt, with each device of the core at its own VDS.
 - The pair's width comes from its gm/ID of 23.5 at ss_cold_low, rounded to a multiple of four fingers for the common-centroid pattern.
 - The CMFB diodes and trim tail are sized to balance the CMFB pair at tt. Mirror devices keep the finger width of their master, because the kit's threshold depends on finger width and a mirror of 1.9 um fingers against 7 um fingers was off by 40 % in an exploration run.
-- The RX count puts Vx nearest the middle of the headroom window, and the RCS count holds the cascoded sinks' drains nearest 0.2 V.
+- The RX count puts Vx nearest the middle of the headroom window. Vx moves the window too, so the count is chosen again on the window that it gives until it no longer changes. The RCS count holds the cascoded sinks' drains nearest 0.2 V.
 - The output stage, the nulling resistor and the Miller capacitor are sized from the load, the feedback networks of G = 1 and G = 32 with the 150 fF C_X budget, and the phase-margin target, as the next section describes.
+- LCCU3's compensation capacitor and the VDDP capacitor are sized from the tool's LCCU loop model (section LCCU loop).
+- The supply current and every mirror copy's current come from the tables, each copy at its own length against its master's gate voltage, so a core of another length is predicted as well as the drawn one. At the nine corners of run A6 the op bench reads within 1.7 % of the prediction (86.8 uA predicted against 87.2 uA at tt, and 127.5 uA against 129.6 uA at ff_hot_high).
 
 The sizing report lists every part that stays as drawn, with its reason.
 
@@ -64,27 +66,82 @@ The tool predicts the differential loop from one half of the block: the summing 
 
 The search tries output unit counts from 8 up. For each count, RZ (two units of 5.73 um) runs over lengths of 6 to 38 um in steps of 4 um. The largest Miller capacitor that keeps the least crossover over the nine corners at 1.2 times 10 MHz bounds Cc from above, and below that bound Cc is chosen for the largest held phase margin. The held margin is the nominal margin less three sigma of the spread that the mismatch of the first-stage tail current and of the output-stage current gives, the two added in quadrature. The 9 and 3 degrees above the 60 degrees of the row cover the model's error at each gain (section Layout). Of the pairs whose nominal margins reach 69 degrees at G = 1 and 63 degrees at G = 32 with 52 dB of loop gain, the one of the largest held margin is kept, and the first count that has one is taken, because output units cost current at every corner. A count whose current at the corner of most current exceeds 97 % of the 220 uA budget ends the search with a design error.
 
-The two sigmas come from run M1, ``python3 benches/current_spread.py`` on commit 7d73e20 with the netlist that its build writes, 40 fixed-seed mismatch samples of the op bench on the schematic at tt: 12.2 % for the first-stage tail current and 9.9 % for the output-stage current. The tail's spread is common to the two halves of the pair (0.16 uA of sigma between them, against 0.55 uA for each), so it moves the gm1 of the whole stage.
+The two sigmas come from run T3, ``python3 benches/tail_spread.py`` on commit 47d1172 (section Mismatch): 5.0 % for the first-stage tail current and 4.4 % for the output-stage current. The tail's spread is common to the two halves of the pair, so it moves the gm1 of the whole stage.
 
-With the default specification (CL = 5 pF) the search stops at 8 output units, RZ of 2 x 30 um and a Miller capacitor of 40 um x 40 um. The wide zero region of this compensation keeps the crossover above 12 MHz at sf_cold_low and gives the G = 32 loop its phase lead near the feedback network's zero. No count within the current budget reaches the held target at G = 1, so the sizing reports a design error for the held margin, and the item stands on the pending list. That design error does not stop the build, because no design within the budget would pass it, and the block's mismatch rows are the judge. In an exploration run of the search, 16 output units held 61.6 and 56.8 degrees at 174 uA, against 52.8 and 74.1 degrees at 119 uA for 8 units.
+With the default specification (CL = 5 pF) the search stops at 8 output units, RZ of 2 x 30 um and a Miller capacitor of 40 um x 40 um. The wide zero region of this compensation keeps the crossover above 12 MHz at every corner and gives the G = 32 loop its phase lead near the feedback network's zero. The held margin at G = 1 is 63.7 degrees at ff_hot_high, against the target of 69 degrees, so the sizing reports a design error and the item stands on the pending list. That design error does not stop the build, because the block's mismatch rows are the judge, and they hold 3.7 sigma in run A6.
 
 The model's figures are held against the loop bench on the schematic at tt in tests/test_design.py, within 15 % for the crossovers and 6 degrees for the phase margins, and a case with two poles against its hand calculation in tests/test_loop_model.py. The same tests re-size the block for 3 pF and 8 pF and hold the loop bench on each schematic to the crossover and phase-margin rows at tt and ss_cold_low, and a 20 pF load is refused.
 
-The headroom study covers every pair whose gates sit near the upper rail, each with its own load: the op-amp pair under the output PMOS's VSG, the LCCU amplifier under the larger of its diode's and MPB's VSG, and the CMFB pair at its sense level. It also covers the sources at a VSD of Vx, the feed of the sink master, the VCP reference and every stack from a summing node at GND to VSS (the battery sink and its cascode) and the first-stage loads, each with 50 mV beyond saturation, where saturation is taken as 2 ID/gm. It runs at 1.08 V over the five processes, 0 and 85 C and the three resistor corners. The window is 297 to 315 mV, 18 mV wide, with both sides set by the op-amp pair (at sf and fs, 0 C), so the tool reports a design error and the item stands on the pending list. An exploration run of the operating point of run S2's netlist on the schematic, with a script that is not kept, found every device of these pairs and stacks at least 91 mV beyond BSIM's own saturation voltage at the nine corners (least for the op-amp tail at fs_cold_low), against -1 mV for LCCU3's amplifier device at sf_cold_low in the landed block.
+The headroom study covers every pair whose gates sit near the upper rail, each with its own load: the op-amp pair under the output PMOS's VSG, the LCCU amplifier under the larger of its diode's and MPB's VSG, and the CMFB pair at its sense level. It also covers the sources at a VSD of Vx, the feed of the sink master, the VCP reference and every stack from a summing node at GND to VSS (the battery sink and its cascode) and the first-stage loads, each with 50 mV beyond saturation, where saturation is taken as 2 ID/gm. It runs at 1.08 V over the five processes, 0 and 85 C and the three resistor corners. The window is 300 to 314 mV, 14 mV wide, set below by the op-amp pair at sf and 0 C and above by the op-amp pair at fs and 85 C, so the tool reports a design error and the item stands on the pending list. The long bias core narrowed it from 18 mV, because the first-stage tail now follows the core's own spread over the corners. The CMFB pair holds 52 mV beyond saturation at sf and 0 C. A wider CMFB pair (12 fingers at L = 1 um) left it 36 mV, because its source rises with its lower VGS, and the pair at L = 2 um restored it.
 
-The report also gives the current that each battery leaves in its summing node, source less sink. The tool predicts -3.9 nA at tt against -3.1 nA from the op bench on the schematic (tests/test_design.py, factor 2 and sign), and -14.5 nA at ff_hot_high. With mismatch the residual spreads much wider: in run S3, 43 nA sigma at tt (from -105 to +88 nA) and 31 nA sigma at fs_hot_low, which the amplifier's summing-node common-mode loop will have to absorb.
+The report also gives the current that each battery leaves in its summing node, source less sink. The tool predicts -3.3 nA at tt against -3.0 nA from the op bench in run A6 (tests/test_design.py holds the schematic to it within a factor of 2 and in sign), and -13.9 nA at ff_hot_high against -12.3 nA. With mismatch the residual spreads much wider (43 nA sigma at tt in run S3), which the amplifier's summing-node common-mode loop will have to absorb.
 
-Resistor drift
---------------
+LCCU loop
+---------
 
-ngspice drops the temperature coefficient of res_xhigh_po. tests/test_bench_tools.py records the simulated resistance of a 1.41 um unit as 29591, 29591 and 29581 Ohm at 0, 27 and 85 C, where the model card's tc1 of -2.47e-3 gives 31624, 29591 and 25619 Ohm. The sizing tool adds that drift to its current budget and reports 138 uA at ff_hot_high with the drift, against 119 uA without it and 123.7 uA from the op bench in run S3. Vx is a ratio of resistors and does not drift.
+LCCU3's amplifier drives CP, which closes two loops. One runs through MPB and R onto VA, the gate of MD1. The other runs onto VDDP, the gate of MD2, where RX carries MX's copy of the sink master (fed by MPC) and MXD's copy of MCQ (fed by MCS through RCS). The compensation capacitor CC runs from CP to VSS, because a capacitor of this size on VDD holds CP at VDD through the supply ramp and the sink master stays off. CX runs from VDDP to VDD and rolls the VDDP loop off below the crossover.
 
-Layout
-------
+The tool predicts the loop with its LCCU model (shivga.design.lccu). It solves the small-signal network at each corner with every gate on CP driven by a test voltage, as the lccu bench's probe does, and each device takes its conductances and capacitances from the gm/ID tables. Its drain current also carries a transcapacitance of 0.4 times its CGS, because the kit's models give the drain 40 % of the channel charge. MPB's fT lies near the loop's crossover, and without this term the model read LCCU1's margin 7 degrees high. The model leaves out the body effect, the source junctions and the gates that the LOTA adds to CN, VCN and VDDP.
 
-``shivga build`` draws the block with the project's own primitives and its row placer and channel router, writes build/gds/opamp.gds and build/lef/opamp.lef, and labels the seven ports on met3 in the top cell. Each group of the floorplan shares one guard ring. The input pair is laid out in two rows as ABBA over BAAB with a dummy at each end of each row, and the LCCU and CMFB pairs as ABBA in one row. The MIM capacitors sit above the top row, each with its bottom plate on the node of lower impedance. The booster's sensing devices sit with the output PMOS and its sinks with the output NMOS, to keep the first-stage nodes short. The router keeps the two halves of every differential net off neighbouring trunk columns and tracks.
+The sizing chooses CC and CX as the pair of least area that holds 54 degrees at every corner of the specification: the row's 45 degrees, 4 degrees for the model's error against the extracted block and 5 degrees for mismatch, with the 70 fF wiring budget on every node. The model read 52.0 degrees at ff_cold_high where run A4 measured 49.0 degrees on the extracted block of the same design, so the model's error was raised from 2 to 4 degrees. With the default specification the sizing chooses 68.5 um x 68.5 um for CC and 40 um x 40 um for CX. A target that no pair up to 100 um reaches stops the build. In run M5 (``signoff sim signoff/opamp.toml lccu --corner ff_cold_high --samples 40`` on commit 927530f, CC of 66 um), 40 mismatch samples of the extracted block spread the margin by 1.54 degrees of sigma.
 
-The block is 328.4 um x 310.9 um (102103 um2), which misses the stretch figure of 20000 um2. Run S3 gives 2811 fF of extracted capacitance in all, about 80 fF on each summing node, pair gate and output NMOS gate, 90 fF on each output, 250 fF on each first-stage node and 195 fF on each node between Cc and RZ. The loop model's uniform 70 fF of wiring reads the G = 1 phase margin 3.5 to 8.5 degrees high against run S3 and the G = 32 margin 1 to 3.5 degrees low, which the sizing's margins of 9 and 3 degrees cover.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, run A6 (deg)
+     - Model (deg)
+   * - tt
+     - 55.9
+     - 58.5
+   * - ss_cold_low
+     - 60.0
+     - 62.0
+   * - ss_hot_low
+     - 59.9
+     - 62.3
+   * - ff_hot_high
+     - 52.2
+     - 54.8
+   * - ff_cold_high
+     - 51.1
+     - 54.0
+   * - sf_cold_low
+     - 56.3
+     - 58.3
+   * - fs_cold_low
+     - 58.2
+     - 60.5
+   * - ff_hot_low
+     - 55.7
+     - 58.3
+   * - fs_hot_low
+     - 61.0
+     - 63.4
+
+The least is 51.1 degrees at ff_cold_high, 3.9 sigma of run M5's spread above the row. The fault vddp_cap_removed of signoff/opamp.toml removes CX in a copy (tests/faults/vddp_cap_removed.patch), and the row must fail. In run A6 it reads 15.3 to 26.7 degrees. Before the fix, run K1 (``signoff sim signoff/opamp.toml lccu`` on the extracted block of commit 354df54) gave 5.2 to 12.7 degrees with 10 um capacitors on CP to VDD and on VDDP.
+
+LCCU1 and LCCU2 of the LOTA are probed by the same bench (design notes of the LOTA and XCMFB, section LCCU1 and LCCU2).
+
+Start-up
+--------
+
+Three benches start the block. The 1 us ramp of the specification settles within 5.84 us at ss_cold_low. The 10 ms ramp and the release from the forced zero-current state (NB at VSS, PB, VDDP, CP and VCP at VDD, CN and VCN at VSS, with full supplies) are rows of the project's own configuration, each judged against the supply current and against Vx that the tool predicts for its corner, or for its point of the corner crossing. Vx is judged because a bias cell held with CN off draws within a few percent of its sized current with VDDP at VDD. A record that still moves over its last 20 us is judged at its farthest point there, so a block that starts late fails its row with a figure. Both end within 2.2 % of the prediction in current and in Vx at every corner in run A6.
+
+The cascode-gate loop of the former bias cell (MXD on CN, MPD, VCP, MPK) had a second zero-current state: with CN off, VCP sits at VDDP, MPK is off, and VDDP stays at VDD. The schematic stayed there after the 1 us ramp at ss_cold_low. With MXD fed from MCQ the schematic settles at ss_cold_low in 5.07 us (``signoff sim signoff/opamp.toml startup --schematic --corner ss_cold_low`` on commit 6cbdd24), and tests/test_startup_state.py runs the same case and checks that no device that feeds VCP has its gate on CN. The start-up study (Corner crossing, section Start-up study) starts the block and the LOTA cell from all three benches at the nine corners, at the crossing's extreme points and over 40 mismatch samples at ss_cold_low and sf_cold_low.
+
+The fault no_kick of signoff/opamp.toml removes the kick device MS3 in a copy (tests/faults/no_kick.patch) and must fail the release row. In run A6 the release then reads 99.5 % at ss_hot_low and fails at 8 of the 9 corners. At ff_hot_high the block without its kick device starts by leakage about 48 us after the release, which run A4 read as a record still moving; judged at its farthest point it now fails with a figure.
+
+Bench cost
+----------
+
+The start-up bench steps at most 20 ns and stops at 32 us, which leaves a settle time at the 20 us limit its 10 us hold. The slew bench steps at most 10 ns, steps its input at 0.5 us and back 2 us later, and stops 1 us after the fall, so a rate below about 0.7 V/us gives no figure. Run B4, ``python3 benches/bench_cost.py`` on commit 3b40203, runs both with the decks of commit 6cbdd24 (tests/cases/startup_before.sp and tests/cases/slew_before.sp) on the same extracted block, one run at a time, and tests/test_bench_cost.py holds its committed output (tests/cases/bench_cost.txt) to 2 % and 25 s.
+
+B4_TABLE
+
+The op bench now finds its operating point at the end of the start-up ramp (section Operating points of the benches), which costs more than a DC search. Run A6 spent these thread-seconds on each bench, as ``python3 benches/run_cost.py`` reads them from its run folders, with 8 runs at a time on 8 cores.
+
+A6_COST_TABLE
 
 Common-mode loops
 -----------------
@@ -96,28 +153,24 @@ During a slow supply ramp the CMFB loop passes through low supplies where most d
 Operating points of the benches
 -------------------------------
 
-The kit's res_xhigh_po body has a voltage-dependent term that overflows when a Newton step swings a node far past the rails, and the block with its free summing nodes has solutions, some of them unphysical, at such voltages. Several mismatch samples of the op and loop benches printed an overflow error in their first Newton steps or in gmin stepping, which voids the run, and one converged on a point with VDDP at -1.5 V. The op, loop, CMFB, slew and swing benches therefore start with the summing nodes at GND and VDDP near 0.22 vdd, and find the operating point by source stepping alone. The loop bench takes 30 source steps, because ten overflowed a resistor body in one mismatch sample of run S3's block. Where source stepping fails, ngspice's transient fallback can leave one of the bench's two blocks in a state without loop gain, which in the corner crossing of run X3 gave no figure at three points and a false phase margin of 108 and 140 degrees at two more. The bench therefore reads the return ratio of both blocks at 10 Hz, and if either is below 10 it finds the operating point again from the start with 15 and then 50 steps. A block that still has no loop gain then fails its rows. The start-up benches use Gear integration, because the trapezoidal rule left the supply current alternating by 2.2 uA from step to step after settling at ff_cold_high, which the start-up check read as drift.
+The kit's res_xhigh_po body has a voltage-dependent term that overflows when a Newton step swings a node far past the rails, and the block with its free summing nodes has several DC solutions, some of them unphysical. Several mismatch samples of the op and loop benches printed an overflow error in their first Newton steps or in gmin stepping, which voids the run, and one converged on a point with VDDP at -1.5 V. In exploration runs on the schematic of the long bias core, whose scripts are not kept, source stepping failed in 8 to 24 of 31 runs with fixed counts of 10 to 100 steps, ngspice's transient fallback then left the supply current up to 16 uA off at sf_cold_low, and its adaptive stepping landed three mismatch samples at fs_hot_low on points with the outputs 0.4 V from GND. The swing bench's DC search did the same at ff_cold_high in run A5. The op bench and the swing bench therefore start the block from the supply ramp of the start-up bench, and the op bench reads its figures as the mean over the last 10 us of 60 us. The loop, CMFB and LCCU benches need a DC point for their AC sweeps, so they start with the summing nodes at GND and VDDP near 0.22 vdd and find it by source stepping alone. The loop bench takes 30 source steps, reads the return ratio of both of its blocks at 10 Hz, and if either is below 10 it finds the operating point again from the start with 15 and then 50 steps. A block that still has no loop gain then fails its rows. The start-up benches use Gear integration, because the trapezoidal rule left the supply current alternating by 2.2 uA from step to step after settling at ff_cold_high, which the start-up check read as drift.
 
-Start-up
---------
+Resistor drift
+--------------
 
-Three benches start the block. The 1 us ramp of the specification settles within 9.9 us at ss_cold_low. The 10 ms ramp and the release from the forced zero-current state (NB at VSS, PB, VDDP and CP at VDD, CN at VSS, with full supplies) are rows of the project's own configuration, each judged against the current that the tool predicts for its corner, or for its point of the corner crossing. Both end within 6.2 % of it at every corner in run S3.
+ngspice drops the temperature coefficient of res_xhigh_po. tests/test_bench_tools.py records the simulated resistance of a 1.41 um unit as 29591, 29591 and 29581 Ohm at 0, 27 and 85 C, where the model card's tc1 of -2.47e-3 gives 31624, 29591 and 25619 Ohm. The sizing tool adds that drift to its current budget and reports 148 uA at ff_hot_high with the drift, against 127 uA without it and 129.6 uA from the op bench in run A6. Vx is a ratio of resistors and does not drift.
 
-The fault no_kick of signoff/opamp.toml removes the kick device MS3 in a copy (tests/faults/no_kick.patch) and must fail the release row. Run S3 shows that it does. Earlier control runs on copies of the schematic decks, which are not kept, had shown that the 10 ms ramp still started the core without the kick device, so only the release row is expected to catch it.
+Layout
+------
 
-LCCU loop and the cascode-gate loop
------------------------------------
+``shivga build`` draws the block with the project's own primitives and its row placer and channel router, writes build/gds/opamp.gds and build/lef/opamp.lef, and labels the seven ports on met3 in the top cell. Each group of the floorplan shares one guard ring. The input pair is laid out in two rows as ABBA over BAAB with a dummy at each end of each row, and the LCCU and CMFB pairs as ABBA in one row. The MIM capacitors sit above the top row, each with its bottom plate on the node of lower impedance. The booster's sensing devices sit with the output PMOS and its sinks with the output NMOS, to keep the first-stage nodes short. The router keeps the two halves of every differential net off neighbouring trunk columns and tracks.
 
-The lccu bench (benches/lccu.py) breaks the LCCU loop at the amplifier's output CP, with every gate on CP behind a Tian probe. CP closes two loops, one through MPB and R onto VA and one through MPC, CN, MX and RX onto VDDP. The bench is listed in signoff/opamp.toml, but no row uses it yet, so ``signoff run`` skips it and you run it with ``signoff sim signoff/opamp.toml lccu``. Run K1 is that command on the extracted block of commit 354df54. Its phase margin is 5.2 to 12.7 degrees over the nine corners (least at ff_cold_high), with the crossover at 8.9 to 14.9 MHz and 41.6 to 53.0 dB of DC loop gain. Exploration runs at tt, whose copies are not kept, put the cause in the VDDP path, which lags by 130 to 190 degrees near the crossover, and in about 1 pF of gates on CP. The same bench on such a copy without the VDDP capacitor CX read -3 to +3 degrees.
-
-The bias cell also has a second zero-current state. The gate VCP of the PMOS cascodes comes from the diode MPD, fed by a quarter copy of LCCU3's sink current, and that current reaches the sink master only through the cascode MPK that VCP drives. With CN off, VCP sits at VDDP, MPK is off, and VDDP stays at VDD. The schematic of the block stays there after the 1 us ramp at ss_cold_low (``signoff sim signoff/opamp.toml startup --schematic --corner ss_cold_low``), while the extracted block starts within 9.9 us.
-
-Both are mended on the branch opamp-lccu-startup (commit 6cc5b8e), which does not land. A second start-up leg senses CN, and while CN is off a follower from VDD lifts it. LCCU3's compensation capacitor grows to 70 um and returns to VSS, because a capacitor of that size on VDD holds CP at VDD through the ramp and the sink master stays off, and the VDDP capacitor grows to 40 um. Run S4, ``signoff run signoff/opamp.toml`` on that commit, gives an LCCU phase margin of 57.3 to 65.9 degrees, catches the removed VDDP capacitor (19.0 to 28.9 degrees), and starts the block within 6.0 us at every corner, with every other nominal row met. Its new layout redraws the mismatch samples, and two rows that held by 1.25 and 2.5 sigma now miss: the phase margin over mismatch reads 55.5 degrees and the output common mode 14.1 mV, both at fs_hot_low. The layout also grows to 343.5 um x 373.3 um. The fault no_kick's patch no longer applies to that layout's floorplan.
+The block is 463.0 um x 370.7 um (171651 um2), which misses the stretch figure of 20000 um2. The long bias core, the output bias units and the longer first-stage loads widened it from 328.4 um, and LCCU3's capacitors raised it from 310.9 um. The loop model's uniform 70 fF of wiring read the G = 1 phase margin 3.5 to 8.5 degrees high against run S3 and the G = 32 margin 1 to 3.5 degrees low, which the sizing's margins of 9 and 3 degrees cover. In run A6 the model gives 71.7 degrees at G = 1 at ff_hot_high against 68.9 degrees extracted.
 
 Output swing
 ------------
 
-The swing bench drives the summing nodes of the G = 1 arrangement with cascoded mirrors, whose compliance is no wider than that of the LOTA's output branches, and ramps the differential input current from -3 to +3 times the full-swing current vdd/2/RF. Its own row allows 25 mV of fold-back. Without the boosters the output folded back by 451 mV at tt and 527 mV at ss_cold_low (the swing bench on the schematic of the landed block). With them the worst fold-back in run S3 is 9.1 mV at ss_cold_low.
+The swing bench drives the summing nodes of the G = 1 arrangement with cascoded mirrors, whose compliance is no wider than that of the LOTA's output branches, and ramps the differential input current from -3 to +3 times the full-swing current vdd/2/RF. Its own row allows 25 mV of fold-back. Without the boosters the output folded back by 451 mV at tt and 527 mV at ss_cold_low (the swing bench on the schematic of the landed block). With them the worst fold-back in run A6 is 9.0 mV at ss_cold_low.
 
 Mismatch
 --------
@@ -131,32 +184,78 @@ Mismatch
      - Mean and sigma at that corner
      - Margin in sigma
    * - Loop gain, at least 50 dB
-     - 53.53 dB (fs_hot_low)
-     - 52.50 dB (fs_hot_low)
-     - 53.52 dB, 0.48 dB
-     - 7.4
+     - 55.02 dB (sf_cold_low)
+     - 54.79 dB (fs_hot_low)
+     - 55.27 dB, 0.21 dB
+     - 24.9
    * - Phase margin G = 1, at least 60 deg
-     - 69.04 deg (fs_hot_low)
-     - 60.18 deg (fs_hot_low)
-     - 69.9 deg, 8.0 deg
-     - 1.25
+     - 68.90 deg (ff_hot_high)
+     - 66.21 deg (fs_hot_low)
+     - 74.34 deg, 3.84 deg
+     - 3.7
    * - Phase margin G = 32, at least 60 deg
-     - 83.1 deg (sf_cold_low)
-     - 81.00 deg (ff_hot_low)
-     - 86.0 deg, 2.6 deg
-     - 10.0
+     - 83.94 deg (ff_hot_low)
+     - 81.70 deg (ff_hot_low)
+     - 83.80 deg, 1.07 deg
+     - 22.2
    * - Output common mode, at most 10 mV
-     - 2.44 mV (ss_cold_low)
-     - 9.59 mV (fs_hot_low)
-     - 3.3 mV, 2.7 mV of the magnitude
-     - 2.5
+     - 1.85 mV (ff_hot_high)
+     - 5.11 mV (tt)
+     - 1.84 mV, 1.27 mV of the magnitude
+     - 6.4
 
-The margin in sigma is the distance of the sample mean from the limit over the sample sigma. Every row is met in every sample. The G = 1 phase margin and the output common mode hold with less than three sigma, and both stand on the pending list. The G = 1 margin moves with the first-stage tail current, whose spread is 12.2 % in run M1, because the crossover rises with gm1 into the region where the output pole sets the phase. The tool's spread model, which shifts the tail and output-stage currents by their sigmas of run M1, predicts 7.8 degrees of sigma for the G = 1 margin at fs_hot_low, against 8.0 degrees in run S3.
+The margin in sigma is the distance of the sample mean from the limit over the sample sigma. Every row holds three sigma or more. At ff_hot_low the G = 1 phase margin holds 3.9 sigma (75.34 degrees mean, 3.93 degrees sigma, 66.93 degrees least).
+
+The G = 1 phase margin moves with the first-stage tail current, because the crossover rises with gm1 into the region where the output pole sets the phase (over the samples of run A1 the margin fell by 3.7 degrees for each MHz of crossover, with a correlation of -0.99). Run T1 (``python3 benches/tail_spread.py`` on commit 4b03bbc, with the netlist of commit 6cbdd24) found why the tail spread by 12.9 %. It reads each device's mismatch shift in the 40 samples of the op bench at tt and multiplies it by the current's slope against that device, and the linear sum matches each sample's change to within 4.8 % of the sigma. The bias core carried 99.7 % of the tail's variance (MN1 33 %, MP1 32 %, MP2 31 %, MN2 and RB 3.5 %, by the kit's sigma), the tail's own devices 0.3 %, and the VDDP path, LCCU3, the batteries, the CMFB, the loads and the pull-down sinks together less than 0.01 %. MN1 moves NB directly as the tail's master, which is 58 % of its slope, and the rest acts through the core current. The output stage's current spread by 10.9 %, 69 % of it from the core and 30 % from its own bias (MBS0 and MBO). A bias core of four times the gate area, tried in an earlier exploration run, had seemed to leave the tail at 11.7 %, which run T1 does not bear out.
+
+Run T3 is the same study on the final block (commit 47d1172). The long core and the four output bias units cut the tail's spread to 4.98 % and the output stage's to 4.40 %, with a linear residual of 3.3 % and 3.5 % of the sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Tail, run T1 (kit %)
+     - Tail, run T3 (kit %)
+     - Output stage, run T3 (kit %)
+   * - MN1
+     - 33.2
+     - 36.3
+     - 10.5
+   * - MP1
+     - 32.4
+     - 19.5
+     - 5.6
+   * - MP2
+     - 30.6
+     - 19.1
+     - 21.6
+   * - RB
+     - 1.8
+     - 20.4
+     - 23.0
+   * - MN2
+     - 1.7
+     - 2.4
+     - 2.7
+   * - first-stage tail MT0 to MT3
+     - 0.35
+     - 2.3
+     - 0
+   * - output bias (MBO, MBS0 to MBS3)
+     - 0
+     - 0
+     - 29.3
+   * - output devices (MONA, MONB)
+     - 0
+     - 0
+     - 7.2
+
+The output common mode's spread is the CMFB's input-referred offset times 1.5 through the dividers. Its largest parts were the CMFB diode and the first-stage loads, whose current balance the CMFB pair turns into that offset. Loads and CMFB diode of L = 2.5 um, at twice the length and width of the former 1.25 um ones, and a CMFB pair of L = 2 um cut its sigma at tt from 2.83 mV (run A3) to 1.27 mV.
 
 Attempts
 --------
 
-The runs named here by E are exploration runs of ``signoff run signoff/opamp.toml`` on intermediate work trees that are not kept, and the schematic runs are exploration too. Only runs S2 and S3 are evidence.
+The runs named here by E are exploration runs of ``signoff run signoff/opamp.toml`` on intermediate work trees that are not kept, and the schematic runs are exploration too. Runs S2, S3 and A1 to A6 are evidence.
 
 Loop gain. The landed block gave 46.6 dB at fs_hot_low because the first-stage loads (8 um x 0.75 um) were 56 mV from triode at fs, 85 C, where the output PMOS leaves them 0.25 V. Attempt 1, loads of 56 um x 2 um, gave 55.2 dB there on the schematic but left the CMFB loop with 17 degrees of phase margin. Attempt 2, loads of 40 um x 1.5 um, gave 53.4 dB with 44 to 55 degrees of CMFB margin. Attempt 3, loads of 32 um x 1.25 um with the output PMOS at L = 0.7 um, is the present design: 54.13 dB in run S2 and 53.09 dB over the mismatch samples.
 
@@ -166,6 +265,8 @@ Output stage and compensation. Run S2's block had a fixed output stage of 20 uni
 
 Output common mode. The landed block gave 9.9 mV sigma at tt and 27.95 mV in one sample. The spread is the CMFB's input-referred offset times 1.5, and that offset is 2 delta/(gm/ID) of the CMFB pair for a relative error delta of the current balance of the first stage. Exploration Monte Carlo runs on the schematic at tt, with the kit's mismatch switched on one group of devices at a time, gave the shares: CMFB diodes 6.6 mV, CMFB tail 4.2 mV, first-stage loads 4.0 mV, CMFB resistors 2.4 mV and CMFB pair 2.0 mV of sigma. Attempt 1 made the tails long (L = 4 um), the CMFB pair 64 um x 2 um and the divider units 0.69 um wide, and ran the CMFB diode at a quarter of the loads' current: 3.1 mV sigma, but the quarter current put the VCMFB pole below the CMFB loop's crossover. Attempt 2 ran the diode at the loads' full current (3.1 mV sigma with loads of 40 um x 1.5 um) and had 44 to 55 degrees of CMFB margin. Attempt 3, with loads of 32 um x 1.25 um and a CMFB pair of 64 um x 1 um, had 3.8 mV sigma at tt and fs_hot_low in run S2, 76 degrees of CMFB margin, and 10.13 mV in one sample. The CMFB diode alone gives 2.8 mV of that sigma. Meeting three sigma would take a diode and loads of about 250 um2 each, whose gate capacitance on VCMFB lowers the CMFB loop's second pole below its crossover, as attempt 1 showed. With the output stage of run S3 the row is met in every sample (9.59 mV at most), at 2.5 sigma.
 
+Bias cell and LCCU3. Run A1 (commit 6cbdd24, VCP fed from MCQ, CC of 70 um on VSS and CX of 40 um) started the block at every corner within 5.2 us and gave 56.0 to 64.3 degrees of LCCU margin, but its new layout redrew the mismatch samples, and the G = 1 phase margin over mismatch read 57.67 degrees at fs_hot_low, with 6 of 160 values below 60 degrees. Run A3 (commit e6cc54d) had the long bias core and exact PB copies: the phase margin over mismatch rose to 68.64 degrees at least, but the output common mode read 10.50 mV in sample 4 at tt. Run A4 (commit 95ad676) had the longer loads and CMFB pair and met every row, with the LCCU row at 49.0 degrees, and the fault no_kick errored at ff_hot_high instead of failing its row. Run A5 (commit dcad2ff) had LCCU3 sized with the larger model error and caught both faults, but the swing bench's DC search landed on an unphysical point at ff_cold_high. Run A6 is the block as it stands.
+
 Results
 -------
 
@@ -174,71 +275,83 @@ Results
 
    * - Row
      - Limit
-     - Worst in run S3
+     - Worst in run A6
      - Corner
    * - Differential loop gain at 10 Hz, G = 1
      - at least 50 dB
-     - 53.53 dB
-     - fs_hot_low
+     - 55.02 dB
+     - sf_cold_low
    * - Loop crossover, G = 1
      - at least 10 MHz
-     - 12.22 MHz
-     - sf_cold_low
+     - 12.88 MHz
+     - ss_cold_low
    * - Phase margin, G = 1 and G = 32
      - at least 60 degrees
-     - 69.04 degrees (G = 1)
-     - fs_hot_low
+     - 68.90 degrees (G = 1)
+     - ff_hot_high
    * - CMFB phase margin
      - at least 45 degrees
-     - 91.8 degrees
-     - sf_cold_low
+     - 70.99 degrees
+     - ff_hot_high
    * - CMFB loop gain at 10 Hz
      - at least 30 dB
-     - 49.5 dB
+     - 52.17 dB
      - fs_hot_low
    * - Output common mode
      - at most 10 mV
-     - 2.44 mV
-     - ss_cold_low
+     - 1.85 mV
+     - ff_hot_high
    * - Supply current
      - at most 220 uA
-     - 123.7 uA
+     - 129.6 uA
      - ff_hot_high
    * - Start-up from a 1 us ramp
      - at most 20 us
-     - 9.9 us
+     - 5.84 us
      - ss_cold_low
+   * - LCCU3 phase margin
+     - at least 45 degrees
+     - 51.09 degrees
+     - ff_cold_high
    * - Loop gain over 40 samples
      - at least 50 dB
-     - 52.50 dB
+     - 54.79 dB
      - fs_hot_low
    * - Phase margin over 40 samples
      - at least 60 degrees
-     - 60.18 degrees (G = 1)
+     - 66.21 degrees (G = 1)
      - fs_hot_low
    * - Output common mode over 40 samples
      - at most 10 mV
-     - 9.59 mV
-     - fs_hot_low
+     - 5.11 mV
+     - tt
    * - Slew rate (stretch)
      - at least 5 V/us
-     - 1.59 V/us (missed)
+     - 1.55 V/us (missed)
      - ss_cold_low
    * - Area (stretch)
      - at most 20000 um2
-     - 102103 um2 (missed)
+     - 171651 um2 (missed)
      - layout
-   * - Current after a 10 ms ramp, from the sized value (own row)
+   * - Current after a 10 ms ramp, from the predicted value (own row)
      - at most 10 %
-     - 6.2 %
-     - fs_hot_low
-   * - Current after release from zero current, from the sized value (own row)
+     - 2.16 %
+     - ff_cold_high
+   * - Vx after a 10 ms ramp, from the predicted value (own row)
      - at most 10 %
-     - 6.2 %
-     - fs_hot_low
+     - 2.17 %
+     - ff_hot_high
+   * - Current after release from zero current, from the predicted value (own row)
+     - at most 10 %
+     - 2.16 %
+     - ff_cold_high
+   * - Vx after release from zero current, from the predicted value (own row)
+     - at most 10 %
+     - 2.17 %
+     - ff_hot_high
    * - Fold-back of the output swing (own row)
      - at most 25 mV
-     - 9.1 mV
+     - 9.00 mV
      - ss_cold_low
 
-The corner crossing of run X4 (Corner crossing, section Results) finds the G = 1 phase margin 0.09 degrees short at fs with high passives, 0 C and 1.32 V, a point that the sizing's nine corners do not cover, so the phase-margin row is not yet met over the whole range. The supply current has 44 % of margin at ff_hot_high. The 3.2 pF Miller capacitor that the sizing chose is charged by the first-stage tail alone, so the slew rate misses the stretch figure further than run S2's 3.99 V/us did.
+The corner crossing of run X4 (Corner crossing, section Results) found the G = 1 phase margin 0.09 degrees short at fs with high passives, 0 C and 1.32 V on the block before the bias cell was mended, a point that the sizing's nine corners do not cover. The crossing has not been run on the mended block, so the phase-margin row is not yet shown over the whole range. The supply current has 41 % of margin at ff_hot_high. The 3.2 pF Miller capacitor is charged by the first-stage tail alone, so the slew rate misses the stretch figure.

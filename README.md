@@ -26,9 +26,11 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys, for example another `load_cap`; an unknown or garbled key, or a design that cannot hold its phase margins within the current budget, stops the build before anything is written |
 | `python3 benches/lota_spread.py` | Runs 40 fixed-seed mismatch samples of the LOTA at tt and prints the spread of the current that it leaves in the summing nodes, which the XCMFB's error-current budget takes as an input |
 | `python3 benches/gen/tra.py` | Writes the forward-path benches tra_g1, tra_g32, xcmfb_g1 and xcmfb_g32 |
-| `python3 benches/current_spread.py` | Runs 40 fixed-seed mismatch samples of the op bench on the sized schematic at tt and prints the spread of the first-stage tail and output-stage currents, which the sizing's mismatch margin takes as inputs |
+| `python3 benches/current_spread.py` | Runs 40 fixed-seed mismatch samples of the op-amp block's DC operating point (benches/op_dc.sp) on the sized schematic at tt and prints the spread of the first-stage tail and output-stage currents, which the sizing's mismatch margin takes as inputs |
 | `python3 benches/tail_spread.py` | Runs the same 40 samples with the slope of the tail and output-stage currents against every transistor's threshold shift and every resistor unit, and prints each device's and each group's share of the spread, with the residual of the linear sum. It ends with an error where that residual exceeds 10 % of the sigma or the shifts that it reads do not spread as the kit's mismatch |
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
+| `python3 benches/bench_cost.py` | Runs the start-up and slew decks of commit 6cbdd24 and the cut ones at tt and ss_cold_low through `signoff sim`, one at a time, and writes their figures and wall times to tests/cases/bench_cost.txt |
+| `python3 benches/run_cost.py [build/signoff/opamp/spec]` | Prints the seconds that each bench of the last sign-off run took a run, from its run folders |
 | `make crossing` | Runs the corner crossing of the op-amp block (signoff/opamp_crossing.toml) over 15 process and passive settings, 0, 27 and 85 C and 1.08, 1.2 and 1.32 V. It takes about half an hour on 8 cores and is not part of `make check` or CI; doc/crossing.rst gives its figures. It first runs `make crossing-lota`, the LOTA and forward-path benches on the schematic at the nine corners of the specification and the same crossing (signoff/lota_crossing.toml) |
 | `make startup-study` | Starts the extracted op-amp block and the LOTA cell's schematic from a 1 us ramp, a 10 ms ramp and the released zero-current state (signoff/startup_study.toml), at the nine corners of the specification, at 0 and 85 C and 1.08 and 1.32 V for each setting of the crossing, and over 40 mismatch samples at ss_cold_low and sf_cold_low. Its 894 runs take about 8.4 core-hours, a little over an hour on 8 cores, and it is not part of `make check` or CI |
 | `make gallery` | Writes one cell and its schematic into build/gallery/ for each primitive that no block uses yet: the native switch, transistors with end dummies, a single resistor, via stacks and wires |
