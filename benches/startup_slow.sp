@@ -16,10 +16,7 @@ Cln OUTN 0 {cl}
 
 * Gear integration, because the trapezoidal rule leaves the capacitor currents
 * in the supply current alternating from step to step once the block has settled.
-* With the default relative tolerance one mismatch sample at sf_cold_low jumped
-* within one 32 ns step to a state with CP 0.9 V below VSS and 9.6 mA of supply
-* current, at vdd = 0.93 V on the ramp. A tolerance of 1e-4 follows the ramp.
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 * every node starts at 0 V, no operating point

@@ -93,6 +93,56 @@ Five loop points of run X3, the same crossing on commit c0eab7d, had left one of
 
 Run X2 is one ``make crossing WORKERS=8`` on commit 7a24e6c, the block of run S2 with its hand-fixed output stage. Its worst figures were 54.03 dB of loop gain, 11.14 MHz of crossover, 65.8 degrees of phase margin at fs, high passives, 0 C and 1.32 V, and 219.0 uA of supply current, and both start-up rows read 10.64 % at fs, high passives, 85 C and 1.32 V.
 
+Start-up study
+--------------
+
+signoff/startup_study.toml starts the extracted op-amp block and the LOTA cell's schematic from the 1 us ramp, the 10 ms ramp and the release from the forced zero-current state. Each figure has three rows: the nine corners of the specification, the 15 process and passive settings of the crossing at 0 and 85 C and 1.08 and 1.32 V (60 points), and 40 fixed-seed mismatch samples at ss_cold_low and sf_cold_low. The op-amp block is judged on its settle time after the 1 us ramp and on its supply current and Vx against the tool's prediction after each start. The LOTA cell is judged on each LCCU's input current against the predicted IQ. Mismatch moves the currents away from the nominal prediction, so the mismatch rows allow 50 % (op-amp current) and 25 % (LOTA), against about 100 % for a cell that stays off, and the 1 us ramp's mismatch samples are judged by these currents and Vx, because the settle check's 10 mV band on the output common mode is narrower than mismatch moves the output. The study is not part of CI. You run it with ``make startup-study WORKERS=8``.
+
+Its faults plant the former cascode-gate feed (tests/faults/cascode_gate_from_cn.patch, which feeds MXD from CN again) on the LOTA's 1 us ramp and release rows, and the missing kick device on the LOTA's release row and on the op-amp block's release Vx row. The extracted op-amp block starts from the 1 us ramp even with the former feed, so only the LOTA rows carry that fault.
+
+Run U7 is one ``make startup-study WORKERS=7`` on commit 3b40203, 894 runs in 53 minutes on 7 cores, and it caught all four faults. Eight runs jumped within one time step to a state far off the working point. Five were the op-amp block's 10 ms ramp in samples 7, 19, 23, 34 and 38 at sf_cold_low, where sample 38 went from 12 uA of supply current to 9.6 mA with CP 0.9 V below VSS in 32 ns at vdd = 0.93 V. Three were the LOTA's release, in sample 22 at ss_cold_low and at sf_cold_low (2.6 mA into one LCCU) and at sf, typical passives, 85 C and 1.32 V (121 % of IQ). Copies of sample 38 and of the LOTA's two sf cases at a relative tolerance of 1e-4 followed their ramps to the working point. Run U8 ran the 10 ms ramp and the LOTA's release and slow ramp again in full at that tolerance (``signoff sim -j 8 signoff/startup_study.toml BENCH`` on commit 3e4d84c). The LOTA's benches then met every row. The op-amp block's 10 ms ramp jumped in two other samples at sf_cold_low (8 and 20, with VDDP 1.1 V above VDD in 1 ns), so the tighter tolerance moves the jumps rather than removing them, and it costs half as much time again. The op-amp block's slow-ramp bench therefore keeps the default tolerance, the LOTA's benches keep 1e-4, and the miss stands on the pending list. A rise of VDDP by more than 1 V in 1 ns across its 3.2 pF capacitor, above VDD by more than a junction drop, is not a state that the circuit can reach, and every other sample of the same benches starts within its limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nine corners
+     - Crossing extremes
+     - 40 samples at ss_cold_low and sf_cold_low
+     - Limit
+   * - Op-amp settle time after the 1 us ramp (U7)
+     - 5.84 us (ss_cold_low)
+     - 6.08 us (sf, high passives, 0 C, 1.08 V)
+     - current 13.3 %, Vx 6.0 %
+     - 20 us, mismatch 50 % and 10 %
+   * - Op-amp current and Vx after the 10 ms ramp (U7)
+     - 2.16 % and 2.17 %
+     - 3.11 % and 2.40 %
+     - 13.3 % and 6.0 % in the 75 samples that did not jump, 12410 % and 356 % in sample 38
+     - 10 %, mismatch 50 % and 10 %
+   * - Op-amp current and Vx after the release (U7)
+     - 2.16 % and 2.17 %
+     - 3.11 % and 2.40 %
+     - 13.3 % and 6.0 %
+     - 10 %, mismatch 50 % and 10 %
+   * - LOTA input currents after the 1 us ramp (U7)
+     - 2.86 % (fs_hot_low)
+     - 3.53 % (fs, low passives, 85 C, 1.08 V)
+     - 10.7 %
+     - 10 %, mismatch 25 %
+   * - LOTA input currents after the 10 ms ramp (U8)
+     - 2.86 %
+     - 3.53 %
+     - 10.7 %
+     - 10 %, mismatch 25 %
+   * - LOTA input currents after the release (U8)
+     - 2.86 %
+     - 3.53 %
+     - 10.7 %
+     - 10 %, mismatch 25 %
+
+Apart from the jumps, no run of U7 or U8 stayed in a zero-current state or away from its prediction beyond its limit. Before the bias cell was mended, the LOTA cell stayed off at sf_cold_low, ss_cold_low and 12 of the 60 crossing points (run X8), and the op-amp block's schematic stayed off after the 1 us ramp at ss_cold_low.
+
 LOTA and forward path
 ---------------------
 
@@ -100,6 +150,6 @@ signoff/lota_crossing.toml runs the LOTA's benches on the schematic (the blocks 
 
 Run X8 is one ``signoff run -j 8 signoff/lota_crossing.toml`` on commit 354df54. The LOTA notes (section Corners) give its figures. The misses are these:
 
-- The LOTA cell does not start at 0 C with ss and sf devices: at sf_cold_low, ss_cold_low and 12 of the 60 crossing points (X8).
+- The LOTA cell did not start at 0 C with ss and sf devices: at sf_cold_low, ss_cold_low and 12 of the 60 crossing points (X8). The bias cell is mended since, and the start-up study (section Start-up study) starts it everywhere.
 - At 6 of the 135 points of each tra bench and 2 of the lota bench, the operating point search gave no figure, and two more gave figures from such a state (X8). A supply ramp at two of the tra points ended on the working point.
 - The XCMFB's common-mode step at G = 32 crosses its final value 2 to 3 times at every corner (X8).

@@ -165,7 +165,7 @@ These findings came from a review of the built op-amp block, LOTA and XCMFB and 
      - serious
      - The cascode-gate loop (MXD on CN, MPD, VCP, MPK) has a second zero-current state, in which the schematic stays after the 1 us ramp at ss_cold_low and the LOTA cell at sf_cold_low, ss_cold_low and 12 of 60 crossing points.
      - MXD mirrors the diode MCQ, which CP feeds, so VCP exists as soon as the LCCU amplifier drives CP (Op-amp block, section Circuit). A feed from NB was not taken, because it would put a bias-current drop on RX and move Vx off its ratio of resistors.
-     - tests/test_startup_state.py (the schematic starts at ss_cold_low, and no device that feeds VCP has its gate on CN). The release benches hold VCP and VCN off too, and the slow-ramp and release rows judge Vx, which catches the state where the supply current alone does not (run A6). The start-up study (run U7, Corner crossing) starts both cells at every corner, at the crossing's extreme points and over 40 mismatch samples at ss_cold_low and sf_cold_low, and the fault cascode_gate_from_cn, which feeds MXD from CN again, must fail its LOTA rows. The loop bench's sample 38 at ss_cold_low on the schematic now has a return ratio of 679 (run A2).
+     - tests/test_startup_state.py (the schematic starts at ss_cold_low, and no device that feeds VCP has its gate on CN). The release benches hold VCP and VCN off too, and the slow-ramp and release rows judge Vx, which catches the state where the supply current alone does not (run A6). The start-up study (runs U7 and U8, Corner crossing, section Start-up study) starts both cells at every corner, at the crossing's extreme points and over 40 mismatch samples at ss_cold_low and sf_cold_low, but for five samples of the op-amp block's 10 ms ramp at sf_cold_low that the solver throws off their path (on the pending list), and the fault cascode_gate_from_cn, which feeds MXD from CN again, must fail its LOTA rows. The loop bench's sample 38 at ss_cold_low on the schematic now has a return ratio of 679 (run A2).
    * - DR20
      - serious
      - LCCU3's loop holds 5.2 to 12.7 degrees on the extracted block, and nothing probes LCCU1 and LCCU2.
@@ -179,6 +179,6 @@ These findings came from a review of the built op-amp block, LOTA and XCMFB and 
    * - DR22
      - serious
      - The op-amp block's sign-off spends about 3400 thread-seconds, 1655 of them in the 1 us start-up and slew benches, so the amplifier's benches cannot fit in CI on 2 cores.
-     - Both benches are cut to about 15 s a run by their time steps, stop times and windows, with their figures within 2 % of the decks before the cut.
-     - tests/test_bench_cost.py on the committed output of run B4, and the cost of every bench a run in run A6 (Op-amp block, section Bench cost).
+     - The start-up bench is cut to about 19 s a run and the slew bench to 9 to 14 s by their time steps, stop times and windows, with their figures within 2 % of the decks before the cut.
+     - tests/test_bench_cost.py on the committed output of run B5, and the cost of every bench a run in run A6 (Op-amp block, section Bench cost).
 

@@ -34,13 +34,13 @@ The bias core is a constant-gm cell (MN1, MN2 with RB, MP1, MP2) that sets NB an
 
 LCCU3 forces VDDP across its resistor R of 16 units (200 kOhm) to GND, so its current IR is VDDP/R. The sourcing PMOS (MPB) drives R, and every source copy (MPC, the two battery sources MPT, MCS) shares its gate CP. The sinks are low-voltage cascode mirrors: the master MNC is fed by MPC through its PMOS cascode MPK, and its own cascode MNK holds its drain at about 0.2 V above VSS, the level that every cascoded copy (the battery sinks MNT with MNTK) sees too. Each battery's sink therefore carries the current of the source path that feeds the master, and MPC runs at the VSD of MPB because MPK's gate sits one VSG below VDDP at the same current density. A 68.5 um x 68.5 um MIM capacitor from CP to VSS compensates the loop (section LCCU loop).
 
-VDDP is not set by the bias current. A copy of IR through MX and a half copy through MPD flow through RX from VDD, so Vx = VDD - VDDP is the fraction 1.5 RX/(1.5 RX + R) of vdd/2, fixed by unit counts (RX is 14 units, and Vx is 306 mV at 1.08 V and 341 mV at 1.2 V). A 40 um x 40 um MIM capacitor holds VDDP to VDD. The gate VCN of the NMOS cascodes is a diode (MCQ) at the cascodes' density plus the drop of an IR copy (MCS) across RCS. The gate VCP of the PMOS cascodes is the PMOS diode MPD below VDDP, fed by MXD, a half copy of MCQ. CP drives MCQ's feed directly, so VCP exists as soon as the LCCU amplifier drives CP, whatever state CN is in. The former feed of MPD was a copy of the sink master CN, which the master reaches only through the cascode MPK that VCP drives, and that loop had a second zero-current state (section Start-up). A feed from NB, the other way to break the loop, was not taken, because the core's current through RX would put a drop on VDDP that tracks neither the supply nor R, and move Vx by about 12 mV over the corners against a headroom window of 14 mV.
+VDDP is not set by the bias current. A copy of IR through MX and a half copy through MPD flow through RX from VDD, so Vx = VDD - VDDP is the fraction 1.5 RX/(1.5 RX + R) of vdd/2, fixed by unit counts (RX is 14 units, and Vx is 306 mV at 1.08 V and 341 mV at 1.2 V). A 40 um x 40 um MIM capacitor holds VDDP to VDD. The gate VCN of the NMOS cascodes is a diode (MCQ) at the cascodes' density plus the drop of an IR copy (MCS) across RCS. The gate VCP of the PMOS cascodes is the PMOS diode MPD below VDDP, fed by MXD, a half copy of MCQ. CP drives MCQ's feed directly, so VCP exists as soon as the LCCU amplifier drives CP, whatever state CN is in. The former feed of MPD was a copy of the sink master CN, which the master reaches only through the cascode MPK that VCP drives, and that loop had a second zero-current state (section Start-up). A feed from NB, the other way to break the loop, was not taken, because the core's current through RX would put a drop on VDDP that tracks neither the supply nor R, and a hand estimate puts its move over the corners near 12 mV, against a headroom window of 14 mV.
 
 Each battery is an RBat string of 16 units between INP and the pair's gate, fed by MPT and the cascoded sink, and bypassed by a 20 um x 20 um MIM capacitor.
 
 The first stage is an NMOS pair (L = 0.5 um, 4 fingers) with a four-unit tail of L = 4 um and PMOS loads of 64 um x 2.5 um whose gates the CMFB drives. The loads run at a gm/ID near 12, because at fs and 85 C the output PMOS's VSG, which is all the VSD that they get, falls to about 0.25 V, and their length sets the matching that the output common mode needs (section Mismatch). The output stage drives each output with a PMOS from the first-stage node and an NMOS whose gate is coupled to the same node through Cbat and biased from a diode through large resistors, which makes the stage class AB. It has 8 units, each a 7 um x 0.7 um PMOS finger and a 2 um x 1.25 um NMOS finger. The diode MBO has four such fingers, fed by four output bias units, each drawn as MP2, so that each copies PB exactly and their mismatch averages. A Miller capacitor of 40 um x 40 um with a nulling resistor of two 5.73 um x 30 um units compensates each side. The nulling zero lies at about 2.6 MHz at tt, well below the crossover, so above it the loop gain stays nearly flat until the output pole rolls it off.
 
-Below about 0.2 MHz the output NMOS only sees its bias, so an output that has to sink more than that bias lets its summing node rise and the output fold back. Each side therefore has a sink booster: a 1/100 copy of the output PMOS is compared with a threshold current of a little less than half the copy's quiescent current (0.47 uA against 1.06 uA at tt), drawn as two fingers of MP2, and once the PMOS falls below it, the comparison node swings up and turns on an NMOS (MSB) from the output to VSS. At quiescence the node sits at VSS and the booster carries nothing.
+Below about 0.2 MHz the output NMOS only sees its bias, so an output that has to sink more than that bias lets its summing node rise and the output fold back. Each side therefore has a sink booster: a 1/100 copy of the output PMOS is compared with a threshold current of a little less than half the copy's quiescent current, drawn as two fingers of MP2, and once the PMOS falls below it, the comparison node swings up and turns on an NMOS (MSB) from the output to VSS. At quiescence the node sits at VSS and the booster carries nothing.
 
 The CMFB senses the output common mode through 0.69 um resistor dividers that are pulled up towards VDD, so that an NMOS pair (64 um x 2 um) can compare it with the same divider on GND. The pair's diode loads set VCMFB. The diode MPS is the same finger and length as the first-stage loads and carries the same current, and the tool sizes a small trim tail so that the pair is balanced with the outputs at GND. A feed-forward MIM capacitor across each sense divider keeps the loop's phase at high frequency.
 
@@ -128,20 +128,95 @@ Start-up
 
 Three benches start the block. The 1 us ramp of the specification settles within 5.84 us at ss_cold_low. The 10 ms ramp and the release from the forced zero-current state (NB at VSS, PB, VDDP, CP and VCP at VDD, CN and VCN at VSS, with full supplies) are rows of the project's own configuration, each judged against the supply current and against Vx that the tool predicts for its corner, or for its point of the corner crossing. Vx is judged because a bias cell held with CN off draws within a few percent of its sized current with VDDP at VDD. A record that still moves over its last 20 us is judged at its farthest point there, so a block that starts late fails its row with a figure. Both end within 2.2 % of the prediction in current and in Vx at every corner in run A6.
 
-The cascode-gate loop of the former bias cell (MXD on CN, MPD, VCP, MPK) had a second zero-current state: with CN off, VCP sits at VDDP, MPK is off, and VDDP stays at VDD. The schematic stayed there after the 1 us ramp at ss_cold_low. With MXD fed from MCQ the schematic settles at ss_cold_low in 5.07 us (``signoff sim signoff/opamp.toml startup --schematic --corner ss_cold_low`` on commit 6cbdd24), and tests/test_startup_state.py runs the same case and checks that no device that feeds VCP has its gate on CN. The start-up study (Corner crossing, section Start-up study) starts the block and the LOTA cell from all three benches at the nine corners, at the crossing's extreme points and over 40 mismatch samples at ss_cold_low and sf_cold_low.
+The cascode-gate loop of the former bias cell (MXD on CN, MPD, VCP, MPK) had a second zero-current state: with CN off, VCP sits at VDDP, MPK is off, and VDDP stays at VDD. The schematic stayed there after the 1 us ramp at ss_cold_low. With MXD fed from MCQ the schematic settles at ss_cold_low in 5.07 us (``signoff sim signoff/opamp.toml startup --schematic --corner ss_cold_low`` on commit 6cbdd24), and tests/test_startup_state.py runs the same case and checks that no device that feeds VCP has its gate on CN. The start-up study (Corner crossing, section Start-up study) starts the block and the LOTA cell from all three benches at the nine corners, at the crossing's extreme points and over 40 mismatch samples at ss_cold_low and sf_cold_low. Five samples of the block's 10 ms ramp at sf_cold_low jump there within one time step to states beyond the rails, which the circuit cannot reach, and stand on the pending list.
 
 The fault no_kick of signoff/opamp.toml removes the kick device MS3 in a copy (tests/faults/no_kick.patch) and must fail the release row. In run A6 the release then reads 99.5 % at ss_hot_low and fails at 8 of the 9 corners. At ff_hot_high the block without its kick device starts by leakage about 48 us after the release, which run A4 read as a record still moving; judged at its farthest point it now fails with a figure.
 
 Bench cost
 ----------
 
-The start-up bench steps at most 20 ns and stops at 32 us, which leaves a settle time at the 20 us limit its 10 us hold. The slew bench steps at most 10 ns, steps its input at 0.5 us and back 2 us later, and stops 1 us after the fall, so a rate below about 0.7 V/us gives no figure. Run B4, ``python3 benches/bench_cost.py`` on commit 3b40203, runs both with the decks of commit 6cbdd24 (tests/cases/startup_before.sp and tests/cases/slew_before.sp) on the same extracted block, one run at a time, and tests/test_bench_cost.py holds its committed output (tests/cases/bench_cost.txt) to 2 % and 25 s.
+The start-up bench steps at most 20 ns and stops at 32 us, which leaves a settle time at the 20 us limit its 10 us hold. The slew bench steps at most 10 ns, steps its input at 0.5 us and back 2 us later, and stops 1 us after the fall, so a rate below about 0.7 V/us gives no figure. Run B5, ``python3 benches/bench_cost.py`` on commit 3e4d84c, runs both with the decks of commit 6cbdd24 (tests/cases/startup_before.sp and tests/cases/slew_before.sp) on the same extracted block, one run at a time, and tests/test_bench_cost.py holds its committed output (tests/cases/bench_cost.txt) to 2 % and 25 s.
 
-B4_TABLE
+.. list-table:: Start-up and slew benches before and after the cut, run B5
+   :header-rows: 1
 
-The op bench now finds its operating point at the end of the start-up ramp (section Operating points of the benches), which costs more than a DC search. Run A6 spent these thread-seconds on each bench, as ``python3 benches/run_cost.py`` reads them from its run folders, with 8 runs at a time on 8 cores.
+   * - Bench
+     - Corner
+     - Figure
+     - Before
+     - After
+     - Wall before (s)
+     - Wall after (s)
+   * - startup
+     - tt
+     - bias_settle_us
+     - 3.103
+     - 3.1
+     - 110.7
+     - 18.0
+   * - startup
+     - ss_cold_low
+     - bias_settle_us
+     - 5.855
+     - 5.841
+     - 84.9
+     - 19.2
+   * - slew
+     - tt
+     - sr_v_per_us
+     - 2.3741
+     - 2.3651
+     - 80.1
+     - 13.5
+   * - slew
+     - ss_cold_low
+     - sr_v_per_us
+     - 1.5543
+     - 1.5544
+     - 84.7
+     - 13.3
+   * - slew
+     - tt
+     - swing
+     - 0.79112
+     - 0.79102
+     - 80.1
+     - 13.5
+   * - slew
+     - ss_cold_low
+     - swing
+     - 0.78868
+     - 0.78886
+     - 84.7
+     - 13.3
 
-A6_COST_TABLE
+In run A6 (the sign-off of commit 669317d on eight cores) the specification's benches of the block spent 2174 thread-seconds, against 2729 in run A0 (``make signoff`` on commit 55c91cc, before the cut), where the start-up and slew benches took 75.8 s and 69.3 s a run. ``python3 benches/run_cost.py build/signoff/opamp/spec`` on run A6 gives the mean wall time of one run of each bench:
+
+.. list-table:: Mean wall time of one run of each bench, run A6
+   :header-rows: 1
+
+   * - Bench
+     - s a run
+   * - op
+     - 3.5
+   * - loop
+     - 6.7
+   * - startup
+     - 19.4
+   * - slew
+     - 9.1
+   * - startup_slow
+     - 52.4
+   * - startup_release
+     - 32.1
+   * - swing
+     - 13.0
+   * - cmfb
+     - 7.6
+   * - lccu
+     - 7.2
+
+The saving is 555 thread-seconds, not the 1400 that the cut of the start-up and slew benches alone would give, because the op bench now reads its operating point at the end of a 60 us start-up transient instead of a DC search (section Operating points of the benches), and the 10 ms ramp and the release benches, which judge Vx as well as the current, are now the dearest benches of the block.
 
 Common-mode loops
 -----------------
