@@ -26,11 +26,17 @@ signoff: views
 	signoff run signoff/opamp.toml
 	@echo "make: signoff ends at $$(date +%s)"
 
-# Corner crossing, kept out of check and CI
-crossing: views crossing-lota
+# Corner crossing, kept out of check and CI. The LOTA's run fails while the
+# LOTA has no layout, so the op-amp block's run goes first, and the target
+# fails if either run does.
+crossing: views
 	@echo "make: crossing starts at $$(date +%s)"
-	signoff run -j $(WORKERS) signoff/opamp_crossing.toml
-	@echo "make: crossing ends at $$(date +%s)"
+	status=0; \
+	signoff run -j $(WORKERS) signoff/opamp_crossing.toml || status=1; \
+	echo "make: LOTA crossing starts at $$(date +%s)"; \
+	signoff run -j $(WORKERS) signoff/lota_crossing.toml || status=1; \
+	echo "make: crossing ends at $$(date +%s)"; \
+	exit $$status
 
 # LOTA and forward path on the schematic, at the corners and the crossing
 crossing-lota: views

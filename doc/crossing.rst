@@ -25,6 +25,85 @@ When the specification or the project gains a row, you add its bench to the cros
 Results
 -------
 
+Run X9 is one crossing of the mended block on commit fb1bf97, ``signoff run -j 6 signoff/opamp_crossing.toml`` under ``taskset -c 2-7``, which took 56 minutes beside a CI run on the other two cores. It ended in SIGNOFF FAIL, because four rows were not measured at three points (below). The figures of the loop and swing benches are read from the run's logs over the points that gave them; the others are the run's report. The start-up rows ran at the 60 extreme points and every other row at the 135 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 18 28 14
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Crossing point
+     - Run
+   * - loop_gain
+     - at least 50 dB
+     - 54.72 dB
+     - sf, low, 0 C, 1.08 V
+     - X9
+   * - unity_gain_frequency
+     - at least 10 MHz
+     - 12.88 MHz
+     - ss, high, 0 C, 1.08 V
+     - X9
+   * - phase_margin
+     - at least 60 deg
+     - 67.80 deg at G = 1 (80.78 deg at G = 32)
+     - ff, high, 85 C, 1.32 V
+     - X9
+   * - cmfb_phase_margin
+     - at least 45 deg
+     - 67.60 deg
+     - fs, low, 85 C, 1.08 V
+     - X9
+   * - cmfb_loop_gain
+     - at least 30 dB
+     - 52.17 dB
+     - fs, high, 85 C, 1.08 V
+     - X9
+   * - output_common_mode
+     - at most 10 mV
+     - 1.88 mV
+     - ff, high, 85 C, 1.32 V
+     - X9
+   * - supply_current
+     - at most 220 uA
+     - 130.0 uA
+     - fs, low, 85 C, 1.32 V
+     - X9
+   * - output_swing_foldback (own row)
+     - at most 25 mV
+     - 9.59 mV, 133 points
+     - ss, low, 0 C, 1.08 V
+     - X9
+   * - startup
+     - at most 20 us
+     - 6.08 us
+     - sf, high, 0 C, 1.08 V
+     - X9
+   * - startup_slow_ramp and startup_release (own rows)
+     - at most 10 %
+     - 3.11 %
+     - ff, high, 0 C, 1.32 V
+     - X9
+   * - startup_slow_ramp_vx and startup_release_vx (own rows)
+     - at most 10 %
+     - 2.40 %
+     - ff, high, 85 C, 1.32 V
+     - X9
+   * - lccu_phase_margin
+     - at least 45 deg
+     - 50.53 deg
+     - sf, low, 0 C, 1.32 V
+     - X9
+   * - slew_rate (stretch)
+     - at least 5 V/us
+     - 1.55 V/us (missed at every point)
+     - ss, high, 0 C, 1.08 V
+     - X9
+
+Every row that gave a figure holds at every point. The G = 1 phase margin that missed by 0.09 degrees in run X4 at fs, high passives, 0 C and 1.32 V now holds 67.8 degrees at its worst point. Three points gave no figure for a row. At tt, typical passives, 0 C and 1.32 V the loop bench's operating-point search failed (ngspice's transient fallback stopped with its time step too small), so loop_gain, unity_gain_frequency and phase_margin are not measured there. At tt, high passives, 0 C, 1.08 V and sf, high passives, 27 C, 1.08 V the swing bench ended with the outputs at 1.4 to 1.5 V, beyond the supply, which swing_check refuses. These misses are of the solver as far as the run shows, but no bench has found the working point at those three points, so they stand on the pending list.
+
 Run X4 is one ``make crossing WORKERS=6`` on commit 7d73e20 of 23 December 2026, the block of run S3. It ran on 6 cores, and on 8 once the CI run beside it had ended. Its benches of the 10 ms ramp and of the release were stopped before they finished, to free the cores for a CI run, so the table gives the rows of the other benches, read from the run's logs, and the two start-up rows of the project are not judged in it. The crossing point is given as process, passives, temperature and supply.
 
 .. list-table::
@@ -146,10 +225,12 @@ Apart from the jumps, no run of U7 or U8 stayed in a zero-current state or away 
 LOTA and forward path
 ---------------------
 
-signoff/lota_crossing.toml runs the LOTA's benches on the schematic (the blocks have no layout yet) at the nine corners of the specification and at the same 135 points. ``make crossing-lota`` runs it alone, and ``make crossing`` runs it first. The XCMFB benches run at the nine corners only, because each holds a transient. The start-up bench of the LOTA cell runs at the four extremes of temperature and supply, as the op-amp block's start-up rows do. Rows that the specification bounds at tt only (Gm1 and the gain error) and the bandwidth, which the amplifier must hold after calibration, are printed as stretch rows.
+signoff/lota_crossing.toml runs the LOTA's benches on the schematic (the blocks have no layout yet) at the nine corners of the specification and at the same 135 points. ``make crossing-lota`` runs it alone, and ``make crossing`` runs it after the op-amp block's crossing, and fails if either run fails. The XCMFB benches run at the nine corners only, because each holds a transient. The start-up bench of the LOTA cell runs at the four extremes of temperature and supply, as the op-amp block's start-up rows do. Rows that the specification bounds at tt only (Gm1 and the gain error) and the bandwidth, which the amplifier must hold after calibration, are printed as stretch rows.
 
 Run X8 is one ``signoff run -j 8 signoff/lota_crossing.toml`` on commit 354df54. The LOTA notes (section Corners) give its figures. The misses are these:
 
 - The LOTA cell did not start at 0 C with ss and sf devices: at sf_cold_low, ss_cold_low and 12 of the 60 crossing points (X8). The bias cell is mended since, and the start-up study (section Start-up study) starts it everywhere.
 - At 6 of the 135 points of each tra bench and 2 of the lota bench, the operating point search gave no figure, and two more gave figures from such a state (X8). A supply ramp at two of the tra points ended on the working point.
 - The XCMFB's common-mode step at G = 32 crosses its final value 2 to 3 times at every corner (X8).
+
+Run X9 is the same crossing on commit fb1bf97 (``make crossing WORKERS=6``, whose LOTA part then ran first and ended in SIGNOFF FAIL, so that the op-amp block's part was started alone with ``signoff run -j 6 signoff/opamp_crossing.toml``; the Makefile now runs the op-amp block first). The LOTA notes (section Corners) give its figures. The LOTA cell's Vx after the 1 us ramp is 303 mV or more at every one of the 60 points, LCCU1 and LCCU2 hold 63.95 degrees, and the G = 1 bench at ss_hot_low printed figures from a point off the working point, which its new form refuses.

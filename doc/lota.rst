@@ -224,6 +224,8 @@ Run X8 is ``signoff run -j 8 signoff/lota_crossing.toml`` on commit 354df54, on 
 
 At 6 of the 135 crossing points of each tra bench, and at 2 of the lota bench, source stepping ended off the working point and the bench gave no figure. Two more points gave figures from such a state (a G = 1 gain error of -50.9 % at fs, typical passives, 27 C, 1.2 V, and probably the G = 32 bandwidth of 1.30 MHz at ff, typical passives, 27 C, 1.2 V). A 1 us supply ramp in .tran at two of the tra points (fs, typical passives, 27 C, 1.08 V and tt, low passives, 85 C, 1.32 V) ended with X within 2.2 mV of GND, so those misses are of the solver. The two lota points (sf, high passives, 0 C, 1.32 V and ss, typical passives, 0 C, 1.2 V) are not.
 
+Run X9 is the same crossing on commit fb1bf97, the mended bias cell and LCCU1 and LCCU2 without a capacitor (``make crossing WORKERS=6`` under ``taskset -c 2-7``, whose LOTA part ran first). The LOTA pole is 12.9 MHz at least (fs_hot_low, and fs, high passives, 85 C, 1.08 V) and 22.3 MHz at tt; LCCU1 and LCCU2 hold 65.97 degrees at least at the nine corners (ff_cold_high) and 63.95 degrees over the crossing (sf, low passives, 85 C, 1.32 V); Rout at X is 3.17 MOhm at least (2.71 MOhm over the crossing); and the cell's Vx after the 1 us ramp is 303 mV at least. The differential loop holds 87.7 and 78.8 degrees at G = 1 and G = 32. The -3 dB frequency is 1.62 MHz at G = 1 (ss_cold_low) and 1.50 MHz at G = 32 (fs_hot_low), and the gain error at G = 1 is -4.41 % at fs_hot_low. At ss_hot_low the G = 1 bench ended off the working point in all three of its operating-point searches, with 2.45 mA flowing into VDD's source, and still printed a gain error of -14.2 %, 1.40 MHz and an X common mode of 8.9 mV; a supply ramp in .tran on a copy of that deck ended with X at -1.0 mV and VDDP at 0.23 V, so those figures are of the solver. Since this run the tra and XCMFB benches give no figure from a third search off the working point (tests/test_lota.py plants a bench that accepts no point, tests/faults/tra_point_never_taken.patch), and ``signoff sim signoff/lota_crossing.toml tra_g1 --corner ss_hot_low --schematic`` on the new benches gives no figure at ss_hot_low and at its three 85 C crossing points, against 1.64 to 1.72 MHz at its 27 C points. 6 of the 135 crossing points of the G = 1 bench and 7 of the G = 32 bench gave no figure in X9. The XCMFB's G = 32 margin fell to 41.6 degrees at ff_hot_high and its step crosses its final value up to 5 times (fs_hot_low).
+
 In run X8 the start-up bench found that the LOTA cell did not start at 0 C with ss and sf devices, at sf_cold_low and ss_cold_low and at 12 of the 60 crossing points, with VDDP at VDD. The cause was the bias cell's cascode-gate loop, which the op-amp block's notes (sections Circuit and Start-up) describe with its fix. Since the fix the cell starts from the 1 us ramp, the 10 ms ramp and the release at every point of the start-up study (Corner crossing, section Start-up study), which judges each LCCU's input current against the predicted IQ.
 
 Open items
@@ -234,7 +236,7 @@ The following are misses, each on signoff/pending:
 - The common-mode step of 1 uA into X at G = 32 overshoots its final value by 40 % and crosses it twice at tt, against at most 10 % and one crossing, and it crosses 2 to 3 times at every corner of run X8. The loop's margin there is 50.7 degrees and its crossover 29.9 MHz. A step into X rises on C_X alone until the loop acts, so its peak exceeds the final value, which the loop gain makes small. The G = 1 loop holds 125.6 degrees and its step overshoots by 5.1 %.
 - The XCMFB gives 106 uS a side at its weakest corner against the 152 uS that the budget asks for. With more tail current or copies of three, source stepping in the tra bench at G = 32 ended with X 90 to 210 mV from GND after minutes, and the design keeps three tail units and copies of two.
 - The -3 dB frequency of the forward path at tt is 2.10 MHz at G = 1 and 1.92 MHz at G = 32, against the amplifier's 2 MHz row that later work must hold at every corner. The TRA's loop gain has a shelf near 4 between 1 and 20 MHz, so the op-amp block's crossover of about 20 MHz does not give the closed-loop bandwidth that equation (1) with that crossover suggests.
-- At ss_hot_low the forward path's -3 dB frequency is 1.62 MHz at G = 1 and 1.47 MHz at G = 32 (run X8).
+- At ss_hot_low the forward path's -3 dB frequency is 1.62 MHz at G = 1 and 1.47 MHz at G = 32 (run X8). In run X9 it is 1.62 MHz at G = 1 at ss_cold_low and 1.50 MHz at G = 32 at fs_hot_low, and the G = 1 bench finds no working point at ss_hot_low.
 - The XCMFB's common mode over 40 mismatch samples and with the battery-current difference has not been simulated.
 - LCCU1 and LCCU2 hold 60 degrees only without wiring on VA (section LCCU1 and LCCU2), which the LOTA's layout, not built yet, must respect.
 - Opening the XCMFB moves X by 10.7 mV at tt, not by the 100 mV of the review's case, because the cascoded copies are balanced at nominal. The test stays in as an expected failure.

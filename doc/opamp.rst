@@ -83,7 +83,7 @@ LCCU3's amplifier drives CP, which closes two loops. One runs through MPB and R 
 
 The tool predicts the loop with its LCCU model (shivga.design.lccu). It solves the small-signal network at each corner with every gate on CP driven by a test voltage, as the lccu bench's probe does, and each device takes its conductances and capacitances from the gm/ID tables. Its drain current also carries a transcapacitance of 0.4 times its CGS, because the kit's models give the drain 40 % of the channel charge. MPB's fT lies near the loop's crossover, and without this term the model read LCCU1's margin 7 degrees high. The model leaves out the body effect, the source junctions and the gates that the LOTA adds to CN, VCN and VDDP.
 
-The sizing chooses CC and CX as the pair of least area that holds 54 degrees at every corner of the specification: the row's 45 degrees, 4 degrees for the model's error against the extracted block and 5 degrees for mismatch, with the 70 fF wiring budget on every node. The model read 52.0 degrees at ff_cold_high where run A4 measured 49.0 degrees on the extracted block of the same design, so the model's error was raised from 2 to 4 degrees. With the default specification the sizing chooses 68.5 um x 68.5 um for CC and 40 um x 40 um for CX. A target that no pair up to 100 um reaches stops the build. In run M5 (``signoff sim signoff/opamp.toml lccu --corner ff_cold_high --samples 40`` on commit 927530f, CC of 66 um), 40 mismatch samples of the extracted block spread the margin by 1.54 degrees of sigma.
+The sizing chooses CC and CX as the pair of least area that holds 54 degrees at every corner of the specification: the row's 45 degrees, 4 degrees for the model's error against the extracted block and 5 degrees for mismatch, with the 70 fF wiring budget on every node. The model read 52.0 degrees at ff_cold_high where run A4 measured 49.0 degrees on the extracted block of the same design, so the model's error was raised from 2 to 4 degrees. With the default specification the sizing chooses 68.5 um x 68.5 um for CC and 40 um x 40 um for CX. A target that no pair up to 100 um reaches stops the build. In run M5 (``signoff sim signoff/opamp.toml lccu --corner ff_cold_high --samples 40`` on commit 927530f, CC of 66 um), 40 mismatch samples of the extracted block spread the margin by 1.54 degrees of sigma. Run M6, the same call with two workers on commit fb1bf97 (CC of 68.5 um), spread it by 0.96 degrees, from 48.93 to 53.17 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ The sizing chooses CC and CX as the pair of least area that holds 54 degrees at 
      - 61.0
      - 63.4
 
-The least is 51.1 degrees at ff_cold_high, 3.9 sigma of run M5's spread above the row. The fault vddp_cap_removed of signoff/opamp.toml removes CX in a copy (tests/faults/vddp_cap_removed.patch), and the row must fail. In run A6 it reads 15.3 to 26.7 degrees. Before the fix, run K1 (``signoff sim signoff/opamp.toml lccu`` on the extracted block of commit 354df54) gave 5.2 to 12.7 degrees with 10 um capacitors on CP to VDD and on VDDP.
+The least is 51.1 degrees at ff_cold_high. Over the 40 samples of run M6 there the mean is 51.27 degrees and the sigma 0.96 degrees, 6.5 sigma above the row, and the least sample reads 48.93 degrees. The fault vddp_cap_removed of signoff/opamp.toml removes CX in a copy (tests/faults/vddp_cap_removed.patch), and the row must fail. In run A6 it reads 15.3 to 26.7 degrees. Before the fix, run K1 (``signoff sim signoff/opamp.toml lccu`` on the extracted block of commit 354df54) gave 5.2 to 12.7 degrees with 10 um capacitors on CP to VDD and on VDDP.
 
 LCCU1 and LCCU2 of the LOTA are probed by the same bench (design notes of the LOTA and XCMFB, section LCCU1 and LCCU2).
 
@@ -429,4 +429,4 @@ Results
      - 9.00 mV
      - ss_cold_low
 
-The corner crossing of run X4 (Corner crossing, section Results) found the G = 1 phase margin 0.09 degrees short at fs with high passives, 0 C and 1.32 V on the block before the bias cell was mended, a point that the sizing's nine corners do not cover. The crossing has not been run on the mended block, so the phase-margin row is not yet shown over the whole range. The supply current has 41 % of margin at ff_hot_high. The 3.2 pF Miller capacitor is charged by the first-stage tail alone, so the slew rate misses the stretch figure.
+The corner crossing of run X4 (Corner crossing, section Results) found the G = 1 phase margin 0.09 degrees short at fs with high passives, 0 C and 1.32 V on the block before the bias cell was mended, a point that the sizing's nine corners do not cover. On the mended block, run X9 holds 67.8 degrees at the worst point of the crossing (ff, high passives, 85 C, 1.32 V), but the loop bench gave no figure at one point of the 135 (Corner crossing, section Results). The supply current has 41 % of margin at ff_hot_high. The 3.2 pF Miller capacitor is charged by the first-stage tail alone, so the slew rate misses the stretch figure.

@@ -12,7 +12,7 @@ import pytest
 
 from shivga.design import compare, equations, headroom
 from shivga.kit import load_corners
-from shivga.spice import header_for, run
+from shivga.spice import SimulationError, header_for, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -202,6 +202,20 @@ def test_cascodes_removed_lose_bandwidth(kit, benches, tmp_path):
           f"{lota['rout_p_mohm']:.2f} MOhm without")
     assert lota["rout_p_mohm"] < 1
     assert broken["bw_hz"] < 0.9 * real["bw_hz"]
+
+
+@pytest.mark.slow
+def test_bench_off_the_working_point_gives_no_figure(kit, tmp_path):
+    print("forward-path bench at G = 1 in a copy that accepts no operating point, at tt")
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "tra_g1.sp", copy / "benches")
+    proc = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "tra_point_never_taken.patch")], cwd=copy,
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    with pytest.raises(SimulationError) as refused:
+        _bench(kit, copy / "benches" / "tra_g1.sp", _netlist("tra"), tmp_path / "tra")
+    assert "off the working point after three tries" in str(refused.value)
 
 
 # With cascoded copies at the VSD of their masters, the nominal design leaves

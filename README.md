@@ -31,7 +31,7 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
 | `python3 benches/bench_cost.py` | Runs the start-up and slew decks of commit 6cbdd24 and the cut ones at tt and ss_cold_low through `signoff sim`, one at a time, and writes their figures and wall times to tests/cases/bench_cost.txt |
 | `python3 benches/run_cost.py [build/signoff/opamp/spec]` | Prints the seconds that each bench of the last sign-off run took a run, from its run folders |
-| `make crossing` | Runs the corner crossing of the op-amp block (signoff/opamp_crossing.toml) over 15 process and passive settings, 0, 27 and 85 C and 1.08, 1.2 and 1.32 V. It takes about half an hour on 8 cores and is not part of `make check` or CI; doc/crossing.rst gives its figures. It first runs `make crossing-lota`, the LOTA and forward-path benches on the schematic at the nine corners of the specification and the same crossing (signoff/lota_crossing.toml) |
+| `make crossing` | Runs the corner crossing of the op-amp block (signoff/opamp_crossing.toml) over 15 process and passive settings, 0, 27 and 85 C and 1.08, 1.2 and 1.32 V. It took 56 minutes on 6 cores in run X9 and is not part of `make check` or CI; doc/crossing.rst gives its figures. It then runs the LOTA and forward-path benches on the schematic at the nine corners of the specification and the same crossing (signoff/lota_crossing.toml, 26 minutes on 6 cores), as `make crossing-lota` does alone, and fails if either run fails |
 | `make startup-study` | Starts the extracted op-amp block and the LOTA cell's schematic from a 1 us ramp, a 10 ms ramp and the released zero-current state (signoff/startup_study.toml), at the nine corners of the specification, at 0 and 85 C and 1.08 and 1.32 V for each setting of the crossing, and over 40 mismatch samples at ss_cold_low and sf_cold_low. Its 894 runs take about 8.4 core-hours, a little over an hour on 8 cores, and it is not part of `make check` or CI |
 | `make gallery` | Writes one cell and its schematic into build/gallery/ for each primitive that no block uses yet: the native switch, transistors with end dummies, a single resistor, via stacks and wires |
 
