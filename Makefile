@@ -2,6 +2,7 @@
 PYTHON ?= python3
 WORKERS ?= $(shell nproc)
 BUILD := build
+LOTA_CROSSING = signoff run -j $(WORKERS) signoff/lota_crossing.toml
 
 .PHONY: all tables views check test signoff crossing crossing-lota startup-study gallery clean
 
@@ -34,14 +35,14 @@ crossing: views
 	status=0; \
 	signoff run -j $(WORKERS) signoff/opamp_crossing.toml || status=1; \
 	echo "make: LOTA crossing starts at $$(date +%s)"; \
-	signoff run -j $(WORKERS) signoff/lota_crossing.toml || status=1; \
+	$(LOTA_CROSSING) || status=1; \
 	echo "make: crossing ends at $$(date +%s)"; \
 	exit $$status
 
 # LOTA and forward path on the schematic, at the corners and the crossing
 crossing-lota: views
 	@echo "make: LOTA crossing starts at $$(date +%s)"
-	signoff run -j $(WORKERS) signoff/lota_crossing.toml
+	$(LOTA_CROSSING)
 	@echo "make: LOTA crossing ends at $$(date +%s)"
 
 # Start-up of the op-amp block and the LOTA cell over corners, crossing and

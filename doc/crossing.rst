@@ -25,7 +25,7 @@ When the specification or the project gains a row, you add its bench to the cros
 Results
 -------
 
-Run X9 is one crossing of the mended block on commit fb1bf97, ``signoff run -j 6 signoff/opamp_crossing.toml`` under ``taskset -c 2-7``, which took 56 minutes beside a CI run on the other two cores. It ended in SIGNOFF FAIL, because four rows were not measured at three points (below). The figures of the loop and swing benches are read from the run's logs over the points that gave them; the others are the run's report. The start-up rows ran at the 60 extreme points and every other row at the 135 points.
+Run X9 is one crossing of the mended block on commit fb1bf97, ``signoff run -j 6 signoff/opamp_crossing.toml`` under ``taskset -c 2-7``, which took 56 minutes while the other two cores ran a CI run and then single benches. It ended in SIGNOFF FAIL, because four rows were not measured at three points (below). The figures of the loop and swing benches are read from the run's logs over the points that gave them; the others are the run's report. The start-up rows ran at the 60 extreme points and every other row at the 135 points.
 
 .. list-table::
    :header-rows: 1
