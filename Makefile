@@ -17,6 +17,7 @@ $(BUILD)/gmid/.done:
 views: tables
 	@echo "make: views start at $$(date +%s)"
 	$(PYTHON) -m shivga.cli build --build $(BUILD)
+	$(PYTHON) benches/gen/tra.py $(BUILD)/reports/lota.json
 
 test: views
 	@echo "make: test starts at $$(date +%s)"

@@ -18,8 +18,12 @@ Cln OUTN 0 {cl}
 * unphysical, and a DC search lands on one of them in some mismatch samples
 * whether it steps the sources or gmin. The operating point is therefore the
 * state that the block settles to after the supply ramp of the start-up bench,
-* read as the mean over the last 10 us of 60 us.
-.option method=gear
+* read as the mean over the last 10 us of 60 us. At the default relative
+* tolerance the extracted block of 8 tail units jumped within one step at
+* sf_cold_low to a state with a pair gate at -243 V and 3.3 mA from VDD, a
+* jump of the solver that a tolerance of 1e-4 or a step of at most 0.1 us
+* both avoid (exploration runs of this deck on that netlist).
+.option method=gear reltol=1e-4
 
 .control
 tran 0.5u 60u 0 0.5u uic

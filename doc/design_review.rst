@@ -154,13 +154,13 @@ These findings came from a review of the built op-amp block, LOTA and XCMFB and 
    * - DR17
      - serious
      - The forward path's -3 dB at G = 32 is 1.92 MHz at tt and 1.47 MHz at ss_hot_low against the 2 MHz row, because the op-amp block's gain-bandwidth below its nulling zero is only 4.9 MHz and the TRA's own loop crosses over near 2 MHz.
-     - Compensate the op-amp block for the closed loop, with more gm1, a smaller RZ and the RF CF drift in the target.
-     - Not built yet, covered by the op-amp compensation work. Listed as vga:lota.
+     - The op-amp block's compensation search holds the forward path's -3 dB at every code and corner as a target, with the C_X of the LOTA's sizing, each code's RF CF product, the LOTA's response and the resistors' drift, and grows the first stage and its CMFB for gm1 (Op-amp block, sections Loop model and compensation and Forward path). The target is not met: 8 tail units reached 2.55 MHz and 7 reached 2.37 MHz at the slowest corner on the schematic, but the extracted block of either left its path in the 10 ms supply ramp, so the tail count stays at 4 and the forward path is a listed miss (Op-amp block, section Attempts). Each code's RF CF product is chosen for at most 1 dB of peaking (32 ns at G = 32 instead of 40 ns).
+     - The tra benches of G = 1 and G = 32 at the nine corners and the crossing in signoff/lota_crossing.toml (LOTA and XCMFB, section Forward path); tests/test_lota.py holds the predicted -3 dB at tt to the tra benches within 10 % and refuses the other code's prediction and that of a Miller capacitor of twice the area; tests/test_design.py holds the gain-bandwidth below the zero to benches/gbw.sp and refuses a forward-path target of 4 MHz within the current budget; tests/test_forward.py checks the -3 dB, the peaking and the drift against hand calculations. Open: listed as vga:forward_bandwidth.
    * - DR18
      - serious
      - The CT bank only adds capacitance across RF, so every step lowers the slowest code's bandwidth and the bisection rests at zero.
      - Each code's fixed CF is its nominal value less the mid-scale CT.
-     - Not built yet (feedback array and calibration). Listed as vga:feedback_array and vga:calibration.
+     - The sizing report gives each code's nominal and fixed CF and the CT bank's step, range and mid-scale code (three bits of 9.25 fF, mid-scale 37.0 fF), and benches/gen/tra.py writes the tra and xcmfb benches with the fixed CF and the mid-scale CT from build/reports/lota.json (tests/test_lota.py and tests/test_forward.py). The bank itself, its switches and the calibration that moves it both ways are not built yet: listed as vga:feedback_array and vga:calibration.
    * - DR19
      - serious
      - The cascode-gate loop (MXD on CN, MPD, VCP, MPK) has a second zero-current state, in which the schematic stays after the 1 us ramp at ss_cold_low and the LOTA cell at sf_cold_low, ss_cold_low and 12 of 60 crossing points.

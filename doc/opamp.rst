@@ -53,7 +53,7 @@ Sizing
 - The pair's width comes from its gm/ID of 23.5 at ss_cold_low, rounded to a multiple of four fingers for the common-centroid pattern.
 - The CMFB diodes and trim tail are sized to balance the CMFB pair at tt. Mirror devices keep the finger width of their master, because the kit's threshold depends on finger width and a mirror of 1.9 um fingers against 7 um fingers was off by 40 % in an exploration run.
 - The RX count puts Vx nearest the middle of the headroom window. Vx moves the window too, so the count is chosen again on the window that it gives until it no longer changes. The RCS count holds the cascoded sinks' drains nearest 0.2 V.
-- The output stage, the nulling resistor and the Miller capacitor are sized from the load, the feedback networks of G = 1 and G = 32 with the 150 fF C_X budget, and the phase-margin target, as the next section describes.
+- The first-stage tail units, the output stage, the nulling resistor and the Miller capacitor are sized from the load, the feedback networks of G = 1 and G = 32 with the 150 fF C_X budget, the phase-margin target and the amplifier's forward path, as the next section describes. The pair grows with the tail at its gm/ID, and the loads, the pull-downs, the CMFB tail and the CMFB pair keep their fingers or units per tail unit, so every current density of the first stage and its CMFB stays as drawn.
 - LCCU3's compensation capacitor and the VDDP capacitor are sized from the tool's LCCU loop model (section LCCU loop).
 - The supply current and every mirror copy's current come from the tables, each copy at its own length against its master's gate voltage, so a core of another length is predicted as well as the drawn one. At the nine corners of run A6 the op bench reads within 1.7 % of the prediction (86.8 uA predicted against 87.2 uA at tt, and 127.5 uA against 129.6 uA at ff_hot_high).
 
@@ -66,15 +66,32 @@ The tool predicts the differential loop from one half of the block: the summing 
 
 The search tries output unit counts from 8 up. For each count, RZ (two units of 5.73 um) runs over lengths of 6 to 38 um in steps of 4 um. The largest Miller capacitor that keeps the least crossover over the nine corners at 1.2 times 10 MHz bounds Cc from above, and below that bound Cc is chosen for the largest held phase margin. The held margin is the nominal margin less three sigma of the spread that the mismatch of the first-stage tail current and of the output-stage current gives, the two added in quadrature. The 9 and 3 degrees above the 60 degrees of the row cover the model's error at each gain (section Layout). Of the pairs whose nominal margins reach 69 degrees at G = 1 and 63 degrees at G = 32 with 52 dB of loop gain, the one of the largest held margin is kept, and the first count that has one is taken, because output units cost current at every corner. A count whose current at the corner of most current exceeds 97 % of the 220 uA budget ends the search with a design error.
 
+The compensation must also carry the amplifier's closed loop (section Forward path). For each RZ the Cc of the largest held margin must leave the forward path fast enough; where it does not, a bisection finds the largest Cc that does, and the held margin is taken again below it. At that Cc the forward path's peaking and the TRA loop's margin must hold too. The first-stage tail units set gm1, and the loads, the pull-downs and the CMFB's tail and pair grow with them. The search runs the output counts above for tail counts 4, 8, 12 and on, a step of 4 apart, up to OpampSpec's max_tail_units, until one holds, then bisects between the last count that failed and the first that held; past the first output count whose margins hold, four more output units may be tried for the forward path. A tail count whose current exceeds the budget stops the build with a design error. max_tail_units is 4, the block that starts, because with 7 and 8 tail units the extracted block's output common mode oscillated and left its path during the 10 ms supply ramp (section Attempts). Where the bound on the tail count, not the budget, leaves the forward path short, the block is sized with max_tail_units for its own rows as the search did before the forward path was a target, its forward path is reported as a design error, and the miss stands on the pending list, as the held margin does. The sizing report lists every count tried with its reason.
+
 The two sigmas come from run T3, ``python3 benches/tail_spread.py`` on commit 47d1172 (section Mismatch): 5.0 % for the first-stage tail current and 4.4 % for the output-stage current. The tail's spread is common to the two halves of the pair, so it moves the gm1 of the whole stage.
 
-With the default specification (CL = 5 pF) the search stops at 8 output units, RZ of 2 x 30 um and a Miller capacitor of 40 um x 40 um. The wide zero region of this compensation keeps the crossover above 12 MHz at every corner and gives the G = 32 loop its phase lead near the feedback network's zero. The held margin at G = 1 is 63.7 degrees at ff_hot_high, against the target of 69 degrees, so the sizing reports a design error and the item stands on the pending list. That design error does not stop the build, because the block's mismatch rows are the judge, and they hold 3.7 sigma in run A6.
+With the default specification (CL = 5 pF) the forward path's targets are out of reach within 4 tail units, so the block is sized for its own rows as in run A6: 4 tail units, 8 output units, RZ of 2 x 30 um and a Miller capacitor of 40 um x 40 um, the netlist and layout of run A6. The forward path is predicted at 1.73 MHz at least as simulated (G = 32, ss_cold_low, wired), short of the 2.625 MHz that 2.5 MHz and the model's 5 % ask for, and at 1.53 MHz with the drift (G = 8, ss_cold_low), short of 2.2 MHz. The held margin is 63.7 degrees at G = 1 (ff_hot_high) against the target of 69 degrees. Both are design errors that the build reports and that stand on the pending list; neither stops the build, because the block's rows and the forward path's benches are the judge (sections Results and Forward path).
 
 The model's figures are held against the loop bench on the schematic at tt in tests/test_design.py, within 15 % for the crossovers and 6 degrees for the phase margins, and a case with two poles against its hand calculation in tests/test_loop_model.py. The same tests re-size the block for 3 pF and 8 pF and hold the loop bench on each schematic to the crossover and phase-margin rows at tt and ss_cold_low, and a 20 pF load is refused.
 
 The headroom study covers every pair whose gates sit near the upper rail, each with its own load: the op-amp pair under the output PMOS's VSG, the LCCU amplifier under the larger of its diode's and MPB's VSG, and the CMFB pair at its sense level. It also covers the sources at a VSD of Vx, the feed of the sink master, the VCP reference and every stack from a summing node at GND to VSS (the battery sink and its cascode) and the first-stage loads, each with 50 mV beyond saturation, where saturation is taken as 2 ID/gm. It runs at 1.08 V over the five processes, 0 and 85 C and the three resistor corners. The window is 300 to 314 mV, 14 mV wide, set below by the op-amp pair at sf and 0 C and above by the op-amp pair at fs and 85 C, so the tool reports a design error and the item stands on the pending list. The long bias core narrowed it from 18 mV, because the first-stage tail now follows the core's own spread over the corners. The CMFB pair holds 52 mV beyond saturation at sf and 0 C. A wider CMFB pair (12 fingers at L = 1 um) left it 36 mV, because its source rises with its lower VGS, and the pair at L = 2 um restored it.
 
 The report also gives the current that each battery leaves in its summing node, source less sink. The tool predicts -3.3 nA at tt against -3.0 nA from the op bench in run A6 (tests/test_design.py holds the schematic to it within a factor of 2 and in sign), and -13.9 nA at ff_hot_high against -12.3 nA. With mismatch the residual spreads much wider (43 nA sigma at tt in run S3), which the amplifier's summing-node common-mode loop will have to absorb.
+
+Forward path
+------------
+
+The amplifier's bandwidth row asks for 2 MHz at every code and corner, and the forward path (the LOTA's output current into the TRA, closed through RF and CF) is where that bandwidth is set. The tool predicts it from the op-amp block's half circuit closed through each code's RF and CF, with the C_X of the LOTA's sizing (298.5 fF on each summing node, Gm2, switches, CF bottom plates and wiring included) and the wiring budget on every node of the loop, times the LOTA's own response from its LCCU model: ZF T / (1 + T) times the LOTA's current over N Vs / R, with T the return ratio. Each prediction is made twice at each corner of the specification: as the benches simulate it, with CF ideal and the resistors without their temperature drift, and with the drift that ngspice drops (every resistor of the block and of RF scaled by the model card's tc1 and tc2, 1.063 at 0 C and 0.862 at 85 C) and each CF drawn as a MIM at the corner's capacitor setting. At ss_cold_low the second has RF CF 1.19 times the first at G = 1 and 1.21 times at G = 32, where the MIM's edge counts more.
+
+The targets are OpampSpec's: 2.5 MHz or more as simulated, which the prediction must reach with 5 % to spare for the model (2.625 MHz), 2.2 MHz or more with the drift, peaking of at most 1 dB, and 60 degrees of TRA loop margin, the tra benches' row. The model read the peaking 0.1 to 0.14 dB above the tra benches, so no allowance is added to it. The wired prediction is what the search holds: on the schematic the model read the -3 dB within 5 % of the tra benches (section Attempts), and the wiring budget took 8 to 15 degrees off the TRA loop's margin against the schematic, which the model read 2.8 degrees low at G = 1 and 7.2 degrees high at G = 32 at tt, so no allowance is added to the margin.
+
+Each code's RF CF product is chosen on a 1 ns grid from 10 to 100 ns. G = 32 is the slowest code, because its feedback factor above about 1 MHz is CF / (CF + C_X), near 0.3. Its response is a second-order one whose damping grows with RF CF, so it takes the least product whose peaking and TRA margin hold at every corner, with and without drift. Every other code takes the largest product that keeps its least -3 dB over the corners at or above that of G = 32, so the codes meet calibration close together; a smaller product would leave G = 1 faster, and the CT bank, which only adds capacitance, cannot slow G = 1. On the block of attempt 3 (8 tail units) the plan's single product of 40 ns would leave G = 32 peaking by 1.32 dB with 54.5 degrees of TRA margin (the tool's prediction).
+
+The CT bank is three binary bits of 2 um x 2 um MIM, 9.25 fF a step and 0 to 64.7 fF. Each code's fixed CF is its nominal CF less the mid-scale CT (code 4, 37.0 fF), so the calibration can move G = 32 both ways by 26 % of its CF (design review, DR18). The LOTA's sizing report gives, for each code, RF, the product, the nominal CF and the fixed CF (43.1 fF at G = 32, 3165.9 fF at G = 1, for products of 32 and 40 ns), and build/reports/lota.json holds them for benches/gen/tra.py, which writes the tra and xcmfb benches with the fixed CF and the mid-scale CT across RF and which the views target runs after each sizing.
+
+The sizing report of the default specification predicts at least 1.73 MHz as simulated (G = 32, ss_cold_low, wired), 1.53 MHz with the drift (G = 8, ss_cold_low), 0.99 dB of peaking at most (G = 32, ff_hot_high with drift) and 65.4 degrees of TRA margin at least (G = 32, ff_hot_low with drift). On the schematic, as the tra benches simulate it, it predicts 1.74 to 3.06 MHz over the nine corners, with G = 1 and G = 32 within 7.3 % of each other at every corner. The forward path's results are in the LOTA and XCMFB notes (section Forward path).
+
+The gain-bandwidth below the nulling zero is gm1 / (2 pi Cc) = 5.03 MHz at tt from the tables, but the battery's bypass capacitor and the pair's gate divide the signal on its way to the pair (to 0.87 at 1 MHz on the block of 16 tail units of attempt 1), so the open-loop gain from the summing nodes falls as 4.59 MHz / f in the half circuit. benches/gbw.sp measures |A| f at 500 kHz with the loop held open at AC by 1 F from each input to its source and closed at DC by 1 MOhm from each output to the opposite input; tests/test_design.py holds the half circuit to it within 10 % at tt, and prints both figures and gm1 / (2 pi Cc).
 
 LCCU loop
 ---------
@@ -339,6 +356,16 @@ Phase margin. Run E1 (Miller capacitor of 18.9 um) missed at sf_cold_low with 56
 Output stage and compensation. Run S2's block had a fixed output stage of 20 units and a fixed RZ of 2 x 18.2 um, with a Miller capacitor of 25.6 um sized for the crossover alone, and drew 214.4 uA at ff_hot_high. Its G = 1 margin held 1.9 sigma over the samples and its G = 32 margin 2.4 sigma. Sizing the output stage and the compensation from the loop model gave 8 units, 40 um and 2 x 30 um (run S3): the G = 32 margin now holds 10 sigma, the current fell to 123.7 uA, the output common mode met its row in every sample, and the G = 1 margin holds 1.25 sigma. Run E4, with 10 units and RZ of 2 x 26 um from an earlier state of the loop model, gave 63.5 degrees at least over the samples at 138.8 uA. A bias core of four times the gate area, simulated on the schematic in an exploration run, left the tail current's spread at 11.7 %, so that spread does not come from the core's own devices, and its source is not found yet.
 
 Output common mode. The landed block gave 9.9 mV sigma at tt and 27.95 mV in one sample. The spread is the CMFB's input-referred offset times 1.5, and that offset is 2 delta/(gm/ID) of the CMFB pair for a relative error delta of the current balance of the first stage. Exploration Monte Carlo runs on the schematic at tt, with the kit's mismatch switched on one group of devices at a time, gave the shares: CMFB diodes 6.6 mV, CMFB tail 4.2 mV, first-stage loads 4.0 mV, CMFB resistors 2.4 mV and CMFB pair 2.0 mV of sigma. Attempt 1 made the tails long (L = 4 um), the CMFB pair 64 um x 2 um and the divider units 0.69 um wide, and ran the CMFB diode at a quarter of the loads' current: 3.1 mV sigma, but the quarter current put the VCMFB pole below the CMFB loop's crossover. Attempt 2 ran the diode at the loads' full current (3.1 mV sigma with loads of 40 um x 1.5 um) and had 44 to 55 degrees of CMFB margin. Attempt 3, with loads of 32 um x 1.25 um and a CMFB pair of 64 um x 1 um, had 3.8 mV sigma at tt and fs_hot_low in run S2, 76 degrees of CMFB margin, and 10.13 mV in one sample. The CMFB diode alone gives 2.8 mV of that sigma. Meeting three sigma would take a diode and loads of about 250 um2 each, whose gate capacitance on VCMFB lowers the CMFB loop's second pole below its crossover, as attempt 1 showed. With the output stage of run S3 the row is met in every sample (9.59 mV at most), at 2.5 sigma.
+
+Compensation for the forward path. The block of run A6 (4 tail units, RZ of 2 x 30 um, Cc of 3.22 pF) gave the forward path 1.62 MHz at G = 1 (ss_cold_low) and 1.50 MHz at G = 32 (fs_hot_low) in run X9, and its model predicted 1.74 and 1.67 MHz there with the plan's 40 ns, 7 to 11 % high. The attempts below were sized by the tool and simulated on the schematic with the tra benches (exploration runs on work trees that are not kept, except where a run is named).
+
+- Attempt 1: a grid of the model over 4 to 14 tail units, RZ of 6 to 26 um, Cc of 16 to 40 um and 8 or 12 output units, with each code's RF CF chosen for peaking, showed that the plan's single product cannot hold G = 32 flat, and that the forward path needs gm1 / Cc near three times the old one. The tool's search then chose 16 tail units, 10 output units, RZ of 2 x 10 um and Cc of 35.21 um, with loads of 64 fingers on the CMFB diode of 15: on the schematic the forward path reached 3.47 and 3.29 MHz at tt and 2.92 and 2.71 MHz at ss_cold_low (G = 1 and G = 32), within 5 % of the model. But its whole sign-off, run on a copy of the work tree, gave the CMFB loop 20 degrees of margin on the extracted block, and the output common mode latched at VSS after the supply ramp at ff_hot_low, fs_cold_low and in most samples at fs_hot_low, with the outputs at -0.54 V, the pair's gates 0.26 V above VSS and VCMFB left 0.17 V below VDD; the schematic did the same at fs_cold_low, sf_cold_low and ss_cold_low. The loads of four times the CMFB diode's fingers both speed the CMFB loop and slow VCMFB with their gates, and their leakage with VCMFB near VDD outweighs the pull-downs. Four times the pull-downs alone moved the latch to other corners or threw the solver off its path.
+- Attempt 2: 8 tail units with the CMFB as drawn (loads of twice the diode's fingers) started at every cold corner of low supply on the schematic, but the CMFB loop held 30.7 degrees at ff_cold_high on the schematic.
+- Attempt 3: the CMFB tail and pair and the pull-downs grow with the tail, so every density of the first stage and its CMFB stays as in run A6. The CMFB tail then costs current with each tail unit, 16 tail units exceed the budget, and the 10 % model allowance and 5 degrees of TRA margin of attempt 1 left no count within it; with 5 % and none (section Forward path) the search chose 8 tail units and 12 output units. On the schematic the block started at sf_cold_low, ss_cold_low, fs_cold_low and ss_hot_low, and the forward path gave 3.30 and 3.17 MHz at tt, 2.74 and 2.57 MHz at ss_cold_low and ss_hot_low and 2.73 and 2.55 MHz at fs_hot_low, against 3.16, 3.24, 2.64, 2.66 and 2.63, 2.68 MHz predicted on the schematic: within 5 % at every one of these points, the model low at G = 1 and high at G = 32. At fs_hot_low the G = 32 bench found no working point by source stepping, and gmin stepping, now its fourth try, found it. The extracted block's op bench jumped off its path at sf_cold_low at the default tolerance, and now runs at 1e-4. Its whole sign-off then met every row but the project's 10 ms ramp: the output common mode oscillated near 200 kHz with 0.2 to 0.3 V of swing once the supply passed about 0.5 to 0.72 V, and the block then left its path, with the supply current at -42 mA or 6.5 mA at 8 of the nine corners (iq_error_pct up to 28420 %). A step of at most 0.5 us did the same, and a tolerance of 1e-4 ran past 900 s. On the schematic at ff_cold_high, the Miller capacitor and RZ of the old block did not cure it, while the old first stage with the new compensation and 6 or 7 tail units with a Miller capacitor of 40 um started without leaving the path (exploration runs).
+- Attempt 4: the tail count bounded at 7, with the forward path's targets a listed miss. On the schematic the forward path gave 3.12 and 2.96 MHz at tt, 2.59 and 2.39 MHz at ss_cold_low and ss_hot_low and 2.57 and 2.37 MHz at fs_hot_low (G = 1 and G = 32), against 2.95, 3.03, 2.46, 2.48 (2.46, 2.49 at ss_hot_low) and 2.46, 2.50 MHz predicted on the schematic: within 6 % at every point, the model low at G = 1 and high at G = 32. At ss_hot_low the G = 32 bench settled with 101 uA from VDD against 151 uA at G = 1, on its first operating-point search, with X at -1.5 mV and the gain 1.1 % low: the bench's check (current into the block and X within 50 mV of GND) does not tell a partly started cell from the working point, which is not resolved. Its whole sign-off (on a copy of the work tree) met every row but two: the 10 ms ramp left its path at 7 of the nine corners (iq_error_pct up to 36800 % at ss_cold_low), and the G = 1 phase margin over 40 samples read 58.94 degrees at ff_hot_low (sample 17), with 5 of 160 values below 60.
+- The present design: the tail count is bounded at 4, and the block is that of run A6. Each code's RF CF product is still chosen by the tool: 40 ns at G = 1 and 32 ns at G = 32, where the plan's 40 ns left G = 32 at 1.50 MHz at fs_hot_low in run X9.
+
+Analysis. The forward path at G = 32 is a second-order response whose natural frequency grows as the square root of gm1 / Cc over RF (CF + C_X), and its damping needs RF CF to grow with it, which slows G = 1. gm1 costs the first stage's and, since the CMFB must grow with the loads, the CMFB's current; Cc below about 1.8 pF leaves the block's own G = 1 margin short of 69 degrees. With 7 tail units the fastest forward path that the block's margins allowed was 2.47 MHz in the model and 2.37 MHz on the schematic, against 2.5 MHz, and that block did not start from the slow ramp; with 8 it reached 2.55 MHz on the schematic and did not start either. The start-up from the slow ramp, not the current budget, bounds the first stage, and where the oscillation comes from is not found yet: the next attempt is to find it on the schematic of 8 tail units at ff_cold_high, where it shows within 76 s a run.
 
 Bias cell and LCCU3. Run A1 (commit 6cbdd24, VCP fed from MCQ, CC of 70 um on VSS and CX of 40 um) started the block at every corner within 5.2 us and gave 56.0 to 64.3 degrees of LCCU margin, but its new layout redrew the mismatch samples, and the G = 1 phase margin over mismatch read 57.67 degrees at fs_hot_low, with 6 of 160 values below 60 degrees. Run A3 (commit e6cc54d) had the long bias core and exact PB copies: the phase margin over mismatch rose to 68.64 degrees at least, but the output common mode read 10.50 mV in sample 4 at tt. Run A4 (commit 95ad676) had the longer loads and CMFB pair and met every row, with the LCCU row at 49.0 degrees, and the fault no_kick errored at ff_hot_high instead of failing its row. Run A5 (commit dcad2ff) had LCCU3 sized with the larger model error and caught both faults, but the swing bench's DC search landed on an unphysical point at ff_cold_high. Run A6 is the block as it stands.
 

@@ -43,11 +43,16 @@ def _build(args) -> int:
     tables = Tables(build / "gmid", kit)
     resistors = passives.characterise(kit, build / "gmid")
 
-    # size the op-amp block; a design that misses its targets stops here
+    # size the op-amp block for its own rows and the forward path, whose budget
+    # the LOTA's sizing gives on the block's bias; a design that misses its
+    # targets stops here
+    from .blocks.lota import lota_library, tra_library
+    from .design import lota
+    lota_spec = lota.LotaSpec()
     print("build: sizing the op-amp block", flush=True)
     try:
-        design = size(tables, spec, resistors, specified)
-    except (SizingError, LoopError) as error:
+        design = size(tables, spec, resistors, specified, lota.budget_for(tables, lota_spec, resistors, specified))
+    except (SizingError, LoopError, lota.LotaSizingError) as error:
         print(f"shivga: design error: {error}", file=sys.stderr)
         return 2
     for note in design.notes:
@@ -92,11 +97,9 @@ def _build(args) -> int:
     print(f"build: netlist {netlist}", flush=True)
 
     # LOTA and XCMFB on the sized op-amp block, with the forward path for the benches
-    from .blocks.lota import lota_library, tra_library
-    from .design import lota
     print("build: sizing the LOTA and the XCMFB", flush=True)
     try:
-        forward = lota.size(tables, design, spec, lota.LotaSpec(), resistors, specified)
+        forward = lota.size(tables, design, spec, lota_spec, resistors, specified)
     except (lota.LotaSizingError, LoopError) as error:
         print(f"shivga: design error: {error}", file=sys.stderr)
         return 2

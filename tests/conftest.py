@@ -41,6 +41,7 @@ def corners():
 @pytest.fixture(scope="session")
 def design(tables, resistors, corners):
     """The op-amp block sized for the default specification."""
+    from shivga.design import lota
     from shivga.design.opamp import OpampSpec, size
     print("sizing the op-amp block for the default specification")
-    return size(tables, OpampSpec(), resistors, corners)
+    return size(tables, OpampSpec(), resistors, corners, lota.budget_for(tables, lota.LotaSpec(), resistors, corners))

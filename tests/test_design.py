@@ -60,26 +60,58 @@ def test_prediction_against_benches(design, benches, tables, resistors):
     assert all(c.ok for c in checks)
 
 
-def _resized(load: float):
-    """Size the block for another load in a process of its own, with the tables of the build."""
-    from shivga.design import passives
+@pytest.mark.slow
+def test_gain_bandwidth_against_prediction(kit, design, tmp_path):
+    """|A| f at 500 kHz of the half circuit against the open-loop bench, at tt.
+
+    gm1 / (2 pi Cc) alone reads 26 % high: the battery's bypass capacitor and
+    the pair's gate divide the signal to 0.87 at 1 MHz, which the half circuit
+    holds and the ratio does not.
+    """
+    import math
+    netlist = write(library(design.size), tmp_path / "opamp.spice", "test netlist")
+    bench = _bench(kit, ROOT / "benches" / "gbw.sp", netlist, tmp_path / "gbw")
+    predicted = design.tt.gbw
+    check = compare.relative("gain-bandwidth below the zero (MHz)", predicted / 1e6, bench.values["gbw_hz"] / 1e6, 0.10)
+    print(f"gm1 / (2 pi Cc) = {design.tt.gm1 * 1e6:.1f} uS / (2 pi {design.tt.cc * 1e12:.3f} pF) = "
+          f"{design.tt.gm1 / (2 * math.pi * design.tt.cc) / 1e6:.2f} MHz; open-loop gain at 5 kHz "
+          f"{bench.values['dc_gain_db']:.1f} dB, outputs at {bench.values['out_cm_mv']:.2f} mV")
+    print(check.line())
+    assert check.ok
+    # the open loop must not be held by its own feedback: the gain at 5 kHz is far above that at 500 kHz
+    assert bench.values["dc_gain_db"] > 20 * math.log10(bench.values["gbw_hz"] / 5e5) + 20
+
+
+def _resized(load: float, **keys):
+    """Size the block for another load or specification in a process of its own, with the tables of the build."""
+    from shivga.design import lota, passives
     from shivga.gmid import Tables
     kit = get_kit()
     tables = Tables(ROOT / "build" / "gmid", kit)
     resistors = passives.characterise(kit, ROOT / "build" / "gmid")
-    return size(tables, OpampSpec(load_cap=load), resistors, load_corners(ROOT / "signoff" / "opamp.limits.toml"))
+    corners = load_corners(ROOT / "signoff" / "opamp.limits.toml")
+    return size(tables, OpampSpec(load_cap=load, **keys), resistors, corners,
+                lota.budget_for(tables, lota.LotaSpec(), resistors, corners))
 
 
 # Two loads that the block can drive, and one that it cannot within its current budget
 LOADS = (3e-12, 8e-12)
 HEAVY_LOAD = 20e-12
+# a forward-path target beyond what the current budget can reach with the tail
+# count unbounded, and one just inside what the default design reaches
+FAST = "forward path of 4 MHz"
+INSIDE = "forward path just inside the default design's"
 
 
 @pytest.fixture(scope="module")
-def resized(tables):
-    print(f"sizing the block for {', '.join(f'{load * 1e12:g} pF' for load in LOADS + (HEAVY_LOAD,))}")
+def resized(tables, design):
+    reached = design.forward.least_bw(False).bw / (1 + OpampSpec().forward_bw_error)
+    print(f"sizing the block for {', '.join(f'{load * 1e12:g} pF' for load in LOADS + (HEAVY_LOAD,))}, for a "
+          f"{FAST} with up to 20 tail units, and for a {INSIDE} ({0.99 * reached / 1e6:.3f} MHz as simulated)")
     with ProcessPoolExecutor(max_workers=min(3, os.cpu_count() or 1)) as pool:
         jobs = {load: pool.submit(_resized, load) for load in LOADS + (HEAVY_LOAD,)}
+        jobs[FAST] = pool.submit(_resized, 5e-12, forward_bw_min=4e6, max_tail_units=20)
+        jobs[INSIDE] = pool.submit(_resized, 5e-12, forward_bw_min=0.99 * reached)
         found = {}
         for load, job in jobs.items():
             try:
@@ -119,6 +151,36 @@ def test_heavy_load_refused(resized):
     print(f"{HEAVY_LOAD * 1e12:g} pF: {error}")
     assert isinstance(error, SizingError)
     assert "current budget" in str(error)
+
+
+@pytest.mark.slow
+def test_forward_target_out_of_reach_refused(resized):
+    error = resized[FAST]
+    print(f"{FAST}: {error}")
+    assert isinstance(error, SizingError)
+    assert "forward path" in str(error) and "current budget" in str(error)
+
+
+def test_default_design_lists_its_forward_miss(design):
+    """The default specification's forward path is out of reach within the tail count that starts: a listed miss."""
+    targets = OpampSpec().forward_targets
+    least = design.forward.least_bw(False)
+    print(f"least -3 dB {least.bw / 1e6:.3f} MHz at G = {least.code} ({least.corner}) against "
+          f"{targets.bw_target / 1e6:.3f} MHz, {design.forward.least_bw(True).bw / 1e6:.3f} MHz with drift")
+    assert design.forward.misses(targets)
+    assert any(note.startswith("design error: the op-amp cannot hold") and "forward path" in note
+               for note in design.notes)
+
+
+@pytest.mark.slow
+def test_forward_target_just_inside_passes(resized, design):
+    target = 0.99 * design.forward.least_bw(False).bw / (1 + OpampSpec().forward_bw_error)
+    sized = resized[INSIDE]
+    assert not isinstance(sized, Exception), sized
+    print(f"{INSIDE}: {sized.size.core.tail_units} tail units, least -3 dB "
+          f"{sized.forward.least_bw(False).bw / 1e6:.3f} MHz; notes: {sized.notes}")
+    assert sized.forward.misses(OpampSpec(forward_bw_min=target).forward_targets) == []
+    assert not any("forward path" in note for note in sized.notes)
 
 
 @pytest.mark.slow

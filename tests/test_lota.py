@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from shivga.design import compare, equations, headroom
+from shivga.design.opamp import OpampSpec
 from shivga.kit import load_corners
 from shivga.spice import SimulationError, header_for, run
 
@@ -116,18 +117,44 @@ def test_lota_output_current_distortion(benches):
     assert 0 <= figures["thd_pct"] < 0.5
 
 
+def _forward_checks(bench: dict, predicted: dict, code: int) -> list:
+    """The forward path's -3 dB and its gain at 10 kHz at tt against the tool's prediction."""
+    return [compare.relative(f"-3 dB at G = {code} (MHz)", predicted["schematic"][str(code)] / 1e6,
+                             bench["bw_hz"] / 1e6, 0.10),
+            compare.relative(f"gain at 10 kHz at G = {code}", predicted["gain"][str(code)], bench["gain"], 0.02)]
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("code", (1, 32))
-def test_forward_path_against_prediction(benches, predicted, code):
+def test_forward_path_against_prediction(benches, predicted, design, tables, resistors, corners, code):
+    from dataclasses import replace
+
+    from shivga.design import lota
     tra = benches[f"tra_g{code}"].values
-    expected = predicted["gains"][str(code)]
-    print(f"G = {code}: gain error {tra['gain_error_pct']:+.2f} %, -3 dB {tra['bw_hz'] / 1e6:.2f} MHz, X common mode "
-          f"{tra['x_cm_mv']:+.2f} mV, phase margin {tra['pm_deg']:.1f} deg")
-    check = compare.relative("-3 dB frequency (MHz)", expected["bw"] / 1e6, tra["bw_hz"] / 1e6, 0.15)
-    print(check.line())
-    assert check.ok
+    tt = dict(predicted["feedback"]["corners"]["tt"])
+    tt["gain"] = {key: value["gain"] for key, value in predicted["gains"].items()}
+    print(f"G = {code}: gain error {tra['gain_error_pct']:+.2f} %, -3 dB {tra['bw_hz'] / 1e6:.2f} MHz, peaking "
+          f"{tra['peaking_db']:.2f} dB, X common mode {tra['x_cm_mv']:+.2f} mV, TRA loop crossover "
+          f"{tra['ugf_hz'] / 1e6:.2f} MHz, phase margin {tra['pm_deg']:.1f} deg")
+    checks = _forward_checks(tra, tt, code)
+    for check in checks:
+        print(check.line())
+    assert all(check.ok for check in checks)
+    assert 0 <= tra["peaking_db"] < 1
     assert abs(tra["x_cm_mv"]) < 10
     assert abs(tra["gain_error_pct"]) < 2
+
+    # the same comparison refuses the other code's prediction and a Miller capacitor of twice the area
+    other = 32 if code == 1 else 1
+    swapped = {"schematic": {str(code): tt["schematic"][str(other)]}, "gain": {str(code): tt["gain"][str(other)]}}
+    assert not all(check.ok for check in _forward_checks(tra, swapped, code))
+    core = design.size.core
+    doubled = replace(design, size=replace(design.size, core=replace(core, c_miller=round(core.c_miller * 2 ** 0.5, 2))))
+    found = {f.code: f for f in lota.schematic_paths(tables, doubled, OpampSpec(), resistors, corners)
+             if f.corner == "tt"}
+    wrong = {"schematic": {str(code): found[code].bw}, "gain": tt["gain"]}
+    print(f"with Cc doubled the tool would predict {found[code].bw / 1e6:.2f} MHz")
+    assert not all(check.ok for check in _forward_checks(tra, wrong, code))
 
 
 # At G = 1 the simulated gain is about 1 % below the prediction. The summing
@@ -215,7 +242,7 @@ def test_bench_off_the_working_point_gives_no_figure(kit, tmp_path):
     assert proc.returncode == 0, proc.stdout + proc.stderr
     with pytest.raises(SimulationError) as refused:
         _bench(kit, copy / "benches" / "tra_g1.sp", _netlist("tra"), tmp_path / "tra")
-    assert "off the working point after three tries" in str(refused.value)
+    assert "off the working point after four tries" in str(refused.value)
 
 
 # With cascoded copies at the VSD of their masters, the nominal design leaves
@@ -244,3 +271,38 @@ def test_stack_from_x_to_a_rail(margin, refused):
     found = headroom.problem(headroom.window(bounds, stacks))
     print(f"  {found}")
     assert (found is not None and "LOTA sink copy cascode" in found) == refused
+
+
+def _generator():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("tra_generator", ROOT / "benches" / "gen" / "tra.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_benches_take_each_code_cf_from_the_report(predicted, tmp_path):
+    generator = _generator()
+    values = generator.read_feedback(BUILD / "reports" / "lota.json")
+    report = predicted["feedback"]
+    for code in (1, 32):
+        fixed = report["codes"][str(code)]["cf_fixed"]
+        print(f"G = {code}: fixed CF {fixed * 1e15:.1f} fF and mid-scale CT {report['ct']['mid'] * 1e15:.2f} fF")
+        assert values["cf_fixed"][code] == pytest.approx(fixed)
+        assert fixed + report["ct"]["mid"] == pytest.approx(report["codes"][str(code)]["cf"])
+        text = generator.deck(code, values)
+        assert f"CFP FBN XP {fixed:.5g}" in text and f"CTP FBN XP {report['ct']['mid']:.5g}" in text
+        # the views target writes the benches from the report, so the ones in use are the generator's
+        assert (ROOT / "benches" / f"tra_g{code}.sp").read_text() == text
+        assert (ROOT / "benches" / f"xcmfb_g{code}.sp").read_text() == generator.xcmfb_deck(code, values)
+
+
+@pytest.mark.parametrize("text", [None, "{}", '{"feedback": {"codes": {"1": {"cf_fixed": 1e-12}}, "ct": {"mid": 3e-14}}}',
+                                  '{"feedback": {"codes": {"1": {"cf_fixed": 1e-12}, "32": {"cf_fixed": -1e-13}}, '
+                                  '"ct": {"mid": 3e-14}}}', "not json"])
+def test_bench_generator_refuses_a_missing_or_garbled_report(tmp_path, text):
+    path = tmp_path / "lota.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SystemExit):
+        _generator().read_feedback(path)

@@ -10,7 +10,7 @@ import numpy as np
 from ..blocks.lota import ForwardSize, LotaSize, XcmfbSize
 from ..blocks.parts import Mos
 from ..gmid import Tables
-from . import equations, headroom, lccu, opamp, opamp_loop, passives
+from . import equations, forward, headroom, lccu, opamp, opamp_loop, passives
 
 
 class LotaSizingError(ValueError):
@@ -50,6 +50,9 @@ class LotaSpec:
 
     # fingers a copy may add to the master's N-fold count to make up the cascode's loss
     copy_extra_max: int = 4
+
+    # the amplifier's gain codes, each with RF = G R / 2N
+    codes: tuple[int, ...] = (1, 2, 4, 8, 16, 32)
 
     # Phase margin of LCCU1 and LCCU2, with the LCCU model's error: it reads the
     # schematic between 2.1 degrees low and 0.3 degrees high (run K7). The LOTA has
@@ -97,6 +100,8 @@ class LotaDesign:
     forecast: tuple[tuple[str, float, float], ...]
     notes: list[str] = field(default_factory=list)
     lccu_loop: lccu.Compensation | None = None
+    feedback: forward.Choice | None = None
+    schematic: tuple[forward.PathFigures, ...] = ()
 
     @property
     def cx_total(self) -> float:
@@ -340,19 +345,19 @@ def _corner_figures(tables: Tables, opamp_size, size: ForwardSize, rmodels, corn
 
 
 def tra_response(tables: Tables, opamp_size, opamp_spec, size: ForwardSize, rmodels, gain_code: int, cx: float,
-                 process: str = "tt", temp: float = 27.0, passive: str = "typical", vdd: float = 1.2,
+                 cf: float, process: str = "tt", temp: float = 27.0, passive: str = "typical", vdd: float = 1.2,
                  cap: str = "typical") -> tuple[np.ndarray, np.ndarray]:
     """Transresistance of the TRA over RF, and the LOTA-TRA gain over 2 N RF / R, against FREQS.
 
-    The TRA is the op-amp block's half circuit closed through RF and CF of the
-    code, with C_X on the summing node, so its response is ZF T / (1 + T).
+    The TRA is the op-amp block's half circuit closed through RF and the
+    code's CF, with C_X on the summing node, so its response is ZF T / (1 + T).
     """
     lota = size.lota
     rmodel = rmodels[passive]
     unit = rmodel.value(lota.lccu.r_unit.width, lota.lccu.r_unit.length)
     r = unit * lota.lccu.r_count
     rf = gain_code * r / (2 * lota.n)
-    feedback = opamp_loop.Feedback(f"G = {gain_code}", rf, 40e-9 / (12.5e3 * gain_code))
+    feedback = opamp_loop.Feedback(f"G = {gain_code}", rf, cf)
     circuit = opamp.loop_circuit(tables, opamp_size, rmodels, process, temp, passive, vdd, cap,
                                  opamp_spec.wire_cap)
     loop = opamp_loop.return_ratio(circuit, feedback, opamp_spec.load_cap, cx, FREQS)
@@ -378,12 +383,8 @@ def _choose_copies(tables: Tables, opamp_size, size: LotaSize, spec: LotaSpec, r
     return best[1]
 
 
-def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corners,
-         start: ForwardSize | None = None, battery_residuals: dict | None = None) -> LotaDesign:
-    """Size the LOTA and the XCMFB on the sized op-amp block; a predicted miss raises LotaSizingError."""
-    start = start or ForwardSize()
-    opamp_size = opamp_design.size
-    notes: list[str] = []
+def _cell(tables: Tables, opamp_size, spec: LotaSpec, rmodels, corners, start: ForwardSize):
+    """The LOTA cell on the op-amp block's bias: its replica feed, R, copies and LCCU compensation."""
     typical = rmodels["typical"]
     lota = replace(start.lota, n=spec.n)
 
@@ -400,7 +401,6 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
     unit = typical.value(lota.lccu.r_unit.width, lota.lccu.r_unit.length)
     count = max(1, round(spec.n / spec.gm1 / unit))
     lota = replace(lota, lccu=replace(lota.lccu, r_count=count))
-    r = unit * count
     lota = _choose_copies(tables, opamp_size, lota, spec, rmodels)
 
     # LCCU1 and LCCU2's compensation, the least that holds their margin
@@ -408,6 +408,53 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
         lota, lccu_loop = lccu.size_lota_lccu(tables, opamp_size, lota, spec, rmodels, corners)
     except lccu.LccuLoopError as error:
         raise LotaSizingError(str(error)) from error
+    return lota, lccu_loop
+
+
+def rf_units(spec: LotaSpec, lota: LotaSize) -> dict[int, int]:
+    """RF of each code in LOTA resistor units, G R / 2N, which must be whole."""
+    found = {}
+    for code in spec.codes:
+        units = code * lota.lccu.r_count / (2 * lota.n)
+        if units < 1 or units != int(units):
+            raise LotaSizingError(f"RF of G = {code} is {units:g} resistor units, not a whole number of 1 or more")
+        found[code] = int(units)
+    return found
+
+
+def forward_budget(tables: Tables, opamp_size, spec: LotaSpec, rmodels, corners,
+                   start: ForwardSize | None = None) -> forward.Budget:
+    """What the op-amp block's sizing needs of the forward path: C_X, RF of each code and the LOTA's response.
+
+    The LOTA's response is taken at every corner as simulated and with the
+    resistors' drift, which moves its bias and R.
+    """
+    start = start or ForwardSize()
+    lota, _ = _cell(tables, opamp_size, spec, rmodels, corners, start)
+    size_now = replace(start, opamp=opamp_size, lota=lota)
+    cx = sum(value for _, value in summing_node_cap(tables, opamp_size, size_now, spec, rmodels["typical"]))
+    plain, drift = {}, {}
+    for c in corners:
+        for found, rmodel in ((plain, rmodels[c.res]), (drift, passives.drifted(rmodels[c.res], c.temp))):
+            found[c.name] = _lccu_response(tables, opamp_size, lota, rmodel, c.process, c.temp, c.vdd, c.cap,
+                                           forward.SEARCH_FREQS)
+    return forward.Budget(cx, lota.lccu.r_unit, rf_units(spec, lota), plain, drift)
+
+
+def budget_for(tables: Tables, spec: LotaSpec, rmodels, corners):
+    """The forward-path budget as the op-amp block's sizing asks for it, once its bias is sized."""
+    return lambda opamp_size: forward_budget(tables, opamp_size, spec, rmodels, corners)
+
+
+def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corners,
+         start: ForwardSize | None = None, battery_residuals: dict | None = None) -> LotaDesign:
+    """Size the LOTA and the XCMFB on the sized op-amp block; a predicted miss raises LotaSizingError."""
+    start = start or ForwardSize()
+    opamp_size = opamp_design.size
+    notes: list[str] = []
+    typical = rmodels["typical"]
+    lota, lccu_loop = _cell(tables, opamp_size, spec, rmodels, corners, start)
+    r = typical.value(lota.lccu.r_unit.width, lota.lccu.r_unit.length) * lota.lccu.r_count
     size_now = replace(start, opamp=opamp_size, lota=lota)
 
     # XCMFB from the error current budget at every corner
@@ -452,8 +499,9 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
     cx = summing_node_cap(tables, opamp_size, size_now, spec, typical)
     total = sum(value for _, value in cx)
     gains = []
+    feedback = {code.code: code for code in opamp_design.forward.codes}
     for code in CODES:
-        tra, whole = tra_response(tables, opamp_size, opamp_spec, size_now, rmodels, code, total)
+        tra, whole = tra_response(tables, opamp_size, opamp_spec, size_now, rmodels, code, total, feedback[code].cf)
         ideal = equations.gain(spec.n, code * r / (2 * spec.n), r)
         gain_10k = float(np.interp(4.0, np.log10(FREQS), np.abs(whole))) * ideal
         bw = _minus_3db(FREQS, np.abs(whole))
@@ -488,7 +536,26 @@ def size(tables: Tables, opamp_design, opamp_spec, spec: LotaSpec, rmodels, corn
             raise LotaSizingError(f"the amplifier's current is forecast at {total_current * drift * 1e6:.0f} uA "
                                   f"at {name} with the resistor drift, above {spec.current_max * 1e6:.0f} uA")
     return LotaDesign(size_now, r, tt, figures, tuple(cx), tuple(gains), tuple(budget), tuple(found),
-                      tuple(forecast), notes, lccu_loop)
+                      tuple(forecast), notes, lccu_loop, opamp_design.forward,
+                      schematic_paths(tables, opamp_design, opamp_spec, rmodels, corners))
+
+
+def schematic_paths(tables: Tables, opamp_design, opamp_spec, rmodels, corners) -> tuple[forward.PathFigures, ...]:
+    """The forward path of each bench code at every corner as the tra benches simulate it: no wiring, no drift."""
+    budget, choice = opamp_design.budget, opamp_design.forward
+    unit = budget.r_unit
+    entries = [forward.Entry(c.name, False,
+                             opamp.loop_circuit(tables, opamp_design.size, rmodels, c.process, c.temp, c.res, c.vdd,
+                                                c.cap, 0.0),
+                             rmodels[c.res].value(unit.width, unit.length), c.cap, budget.lota[c.name])
+               for c in corners]
+    nominal_unit = rmodels["typical"].value(unit.width, unit.length)
+    found = []
+    for code in choice.codes:
+        if code.code in CODES:
+            found += forward.code_figures(entries, code.code, code.rf_units, code.tau, nominal_unit,
+                                          opamp_spec.load_cap, budget.cx)
+    return tuple(found)
 
 
 
@@ -525,6 +592,7 @@ def write_report(design: LotaDesign, path, figures_path, points: list[dict] | No
               "| Code | Gain at 10 kHz | -3 dB (MHz) | TRA alone (MHz) | Equation (1) (MHz) |", "|---|---|---|---|---|"]
     lines += [f"| G = {code} | {gain:.4f} | {bw / 1e6:.2f} | {bw_tra / 1e6:.2f} | {eq1 / 1e6:.2f} |"
               for code, gain, bw, bw_tra, eq1 in design.gains]
+    lines += feedback_lines(design)
     lines += ["", "Error current budget of the XCMFB:", "", "| Item | Value |", "|---|---|"]
     lines += [f"| {name} | {value * 1e6:.3f} {'uS' if 'transconductance' in name else 'uA'} |"
               for name, value in design.error_budget]
@@ -550,8 +618,85 @@ def write_report(design: LotaDesign, path, figures_path, points: list[dict] | No
                "gains": {str(code): {"gain": gain, "bw": bw, "bw_tra": bw_tra, "equation_1": eq1}
                          for code, gain, bw, bw_tra, eq1 in design.gains},
                "error_budget": dict(design.error_budget),
+               "feedback": feedback_figures(design),
                "forecast": {name: [plain, drift] for name, plain, drift in design.forecast},
                "points": points or []}
     figures_path.write_text(json.dumps(figures, indent=1) + "\n")
     (figures_path.parent / "forward_size.txt").write_text(repr(design.size) + "\n")
     return path
+
+
+def feedback_lines(design: LotaDesign) -> list[str]:
+    """The feedback array's CF of each code and the CT range, and the forward path at every corner."""
+    choice = design.feedback
+    trim = choice.trim
+    lines = ["", "## Feedback array and forward path", "",
+             f"Each code's RF CF product is chosen with the op-amp block's compensation. CT is a binary bank of "
+             f"{trim.bits} bits across RF with a least step of {trim.step * 1e15:.2f} fF "
+             f"({trim.side:g} um x {trim.side:g} um of MIM), 0 to {trim.full * 1e15:.1f} fF; each code's fixed CF "
+             f"is its nominal CF less the mid-scale CT (code {trim.mid_code}, {trim.mid * 1e15:.1f} fF), so that "
+             f"the calibration moves every code both ways. The benches put the fixed CF and the mid-scale CT "
+             f"across RF.", "",
+             "| Code | RF (kOhm) | RF CF (ns) | CF nominal (fF) | CF fixed (fF) |", "|---|---|---|---|---|"]
+    lines += [f"| G = {c.code} | {c.rf / 1e3:.2f} | {c.tau * 1e9:.0f} | {c.cf * 1e15:.1f} | {c.cf_fixed * 1e15:.1f} |"
+              for c in choice.codes]
+    lines += ["", "Forward path of the bench codes at every corner: -3 dB on the schematic as the tra benches "
+              "simulate it, with the wiring budget, and with the wiring budget, the resistors' drift and CF at the "
+              "capacitor corner; the peaking, most of the three; the spread of the two codes on the schematic, "
+              "(largest - smallest) / smallest:", "",
+              "| Corner | G = 1 schematic (MHz) | G = 32 schematic (MHz) | G = 1 wired (MHz) | G = 32 wired (MHz) | "
+              "G = 1 drift (MHz) | G = 32 drift (MHz) | Peaking (dB) | Spread (%) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for row in corner_rows(design):
+        lines.append(f"| {row['corner']} | {row['schematic'][1] / 1e6:.2f} | {row['schematic'][32] / 1e6:.2f} | "
+                     f"{row['wired'][1] / 1e6:.2f} | {row['wired'][32] / 1e6:.2f} | {row['drift'][1] / 1e6:.2f} | "
+                     f"{row['drift'][32] / 1e6:.2f} | {row['peaking_db']:.2f} | {row['spread_pct']:.1f} |")
+    return lines
+
+
+def spread_pct(values) -> float:
+    """(largest - smallest) / smallest of the -3 dB frequencies, in percent; an empty or non-positive set fails."""
+    values = list(values)
+    if not values or not all(isinstance(v, (int, float)) and v > 0 and math.isfinite(v) for v in values):
+        raise LotaSizingError(f"the spread needs positive -3 dB frequencies, got {values!r}")
+    return (max(values) - min(values)) / min(values) * 100
+
+
+def corner_rows(design: LotaDesign) -> list[dict]:
+    """Each corner's -3 dB of the bench codes on the schematic, wired and with drift, its peaking and spread."""
+    rows = []
+    codes = [code for code in CODES]
+    for corner in dict.fromkeys(f.corner for f in design.schematic):
+        def pick(found, drift=None):
+            return {f.code: f for f in found if f.corner == corner and f.code in codes
+                    and (drift is None or f.drift == drift)}
+        schematic = pick(design.schematic)
+        wired = pick(design.feedback.figures, False)
+        drifted = pick(design.feedback.figures, True)
+        peaking = max(f.peaking_db for group in (schematic, wired, drifted) for f in group.values())
+        rows.append({"corner": corner, "schematic": {c: f.bw for c, f in schematic.items()},
+                     "wired": {c: f.bw for c, f in wired.items()}, "drift": {c: f.bw for c, f in drifted.items()},
+                     "tra_pm": {c: f.tra_pm for c, f in schematic.items()},
+                     "tra_ugf": {c: f.tra_ugf for c, f in schematic.items()},
+                     "schematic_peaking_db": {c: f.peaking_db for c, f in schematic.items()}, "peaking_db": peaking,
+                     "spread_pct": spread_pct(f.bw for f in schematic.values())})
+    return rows
+
+
+def feedback_figures(design: LotaDesign) -> dict:
+    """The feedback array and the forward path per corner, for lota.json."""
+    choice = design.feedback
+    trim = choice.trim
+    return {"codes": {str(c.code): {"rf_units": c.rf_units, "rf": c.rf, "tau": c.tau, "cf": c.cf,
+                                    "cf_fixed": c.cf_fixed} for c in choice.codes},
+            "ct": {"bits": trim.bits, "side": trim.side, "step": trim.step, "mid_code": trim.mid_code,
+                   "mid": trim.mid, "full": trim.full},
+            "corners": {row["corner"]: {"schematic": {str(c): v for c, v in row["schematic"].items()},
+                                        "wired": {str(c): v for c, v in row["wired"].items()},
+                                        "drift": {str(c): v for c, v in row["drift"].items()},
+                                        "tra_pm": {str(c): v for c, v in row["tra_pm"].items()},
+                                        "tra_ugf": {str(c): v for c, v in row["tra_ugf"].items()},
+                                        "schematic_peaking_db": {str(c): v for c, v in
+                                                                 row["schematic_peaking_db"].items()},
+                                        "peaking_db": row["peaking_db"], "spread_pct": row["spread_pct"]}
+                        for row in corner_rows(design)}}

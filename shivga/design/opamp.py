@@ -9,7 +9,7 @@ from ..blocks.opamp import CmfbSize, OpampSize
 from ..blocks.parts import Mos, ResistorUnit
 from ..gmid import Tables
 from ..kit import PASSIVES, PROCESSES
-from . import headroom, lccu, opamp_loop, passives
+from . import forward, headroom, lccu, opamp_loop, passives
 
 # Parts that the sizing leaves as drawn, each with the reason
 FIXED_CHOICES = (
@@ -20,8 +20,9 @@ FIXED_CHOICES = (
      "which the tool runs and reports on every corner"),
     ("battery bypass capacitor", "carries the summing node to the pair's gate past RBat, and the loop model "
      "counts it"),
-    ("first-stage tail and loads", "the tail is a unit mirror of NB, and the loads' density is set by the headroom "
-     "under the output PMOS, which the headroom study checks"),
+    ("first-stage tail unit and load finger", "the tail is made of unit mirrors of NB, whose count is sized, and "
+     "the loads grow with it at the density that the headroom under the output PMOS sets, which the headroom "
+     "study checks"),
     ("output finger sizes and the output bias diode", "the unit count is sized, and the finger keeps the output "
      "PMOS's VSG, the first-stage loads' headroom, the same for every count"),
     ("Cbat and the large resistors", "set the class-AB coupling corner near 0.2 MHz"),
@@ -294,9 +295,40 @@ class OpampSpec:
     lccu_pm_mismatch: float = 5.0
     lccu_cap_max: float = 100.0
 
+    # The forward path of the amplifier: the LOTA into the TRA, closed through each
+    # code's RF and CF with the C_X of the LOTA's sizing. Its -3 dB must reach
+    # forward_bw_min as simulated, which the model must predict with
+    # forward_bw_error to spare, and forward_bw_drift_min with the resistors'
+    # drift and the capacitors' corner that the simulations omit. The response
+    # may peak by less than peaking_max, and the TRA's loop must hold tra_pm_min;
+    # each carries an allowance for the model.
+    forward_bw_min: float = 2.5e6
+    forward_bw_error: float = 0.05
+    forward_bw_drift_min: float = 2.2e6
+    peaking_max: float = 1.0
+    # the model read the peaking 0.1 to 0.14 dB above the tra benches on the
+    # block of 8 tail units (exploration runs), so no allowance is added
+    peaking_error: float = 0.0
+    tra_pm_min: float = 60.0
+    tra_pm_error: float = 0.0
+    # grid of each code's RF CF product
+    tau_min: float = 10e-9
+    tau_max: float = 100e-9
+    tau_step: float = 1e-9
+    # First-stage tail units that the search may use, which set gm1. With 8 and
+    # with 7 the extracted block's output common mode broke into oscillation
+    # and left its path in the 10 ms supply ramp at most of the nine corners
+    # (the design notes, section Attempts), so the count stays at the 4 of the
+    # block that starts.
+    max_tail_units: int = 4
+    # the binary CT trim across RF: bits and the side of its least MIM
+    ct_bits: int = 3
+    ct_side: float = 2.0
+
     def __post_init__(self):
         for name in ("vdd_min", "load_cap", "ugf_min", "current_max", "unit_current", "pair_gm_id", "lccu_pm_min",
-                     "lccu_cap_max"):
+                     "lccu_cap_max", "forward_bw_min", "forward_bw_drift_min", "peaking_max", "tra_pm_min",
+                     "tau_min", "tau_step", "ct_side"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or value <= 0:
                 raise SizingError(f"specification key '{name}' must be a positive number, got {value!r}")
@@ -309,6 +341,14 @@ class OpampSpec:
             if isinstance(value, bool) or not isinstance(value, int) or value < 2 or value % 2:
                 raise SizingError(f"specification key '{name}' must be an even whole number of 2 or more, "
                                   f"got {value!r}")
+        for name in ("max_tail_units", "ct_bits"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise SizingError(f"specification key '{name}' must be a whole number of 1 or more, got {value!r}")
+        if not self.tau_max > self.tau_min:
+            raise SizingError("specification key 'tau_max' must exceed 'tau_min'")
+        if not 0 <= self.peaking_error < self.peaking_max:
+            raise SizingError("specification key 'peaking_error' must be at least 0 and below 'peaking_max'")
         if self.max_output_units < self.min_output_units:
             raise SizingError("specification key 'max_output_units' is below 'min_output_units'")
         if not self.miller_max_side > MILLER_MIN_SIDE:
@@ -321,6 +361,17 @@ class OpampSpec:
     @property
     def pm_target_g32(self) -> float:
         return self.pm_min + self.pm32_margin
+
+    @property
+    def forward_targets(self) -> forward.Targets:
+        count = int(round((self.tau_max - self.tau_min) / self.tau_step))
+        taus = tuple(self.tau_min + i * self.tau_step for i in range(count + 1))
+        return forward.Targets(self.forward_bw_min, self.forward_bw_error, self.forward_bw_drift_min,
+                               self.peaking_max, self.peaking_error, self.tra_pm_min, self.tra_pm_error, taus)
+
+    @property
+    def trim(self) -> forward.Trim:
+        return forward.Trim(self.ct_side, self.ct_bits)
 
     @property
     def feedback_g1(self) -> opamp_loop.Feedback:
@@ -345,6 +396,7 @@ class Prediction:
     ugf32: float
     pm32: float
     dc_gain_db: float
+    gbw: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -362,6 +414,8 @@ class OpampDesign:
     worst: Worst | None = None
     trials: list[str] = field(default_factory=list)
     lccu_loop: lccu.Compensation | None = None
+    forward: forward.Choice | None = None
+    budget: forward.Budget | None = None
 
 
 def _core_currents(n, p, bias, rb: float, vdd: float) -> tuple[float, float]:
@@ -387,8 +441,9 @@ def _core_currents(n, p, bias, rb: float, vdd: float) -> tuple[float, float]:
         vgs2 = headroom._vgs_for(n, bias.core_n.l, i_pb / w2, max(0.05, vdd - vsg - vrb), vrb)
         return i_nb, vgs1 - vgs2 - vrb
 
+    # 32 halvings of the ratio 5000 on log axes leave 2e-9 of it
     low, high = 1e-8, 50e-6
-    for _ in range(50):
+    for _ in range(32):
         middle = math.sqrt(low * high)
         if solve(middle)[1] > 0:
             low = middle
@@ -504,7 +559,8 @@ def predict(tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, process: 
     unity = opamp_loop.margins(circuit, spec.feedback_g1, spec.load_cap, spec.cx)
     high = opamp_loop.margins(circuit, spec.feedback_g32, spec.load_cap, spec.cx)
     return Prediction(corner, ib, iq, gm1, gm2, core_cc(size, cap_corner), unity.crossover, p2, unity.phase_margin,
-                      high.crossover, high.phase_margin, unity.dc_gain_db)
+                      high.crossover, high.phase_margin, unity.dc_gain_db,
+                      opamp_loop.gain_bandwidth(circuit, spec.load_cap))
 
 
 def _operating(tables: Tables, size: OpampSize, rmodel, process: str, temp: float, vdd: float,
@@ -571,17 +627,28 @@ _SHIFTS = ((0, 0), (1, 0), (-1, 0), (0, 1), (0, -1))
 
 
 class _Loops:
-    """Operating points of the signal path at each corner for one output stage, nominal and shifted."""
+    """Operating points of the signal path at each corner for one first stage and output stage.
 
-    def __init__(self, tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, corners):
+    Each corner holds its nominal and mismatch-shifted points as simulated, and
+    the nominal point with the resistors' drift for the forward path.
+    """
+
+    def __init__(self, tables: Tables, size: OpampSize, spec: OpampSpec, rmodels, corners,
+                 budget: forward.Budget | None = None):
         self.tables = tables
         self.entries = []
+        self.drifted = []
+        self.budget = budget
         for corner in corners:
             rmodel = rmodels[corner.res]
             shifted = [_operating(tables, size, rmodel, corner.process, corner.temp, corner.vdd,
                                   1 + output * spec.output_current_sigma, 1 + pair * spec.pair_current_sigma)
                        for output, pair in _SHIFTS]
             self.entries.append((corner, rmodel, shifted))
+            if budget is not None:
+                warm = passives.drifted(rmodel, corner.temp)
+                self.drifted.append((corner, warm, _operating(tables, size, warm, corner.process, corner.temp,
+                                                              corner.vdd)))
 
     def _circuit(self, size: OpampSize, spec: OpampSpec, corner, rmodel, operating):
         return opamp_loop.half_circuit(self.tables, size, rmodel, corner.process, corner.temp, corner.vdd,
@@ -591,6 +658,48 @@ class _Loops:
         return min(opamp_loop.margins(self._circuit(size, spec, corner, rmodel, shifted[0]), spec.feedback_g1,
                                       spec.load_cap, spec.cx).crossover
                    for corner, rmodel, shifted in self.entries)
+
+    def forward_entries(self, size: OpampSize, spec: OpampSpec) -> list[forward.Entry]:
+        budget = self.budget
+        unit = budget.r_unit
+        found = [forward.Entry(corner.name, False, self._circuit(size, spec, corner, rmodel, shifted[0]),
+                               rmodel.value(unit.width, unit.length), corner.cap, budget.lota[corner.name])
+                 for corner, rmodel, shifted in self.entries]
+        found += [forward.Entry(corner.name, True, self._circuit(size, spec, corner, rmodel, operating),
+                                rmodel.value(unit.width, unit.length), corner.cap, budget.lota_drift[corner.name])
+                  for corner, rmodel, operating in self.drifted]
+        return found
+
+    def forward(self, size: OpampSize, spec: OpampSpec, nominal_unit: float,
+                codes: dict[int, int] | None = None, margin: bool = True) -> forward.Choice:
+        """Each code's RF CF product and the forward path's figures; codes defaults to the lowest and highest."""
+        budget = self.budget
+        if codes is None:
+            codes = {code: budget.rf_units[code] for code in (min(budget.rf_units), max(budget.rf_units))}
+        return forward.choose(self.forward_entries(size, spec), codes, nominal_unit, spec.load_cap, budget.cx,
+                              spec.forward_targets, spec.trim, margin)
+
+    def forward_fast(self, size: OpampSize, spec: OpampSpec, nominal_unit: float) -> bool:
+        """Whether the forward path is fast enough, or so lightly damped that no RF CF product flattens it.
+
+        Both happen below some Miller capacitor and neither above it, which
+        the bound's bisection needs; the damping is judged at the bound.
+        """
+        choice = self.forward_choice(size, spec, nominal_unit)
+        return isinstance(choice, str) or not choice.bandwidth_misses(spec.forward_targets)
+
+    def forward_choice(self, size: OpampSize, spec: OpampSpec, nominal_unit: float) -> forward.Choice | str:
+        """The choice, or why there is none."""
+        try:
+            return self.forward(size, spec, nominal_unit)
+        except (forward.ForwardError, opamp_loop.LoopError) as error:
+            return str(error)
+
+    def forward_misses(self, size: OpampSize, spec: OpampSpec, nominal_unit: float) -> list[str]:
+        try:
+            return self.forward(size, spec, nominal_unit).misses(spec.forward_targets)
+        except (forward.ForwardError, opamp_loop.LoopError) as error:
+            return [str(error)]
 
     def worst(self, size: OpampSize, spec: OpampSpec) -> Worst:
         found = {"ugf": [], "pm": [], "pm32": [], "pm_held": [], "pm32_held": [], "gain": []}
@@ -662,72 +771,238 @@ def _best_miller(loops: _Loops, size: OpampSize, spec: OpampSpec, largest: float
     return max(candidates, key=lambda candidate: candidate[1].held_slack(spec))
 
 
-def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, corners):
-    """Output units, nulling resistor and Miller capacitor that hold the margins at the least current.
+def _forward_bound(loops: _Loops, size: OpampSize, spec: OpampSpec, largest: float,
+                   nominal_unit: float) -> float | None:
+    """Largest Miller capacitor side up to largest whose forward path is fast enough, by bisection.
 
-    Output units cost current at every corner, so the counts are tried from the
-    least up. For each count, RZ runs over its lengths; the largest Cc that
-    keeps the least crossover at its target bounds the Miller capacitor, and
-    below that bound the Cc of the largest held phase margin is taken. Of the
-    pairs whose nominal margins and loop gain hold their targets, the one of the
-    largest held margin is kept, and the first count that has one is taken. A
-    count whose current exceeds the budget ends the search.
+    The forward path slows as Cc grows, so below the side that is fast enough,
+    every side is; None if even the smallest side is too slow.
+    """
+    def holds(side: float) -> bool:
+        return loops.forward_fast(replace(size, core=replace(size.core, c_miller=side)), spec, nominal_unit)
+
+    low, high = MILLER_MIN_SIDE, largest
+    if holds(high):
+        return high
+    if not holds(low):
+        return None
+    while high - low > 0.25:
+        middle = (low + high) / 2
+        if holds(middle):
+            low = middle
+        else:
+            high = middle
+    return math.floor(low * 100) / 100
+
+
+def with_tail(tables: Tables, size: OpampSize, spec: OpampSpec, units: int, start: OpampSize) -> OpampSize:
+    """First stage of units tail units, with its CMFB grown in step.
+
+    The pair's width comes from its gm/ID at ss_cold_low, in fingers of a
+    multiple of four for its common-centroid rows. The loads, the pull-downs,
+    the CMFB tail and the CMFB pair keep start's fingers or units per tail
+    unit, so every current density of the first stage and its CMFB stays as
+    drawn, and the CMFB diodes are balanced again on the loads. The CMFB
+    must grow with the loads: with loads of four times the CMFB diode's
+    fingers the CMFB loop held 20 degrees on the extracted block, because the
+    loads' gates slow VCMFB as their gain speeds the loop, and the block's
+    common mode latched at VSS after the supply ramp at the cold corners of
+    low supply (the design notes, section Attempts).
+    """
+    n_tt = tables.get("nfet_01v8_lvt", "tt", 27)
+    n_ss = tables.get("nfet_01v8_lvt", "ss", 0)
+    core = size.core
+    pair_current = units * _nb_copy(n_tt, size.bias, core.tail, spec.unit_current) / 2
+    pair_op = n_ss.at_gmid(core.pair.l, spec.pair_gm_id, 0.35, 0.3)
+    width = pair_op.width_for(pair_current)
+    fingers = 4 * max(1, round(width / (4 * spec.pair_finger_w)))
+    pair = Mos(round(width / fingers, 2), core.pair.l, fingers)
+    scale = units / start.core.tail_units
+
+    def grown(device: Mos, base: Mos) -> Mos:
+        return Mos(device.finger_w, device.l, max(1, round(base.nf * scale)))
+
+    trial = replace(size, core=replace(core, tail_units=units, pair=pair, load=grown(core.load, start.core.load),
+                                       pull_down=grown(core.pull_down, start.core.pull_down)),
+                    cmfb=replace(size.cmfb, tail_units=max(1, round(start.cmfb.tail_units * scale)),
+                                 pair=grown(size.cmfb.pair, start.cmfb.pair)))
+    return replace(trial, cmfb=_cmfb_balance(n_tt, tables.get("pfet_01v8_lvt", "tt", 27), trial, spec.unit_current))
+
+
+class _OverBudget(Exception):
+    pass
+
+
+# step of the tail counts that the search tries before its bisection
+TAIL_STEP = 4
+# output units that a tail count may add, beyond the first count whose margins hold, for its forward path
+OUTPUT_EXTRA = 4
+
+
+def _size_output(tables: Tables, sized: OpampSize, spec: OpampSpec, rmodels, corners, budget: forward.Budget,
+                 start: OpampSize):
+    """First stage, output units, nulling resistor and Miller capacitor for the margins and the forward path.
+
+    Tail units set gm1, and the forward path is faster the more there are, so
+    the least count that holds is found by bisection. For a count, output
+    units are tried from the least up, as they cost current at every corner.
+    For each count of output units, RZ runs over its lengths; the largest Cc
+    that keeps the least crossover at its target and the forward path fast
+    enough bounds the Miller capacitor, the forward path's peaking and the
+    TRA's margin must hold at that bound, and below it the Cc of the largest
+    held phase margin is taken. Of the lengths whose nominal margins, loop gain
+    and forward path hold, the one of the largest held margin is kept. The
+    first count of output units whose margins hold ends the tail count: it is
+    taken if its forward path holds too. A count whose current exceeds the
+    budget bounds the tail units from above.
     """
     targets = f"{spec.pm_target_g1:.0f} degrees at G = 1 and {spec.pm_target_g32:.0f} at G = 32"
     ugf_target = spec.ugf_min * spec.ugf_margin
     gain_target = spec.loop_gain_min + spec.loop_gain_margin
-    budget = spec.current_max * spec.current_margin
-    core = sized.core
-    trials = []
-    best_seen = None
-    for units in range(spec.min_output_units, spec.max_output_units + 1, 2):
-        trial = replace(sized, core=replace(core, out_p=Mos(core.out_p.finger_w, core.out_p.l, units),
-                                            out_n=Mos(core.out_n.finger_w, core.out_n.l, units)))
-        current, current_corner = _most_current(tables, trial, spec, rmodels, corners)
-        if current > budget:
-            found = (f"; the closest came {-best_seen[1]:.1f} degrees short with {best_seen[0]} units"
-                     if best_seen else "")
-            raise SizingError(f"the op-amp cannot hold phase margins of {targets} with "
-                              f"{spec.load_cap * 1e12:.3g} pF within the current budget: {units} output units draw "
-                              f"{current * 1e6:.0f} uA at {current_corner}, above {budget * 1e6:.0f} uA{found}")
-        loops = _Loops(tables, trial, spec, rmodels, corners)
-        best = None
-        for length in RZ_LENGTHS:
-            shaped = replace(trial, core=replace(trial.core, r_zero=ResistorUnit(core.r_zero.width, length)))
-            try:
-                largest = _miller_for(loops, shaped, spec, ugf_target)
-                if largest is None:
+    current_budget = spec.current_max * spec.current_margin
+    unit = budget.r_unit
+    nominal_unit = rmodels["typical"].value(unit.width, unit.length)
+    trials: list[str] = []
+    closest: dict[int, str] = {}
+    over: list[str] = []
+
+    def attempt(tail_units: int, binding: bool = True):
+        first = with_tail(tables, sized, spec, tail_units, start)
+        core = first.core
+        held_at = None
+        for units in range(spec.min_output_units, spec.max_output_units + 1, 2):
+            if held_at is not None and units > held_at + OUTPUT_EXTRA:
+                return None
+            trial = replace(first, core=replace(core, out_p=Mos(core.out_p.finger_w, core.out_p.l, units),
+                                                out_n=Mos(core.out_n.finger_w, core.out_n.l, units)))
+            current, current_corner = _most_current(tables, trial, spec, rmodels, corners)
+            if current > current_budget:
+                over.append(f"{tail_units} tail units and {units} output units draw {current * 1e6:.0f} uA at "
+                            f"{current_corner}, above {current_budget * 1e6:.0f} uA")
+                trials.append(f"{tail_units} tail units, {units} output units: {over[-1]}")
+                raise _OverBudget
+            loops = _Loops(tables, trial, spec, rmodels, corners, budget)
+            best, margins_held = None, False
+            for length in RZ_LENGTHS:
+                shaped = replace(trial, core=replace(trial.core, r_zero=ResistorUnit(core.r_zero.width, length)))
+                try:
+                    largest = _miller_for(loops, shaped, spec, ugf_target)
+                    if largest is None:
+                        continue
+                    side, worst = _best_miller(loops, shaped, spec, largest)
+                    if worst.nominal_slack(spec) < 0 or worst.gain_db < gain_target:
+                        continue
+                    margins_held = True
+                    if not binding:
+                        if best is None or worst.held_slack(spec) > best[1].held_slack(spec):
+                            best = (replace(shaped, core=replace(shaped.core, c_miller=side)), worst)
+                        continue
+                    at_side = replace(shaped, core=replace(shaped.core, c_miller=side))
+                    choice = loops.forward_choice(at_side, spec, nominal_unit)
+                    if isinstance(choice, str):
+                        closest[tail_units] = choice
+                        continue
+                    if choice.bandwidth_misses(spec.forward_targets):
+                        # a smaller Cc, where the forward path is fast enough, and the best held margin below it
+                        bound = _forward_bound(loops, shaped, spec, side, nominal_unit)
+                        if bound is None:
+                            closest[tail_units] = "; ".join(choice.bandwidth_misses(spec.forward_targets))
+                            continue
+                        side, worst = _best_miller(loops, shaped, spec, bound)
+                        at_side = replace(shaped, core=replace(shaped.core, c_miller=side))
+                    misses = loops.forward_misses(at_side, spec, nominal_unit)
+                    if misses:
+                        closest[tail_units] = "; ".join(misses)
+                        continue
+                except opamp_loop.LoopError as error:
+                    trials.append(f"{tail_units} tail units, {units} output units, RZ {core.r_zero_count} x "
+                                  f"{length:g} um: {error}")
                     continue
-                side, worst = _best_miller(loops, shaped, spec, largest)
-            except opamp_loop.LoopError as error:
-                trials.append(f"{units} output units, RZ {core.r_zero_count} x {length:g} um: {error}")
+                if worst.nominal_slack(spec) < 0 or worst.gain_db < gain_target:
+                    continue
+                if best is None or worst.held_slack(spec) > best[1].held_slack(spec):
+                    best = (replace(shaped, core=replace(shaped.core, c_miller=side)), worst)
+            if best is not None:
+                shaped, worst = best[:2]
+                choice = loops.forward_choice(shaped, spec, nominal_unit)
+                path = (f"forward path at least {choice.least_bw(False).bw / 1e6:.2f} MHz "
+                        f"({choice.least_bw(True).bw / 1e6:.2f} with drift)" if not isinstance(choice, str)
+                        else f"forward path: {choice}")
+                trials.append(f"{tail_units} tail units, {units} output units"
+                              f"{'' if binding else ', the forward path not held'}: RZ {core.r_zero_count} x "
+                              f"{shaped.core.r_zero.length:g} um, Cc side {shaped.core.c_miller:g} um, least phase "
+                              f"margin {worst.pm:.1f} degrees at G = 1 ({worst.pm_corner}) and {worst.pm32:.1f} at "
+                              f"G = 32 ({worst.pm32_corner}), held over mismatch {worst.pm_held:.1f} and "
+                              f"{worst.pm32_held:.1f}, {path}, {current * 1e6:.0f} uA at {current_corner}")
+                return shaped, replace(worst, current=current, current_corner=current_corner), loops
+            if margins_held:
+                trials.append(f"{tail_units} tail units, {units} output units: no nulling resistor and Miller "
+                              f"capacitor hold {targets} and the forward path"
+                              + (f" ({closest[tail_units]})" if tail_units in closest else ""))
+                held_at = units if held_at is None else held_at
                 continue
-            if best_seen is None or worst.nominal_slack(spec) > best_seen[1]:
-                best_seen = (units, worst.nominal_slack(spec))
-            if worst.nominal_slack(spec) < 0 or worst.gain_db < gain_target:
-                continue
-            if best is None or worst.held_slack(spec) > best[1].held_slack(spec):
-                best = (replace(shaped, core=replace(shaped.core, c_miller=side)), worst)
-        if best is None:
-            trials.append(f"{units} output units: no nulling resistor and Miller capacitor hold {targets} and "
-                          f"{gain_target:.0f} dB with the crossover at {ugf_target / 1e6:.3g} MHz")
-            continue
-        shaped, worst = best
-        trials.append(f"{units} output units: RZ {core.r_zero_count} x {shaped.core.r_zero.length:g} um, Cc side "
-                      f"{shaped.core.c_miller:g} um, least phase margin {worst.pm:.1f} degrees at G = 1 "
-                      f"({worst.pm_corner}) and {worst.pm32:.1f} at G = 32 ({worst.pm32_corner}), held over "
-                      f"mismatch {worst.pm_held:.1f} and {worst.pm32_held:.1f}, {current * 1e6:.0f} uA at "
-                      f"{current_corner}")
-        return shaped, replace(worst, current=current, current_corner=current_corner), trials
-    raise SizingError(f"the op-amp cannot hold phase margins of {targets} with "
-                      f"{spec.load_cap * 1e12:.3g} pF with up to {spec.max_output_units} output units"
-                      + (f"; the closest came {-best_seen[1]:.1f} degrees short with {best_seen[0]} units"
-                         if best_seen else ""))
+            trials.append(f"{tail_units} tail units, {units} output units: no nulling resistor and Miller "
+                          f"capacitor hold {targets} and {gain_target:.0f} dB with the crossover at "
+                          f"{ugf_target / 1e6:.3g} MHz")
+        return None
+
+    def found(tail_units: int):
+        try:
+            return attempt(tail_units)
+        except _OverBudget:
+            return None
+
+    # The least tail count that holds: counts a step apart from the least up,
+    # then bisection between the last that fails and the first that holds.
+    # Far above that count the G = 32 loop loses its margin again, so the
+    # search does not start from the top.
+    low, result = None, None
+    for tail_units in range(sized.core.tail_units, spec.max_tail_units + 1, TAIL_STEP):
+        result = found(tail_units)
+        if result is not None:
+            high = tail_units
+            break
+        if over and over[-1].startswith(f"{tail_units} tail units"):
+            break
+        low = tail_units
+    if result is None:
+        miss = (f"the op-amp cannot hold phase margins of {targets} and the forward path's targets with "
+                f"{spec.load_cap * 1e12:.3g} pF within the current budget and up to {spec.max_tail_units} tail units"
+                + (f"; {over[-1]}" if over else "")
+                + (f"; with {max(closest)} tail units: {closest[max(closest)]}" if closest else ""))
+        # A target beyond the current budget stops the build. One that the
+        # bound on the tail count stops is a listed miss of the block, as the
+        # held margin is: the largest tail count is sized for the block's own
+        # rows as before the forward path was a target, and its forward path
+        # is reported.
+        if over:
+            raise SizingError(miss)
+        try:
+            fallback = attempt(spec.max_tail_units, binding=False)
+        except _OverBudget:
+            fallback = None
+        if fallback is None:
+            raise SizingError(miss)
+        shaped, worst, loops = fallback
+        return shaped, worst, trials, loops, miss
+    while low is not None and high - low > 1:
+        middle = (low + high) // 2
+        attempt_found = found(middle)
+        if attempt_found is None:
+            low = middle
+        else:
+            high, result = middle, attempt_found
+    shaped, worst, loops = result
+    return shaped, worst, trials, loops, None
 
 
 def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorModel], corners,
-         start: OpampSize | None = None) -> OpampDesign:
-    """Size the block for the specification, its margins held at each of the corners."""
+         forward_budget, start: OpampSize | None = None) -> OpampDesign:
+    """Size the block for the specification, its margins held at each of the corners.
+
+    forward_budget gives the forward path's budget for the block's bias, once
+    the bias is sized: the LOTA's response and C_X, from the LOTA's sizing.
+    """
     start = start or OpampSize()
     notes: list[str] = []
     typical = rmodels["typical"]
@@ -792,8 +1067,27 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     except lccu.LccuLoopError as error:
         raise SizingError(str(error)) from error
 
-    # output stage, nulling resistor and Miller capacitor from the load and the margins
-    sized, worst, trials = _size_output(tables, sized, spec, rmodels, corners)
+    # first stage, output stage, nulling resistor and Miller capacitor from the load, the margins and the
+    # forward path, whose budget follows the bias that is now sized
+    budget = forward_budget(sized)
+    sized, worst, trials, loops, forward_miss = _size_output(tables, sized, spec, rmodels, corners, budget, start)
+    unit = budget.r_unit
+    try:
+        choice = loops.forward(sized, spec, typical.value(unit.width, unit.length), budget.rf_units)
+    except (forward.ForwardError, opamp_loop.LoopError) as error:
+        raise SizingError(f"the feedback of every code: {error}") from error
+    if forward_miss:
+        notes.append(f"design error: {forward_miss}; sized instead with {sized.core.tail_units} tail units for the "
+                     f"block's own rows: " + "; ".join(choice.misses(spec.forward_targets)))
+    else:
+        for miss in choice.misses(spec.forward_targets):
+            raise SizingError(f"with the feedback of every code, {miss}")
+
+    # the wider pair keeps its density, and the window is taken again on the sized block
+    win, bounds, stacks = headroom_study(tables, sized, rmodels, spec.vdd_min, spec.temps)
+    notes = [note for note in notes if not note.startswith("design error: Vx window")]
+    if headroom.problem(win):
+        notes.append(f"design error: {headroom.problem(win)}")
 
     # The held margin is a listed miss of the block rather than a stop: no count of
     # output units within the current budget reaches it.
@@ -814,4 +1108,4 @@ def size(tables: Tables, spec: OpampSpec, rmodels: dict[str, passives.ResistorMo
     slow = predict(tables, sized, spec, rmodels, "ss", 0, "high", spec.vdd_min, "ss_cold_low", spec.wire_cap)
     typical_prediction = predict(tables, sized, spec, rmodels, "tt", 27, "typical", 1.2, "tt")
     return OpampDesign(sized, win, vx, typical_prediction, slow, worst.current, fast_drift, notes, bounds, stacks,
-                       worst, trials, lccu_loop)
+                       worst, trials, lccu_loop, choice, budget)

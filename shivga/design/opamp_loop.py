@@ -186,6 +186,43 @@ def return_ratio(circuit: HalfCircuit, feedback: Feedback, load: float, cx: floa
     return -voltages[:, GATE]
 
 
+def open_loop_gain(circuit: HalfCircuit, load: float, freqs: np.ndarray) -> np.ndarray:
+    """Open-loop gain from the summing node to the output, the pair a controlled source and no feedback network.
+
+    The summing node is driven by a 1 V source through a conductance far above
+    every other at that node, as the open-loop bench drives it through 1 F.
+    """
+    s = 2j * math.pi * np.asarray(freqs, dtype=float)
+    matrix = np.zeros((len(s), NODES, NODES), dtype=complex)
+    for node, (g, c) in enumerate(circuit.shunt):
+        matrix[:, node, node] += g + s * c
+    for a, b, g, c in circuit.between:
+        y = g + s * c
+        matrix[:, a, a] += y
+        matrix[:, b, b] += y
+        matrix[:, a, b] -= y
+        matrix[:, b, a] -= y
+    matrix[:, OUTPUT, OUTPUT] += s * load
+    matrix[:, OUTPUT, FIRST] += circuit.gm_upper
+    matrix[:, OUTPUT, LOWER_GATE] += circuit.gm_lower
+    matrix[:, FIRST, GATE] += circuit.gm_pair
+    source = 1e3
+    matrix[:, SUMMING, SUMMING] += source
+    drive = np.zeros((len(s), NODES), dtype=complex)
+    drive[:, SUMMING] = source
+    voltages = np.linalg.solve(matrix, drive[..., None])[..., 0]
+    return voltages[:, OUTPUT] / voltages[:, SUMMING]
+
+
+# frequency of the gain-bandwidth, between the dominant pole and the nulling zero
+GBW_FREQUENCY = 5e5
+
+
+def gain_bandwidth(circuit: HalfCircuit, load: float) -> float:
+    """|A| f at GBW_FREQUENCY, as the open-loop bench measures it."""
+    return float(abs(open_loop_gain(circuit, load, np.array([GBW_FREQUENCY]))[0])) * GBW_FREQUENCY
+
+
 @dataclass(frozen=True)
 class Margins:
     dc_gain_db: float

@@ -56,6 +56,13 @@ def drift_factor(temp: float) -> float:
     return 1 + XHIGH_TC1 * dt + XHIGH_TC2 * dt * dt
 
 
+def drifted(model: ResistorModel, temp: float) -> ResistorModel:
+    """The resistor model at temp with the model card's drift, which ngspice drops."""
+    factor = drift_factor(temp)
+    return ResistorModel(model.corner, {w: v * factor for w, v in model.per_um.items()},
+                         {w: v * factor for w, v in model.head.items()})
+
+
 def characterise(kit: Kit, folder: Path) -> dict[str, ResistorModel]:
     """Fit R(l) of each res_xhigh_po width at the three passive corners with ngspice."""
     cache = folder / "resistors.json"

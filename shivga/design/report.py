@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from . import passives
@@ -38,7 +39,10 @@ def write_report(design, path: Path, corners: dict | None = None) -> Path:
     # output stage and compensation
     worst = design.worst
     core = design.size.core
-    lines += ["## Output stage and compensation", "",
+    lines += ["## First stage, output stage and compensation", "",
+              f"The first-stage tail has {core.tail_units} units of NB, the input pair {core.pair.nf} fingers of "
+              f"{core.pair.finger_w:g} um x {core.pair.l:g} um and each load {core.load.nf} fingers of "
+              f"{core.load.finger_w:g} um x {core.load.l:g} um. "
               f"The output stage has {core.out_p.nf} units, RZ is {core.r_zero_count} units of "
               f"{core.r_zero.width:g} um x {core.r_zero.length:g} um and the Miller capacitor is "
               f"{core.c_miller:g} um x {core.c_miller:g} um. These hold the following least figures over the corners "
@@ -53,7 +57,34 @@ def write_report(design, path: Path, corners: dict | None = None) -> Path:
               f"| DC loop gain (dB) | {worst.gain_db:.1f} | {worst.gain_corner} |",
               f"| quiescent current, most (uA) | {worst.current * 1e6:.0f} | {worst.current_corner} |", ""]
     if design.trials:
-        lines += ["Output unit counts tried, from the least:", ""] + [f"- {trial}" for trial in design.trials] + [""]
+        lines += ["Tail and output unit counts tried, in the order of the search:", ""]
+        lines += [f"- {trial}" for trial in design.trials] + [""]
+
+    # the forward path that the compensation is sized for
+    if design.forward:
+        choice, budget = design.forward, design.budget
+        plain, drifted = choice.least_bw(False), choice.least_bw(True)
+        peak, margin = choice.most_peaking(), choice.least_tra_pm()
+        lines += ["## Forward path", "",
+                  f"The compensation is sized for the forward path of the amplifier: the LOTA into the TRA, closed "
+                  f"through each code's RF and CF with C_X = {budget.cx * 1e15:.1f} fF on each summing node and "
+                  f"the wiring budget on every node of the loop. The least figures over the corners and codes, "
+                  f"as simulated (ideal CF, resistors without drift) and with the resistors' drift and each CF "
+                  f"drawn as a MIM at the corner's capacitor setting:", "",
+                  "| Figure | Value | Code and corner |", "|---|---|---|",
+                  f"| -3 dB as simulated (MHz) | {plain.bw / 1e6:.2f} | G = {plain.code}, {plain.corner} |",
+                  f"| -3 dB with drift (MHz) | {drifted.bw / 1e6:.2f} | G = {drifted.code}, {drifted.corner} |",
+                  f"| peaking, most (dB) | {peak.peaking_db:.2f} | G = {peak.code}, {peak.corner}"
+                  f"{' with drift' if peak.drift else ''} |",
+                  f"| TRA loop phase margin (deg) | {margin.tra_pm:.1f} | G = {margin.code}, {margin.corner}"
+                  f"{' with drift' if margin.drift else ''} |", "",
+                  f"Below the nulling zero, gm1/(2 pi Cc) is {design.tt.gm1 / design.tt.cc / (2 * math.pi) / 1e6:.2f} MHz "
+                  f"at tt and {design.ss_cold_low.gm1 / design.ss_cold_low.cc / (2 * math.pi) / 1e6:.2f} MHz at "
+                  f"ss_cold_low. The battery's bypass capacitor and the pair's gate divide the signal on its way "
+                  f"to the pair, so the open-loop gain-bandwidth from the summing nodes, |A| f at 500 kHz of the "
+                  f"half circuit, is {design.tt.gbw / 1e6:.2f} MHz at tt (schematic) and "
+                  f"{design.ss_cold_low.gbw / 1e6:.2f} MHz at ss_cold_low (wired). The LOTA's sizing report gives "
+                  f"each code's CF and every corner.", ""]
 
     # LCCU3's loop
     if design.lccu_loop:

@@ -25,7 +25,7 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | `shivga build` | Sizes the op-amp block, then the LOTA and the XCMFB on it (build/netlist/lota.spice, build/netlist/tra.spice, build/reports/lota_sizing.md, and lota.json with LCCU1 and LCCU2's loop at every corner and the LCCUs' predicted IQ at every corner and crossing point), writes build/netlist/opamp.spice, build/gds/opamp.gds, build/lef/opamp.lef, the sizing report build/reports/opamp_sizing.md (headroom study, output stage and compensation with the least loop figures over the corners, LCCU3's capacitors with its loop at every corner, predictions, fixed choices, battery residual) and build/reports/opamp_corners.json, the predicted currents and Vx at every corner of the specification and every point of the corner crossing |
 | `shivga build --spec FILE` | The same from an `[opamp]` table of specification keys, for example another `load_cap`; an unknown or garbled key, or a design that cannot hold its phase margins within the current budget, stops the build before anything is written |
 | `python3 benches/lota_spread.py` | Runs 40 fixed-seed mismatch samples of the LOTA at tt and prints the spread of the current that it leaves in the summing nodes, which the XCMFB's error-current budget takes as an input |
-| `python3 benches/gen/tra.py` | Writes the forward-path benches tra_g1, tra_g32, xcmfb_g1 and xcmfb_g32 |
+| `python3 benches/gen/tra.py [build/reports/lota.json]` | Writes the forward-path benches tra_g1, tra_g32, xcmfb_g1 and xcmfb_g32 with each code's fixed CF and the mid-scale CT of the LOTA sizing report; `make views` runs it after each sizing |
 | `python3 benches/current_spread.py` | Runs 40 fixed-seed mismatch samples of the op-amp block's DC operating point (benches/op_dc.sp) on the sized schematic at tt and prints the spread of the first-stage tail and output-stage currents, which the sizing's mismatch margin takes as inputs |
 | `python3 benches/tail_spread.py` | Runs the same 40 samples with the slope of the tail and output-stage currents against every transistor's threshold shift and every resistor unit, and prints each device's and each group's share of the spread, with the residual of the linear sum. It ends with an error where that residual exceeds 10 % of the sigma or the shifts that it reads do not spread as the kit's mismatch |
 | `signoff sim signoff/opamp.toml BENCH --schematic` | Runs one testbench on the schematic while you design |
@@ -40,7 +40,7 @@ Each block's sign-off judges the layout primitives that the block uses. The prim
 | Folder | Contents |
 |---|---|
 | shivga/ | The tool: kit, gm/ID tables, sizing, netlists, layout primitives, placer and router, LEF |
-| benches/ | ngspice testbenches of the sign-off (op, loop, cmfb, startup, slew, and the project's own startup_slow, startup_release and swing), and of the LOTA and the forward path (lota, lota_startup, lota_startup_slow, lota_startup_release, tra_g1, tra_g32, xcmfb_g1, xcmfb_g32, with the THD, common-mode step and start-up scripts) |
+| benches/ | ngspice testbenches of the sign-off (op, loop, cmfb, startup, slew, and the project's own startup_slow, startup_release and swing, and gbw, the open-loop gain-bandwidth that the tests hold the sizing to), and of the LOTA and the forward path (lota, lota_startup, lota_startup_slow, lota_startup_release, tra_g1, tra_g32, xcmfb_g1, xcmfb_g32, with the THD, common-mode step and start-up scripts) |
 | signoff/ | The sign-off configuration, the locked specification copies and the pending list |
 | tests/ | pytest tests; tests/cases holds inputs that the project writes, tests/fixtures files from elsewhere |
 | doc/ | Design notes and the design review table |
