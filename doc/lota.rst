@@ -228,6 +228,70 @@ Run X9 is the same crossing on commit fb1bf97, the mended bias cell and LCCU1 an
 
 In run X8 the start-up bench found that the LOTA cell did not start at 0 C with ss and sf devices, at sf_cold_low and ss_cold_low and at 12 of the 60 crossing points, with VDDP at VDD. The cause was the bias cell's cascode-gate loop, which the op-amp block's notes (sections Circuit and Start-up) describe with its fix. Since the fix the cell starts from the 1 us ramp, the 10 ms ramp and the release at every point of the start-up study (Corner crossing, section Start-up study), which judges each LCCU's input current against the predicted IQ.
 
+Forward path
+------------
+
+Run X10 is ``signoff run -j 6 signoff/lota_crossing.toml`` under ``taskset -c 2-7`` on the work tree of commit 7d2f434 of 24 December 2026, the netlists of run X9 and the tra and xcmfb benches that benches/gen/tra.py wrote from that commit's sizing report: each code's fixed CF and the mid-scale CT across RF (40 ns of RF CF at G = 1, 32 ns at G = 32, where X9 had 40 ns at both), gmin stepping as the fourth operating-point search, and the peaking above 10 kHz. It ran 20 minutes and ended in SIGNOFF FAIL, as every run of this configuration does while the LOTA has no layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Corner
+     - G = 1 (MHz)
+     - G = 32 (MHz)
+     - Spread (%)
+     - Predicted on the schematic, G = 1 and G = 32 (MHz)
+   * - tt
+     - 2.114
+     - 2.084
+     - 1.4
+     - 2.22, 2.35
+   * - ss_cold_low
+     - 1.619
+     - 1.609
+     - 0.6
+     - 1.74, 1.84
+   * - ss_hot_low
+     - 1.654
+     - 1.607
+     - 2.9
+     - 1.76, 1.87
+   * - ff_hot_high
+     - 2.789
+     - 2.705
+     - 3.1
+     - 2.85, 3.06
+   * - ff_cold_high
+     - 2.758
+     - 2.723
+     - 1.3
+     - 2.82, 3.02
+   * - sf_cold_low
+     - 2.035
+     - 1.978
+     - 2.9
+     - 2.15, 2.27
+   * - fs_cold_low
+     - 2.063
+     - 2.034
+     - 1.4
+     - 2.18, 2.32
+   * - ff_hot_low
+     - 1.957
+     - 1.852
+     - 5.7
+     - 2.02, 2.17
+   * - fs_hot_low
+     - 1.684
+     - 1.609
+     - 4.7
+     - 1.79, 1.91
+
+The target of 2.5 MHz at every corner is missed at seven of the nine, and the amplifier's 2 MHz row at five (vga:forward_bandwidth and vga:lota on the pending list; the op-amp block's notes, section Attempts, give the four attempts at it). G = 32 gained 7 % at its slowest corner over run X9 (1.61 against 1.50 MHz), and G = 1 and G = 32 now lie within 5.7 % of each other at every corner. The peaking above 10 kHz is 0.38 dB at most at G = 32 (ff_cold_high) and none at G = 1, and the TRA's loop holds 87.7 and 74.5 degrees at least at G = 1 and G = 32. Over the crossing the least is 1.619 MHz at G = 1 (ss, high passives, 0 C, 1.08 V) and 1.59 MHz at G = 32 (sf, high passives, 85 C, 1.08 V). The G = 32 bench gave no figure at one crossing point, where every search missed the working point, against 7 in run X9, and the G = 1 bench at none, against 6; but three points passed the benches' check in a wrong state, which the pending list names.
+
+The model reads G = 1 within 7.5 % of these figures and G = 32 12.8 % high at tt and 14 % high at ss_cold_low, against the 10 % that the issue's fidelity asks for; on the blocks of 7 and 8 tail units it read every point within 6 % (the op-amp block's notes, section Attempts). tests/test_lota.py holds the G = 1 prediction at tt within 10 % and keeps the G = 32 one as an expected failure.
+
 Open items
 ----------
 
@@ -235,8 +299,9 @@ The following are misses, each on signoff/pending:
 
 - The common-mode step of 1 uA into X at G = 32 overshoots its final value by 40 % and crosses it twice at tt, against at most 10 % and one crossing, and it crosses 2 to 3 times at every corner of run X8. The loop's margin there is 50.7 degrees and its crossover 29.9 MHz. A step into X rises on C_X alone until the loop acts, so its peak exceeds the final value, which the loop gain makes small. The G = 1 loop holds 125.6 degrees and its step overshoots by 5.1 %.
 - The XCMFB gives 106 uS a side at its weakest corner against the 152 uS that the budget asks for. With more tail current or copies of three, source stepping in the tra bench at G = 32 ended with X 90 to 210 mV from GND after minutes, and the design keeps three tail units and copies of two.
-- The -3 dB frequency of the forward path at tt is 2.10 MHz at G = 1 and 1.92 MHz at G = 32, against the amplifier's 2 MHz row that later work must hold at every corner. The TRA's loop gain has a shelf near 4 between 1 and 20 MHz, so the op-amp block's crossover of about 20 MHz does not give the closed-loop bandwidth that equation (1) with that crossover suggests.
-- At ss_hot_low the forward path's -3 dB frequency is 1.62 MHz at G = 1 and 1.47 MHz at G = 32 (run X8). In run X9 it is 1.62 MHz at G = 1 at ss_cold_low and 1.50 MHz at G = 32 at fs_hot_low, and the G = 1 bench finds no working point at ss_hot_low.
+- The forward path's -3 dB frequency is 1.62 MHz at G = 1 (ss_cold_low) and 1.61 MHz at G = 32 (ss_hot_low) in run X10, against the 2.5 MHz that the op-amp block's sizing targets and the amplifier's 2 MHz row (section Forward path).
+- Three crossing points of run X10 passed the tra benches' operating-point check in a state that is not the working point, and one gave no figure.
+- The model reads the G = 32 forward path 12.8 % high at tt.
 - The XCMFB's common mode over 40 mismatch samples and with the battery-current difference has not been simulated.
 - LCCU1 and LCCU2 hold 60 degrees only without wiring on VA (section LCCU1 and LCCU2), which the LOTA's layout, not built yet, must respect.
 - Opening the XCMFB moves X by 10.7 mV at tt, not by the 100 mV of the review's case, because the cascoded copies are balanced at nominal. The test stays in as an expected failure.
