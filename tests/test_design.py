@@ -106,12 +106,14 @@ INSIDE = "forward path just inside the default design's"
 @pytest.fixture(scope="module")
 def resized(tables, design):
     reached = design.forward.least_bw(False).bw / (1 + OpampSpec().forward_bw_error)
+    drifted = design.forward.least_bw(True).bw
     print(f"sizing the block for {', '.join(f'{load * 1e12:g} pF' for load in LOADS + (HEAVY_LOAD,))}, for a "
-          f"{FAST} with up to 20 tail units, and for a {INSIDE} ({0.99 * reached / 1e6:.3f} MHz as simulated)")
+          f"{FAST} with up to 20 tail units, and for a {INSIDE} ({0.99 * reached / 1e6:.3f} MHz as simulated, "
+          f"{0.99 * drifted / 1e6:.3f} MHz with drift)")
     with ProcessPoolExecutor(max_workers=min(3, os.cpu_count() or 1)) as pool:
         jobs = {load: pool.submit(_resized, load) for load in LOADS + (HEAVY_LOAD,)}
         jobs[FAST] = pool.submit(_resized, 5e-12, forward_bw_min=4e6, max_tail_units=20)
-        jobs[INSIDE] = pool.submit(_resized, 5e-12, forward_bw_min=0.99 * reached)
+        jobs[INSIDE] = pool.submit(_resized, 5e-12, forward_bw_min=0.99 * reached, forward_bw_drift_min=0.99 * drifted)
         found = {}
         for load, job in jobs.items():
             try:
@@ -175,11 +177,13 @@ def test_default_design_lists_its_forward_miss(design):
 @pytest.mark.slow
 def test_forward_target_just_inside_passes(resized, design):
     target = 0.99 * design.forward.least_bw(False).bw / (1 + OpampSpec().forward_bw_error)
+    drift_target = 0.99 * design.forward.least_bw(True).bw
     sized = resized[INSIDE]
     assert not isinstance(sized, Exception), sized
     print(f"{INSIDE}: {sized.size.core.tail_units} tail units, least -3 dB "
           f"{sized.forward.least_bw(False).bw / 1e6:.3f} MHz; notes: {sized.notes}")
-    assert sized.forward.misses(OpampSpec(forward_bw_min=target).forward_targets) == []
+    spec = OpampSpec(forward_bw_min=target, forward_bw_drift_min=drift_target)
+    assert sized.forward.misses(spec.forward_targets) == []
     assert not any("forward path" in note for note in sized.notes)
 
 
