@@ -3,7 +3,7 @@ Op-amp block
 
 The op-amp block is the fully differential two-stage op-amp of the amplifier with everything that it needs to run on its own: the constant-gm bias with its start-up leg, VDDP, LCCU3 with the two input batteries, the free class-AB Miller op-amp and the low-voltage CMFB. It runs from VDD = +vdd/2 and VSS = -vdd/2 with vdd from 1.08 V to 1.32 V, and its inputs sit at GND. The substrate is VSS.
 
-Run A6, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 669317d of 24 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name, met every row of the specification and of the project, caught both planted faults and ended in SIGNOFF PASS. Runs A1 to A5 are the same command on the intermediate commits that the section Attempts names. Run S3 is the same on commit 2076ac6, the block before the bias cell and LCCU3 were mended, and the sections Attempts and Mismatch quote it.
+Run A6, which every figure below comes from unless a section names another run, is the whole ``signoff run signoff/opamp.toml`` on the work tree of commit 669317d of 24 December 2026, whose netlist, layout and benches the commit holds unchanged. It simulated the netlist that Magic extracted from build/gds/opamp.gds (capacitance only) at the nine corners of the specification, with 40 mismatch samples at the corners that the mismatch rows name, met every row of the specification and of the project, caught both planted faults and ended in SIGNOFF PASS. Runs A1 to A5 are the same command on the intermediate commits that the section Attempts names. Run A7 is the sign-off that ``.ci/run`` made on a clean clone of commit 169d3e3 (the compensation sized for the forward path, which left the netlist and layout of run A6 byte for byte, and the op bench at a relative tolerance of 1e-4): it ended in SIGNOFF PASS with every figure of the section Results unchanged. Run S3 is the same on commit 2076ac6, the block before the bias cell and LCCU3 were mended, and the sections Attempts and Mismatch quote it.
 
 Ports
 -----
