@@ -108,23 +108,21 @@ def figures(circuit: opamp_loop.HalfCircuit, rf: float, cf: float, load: float, 
                        loop.crossover if loop else math.nan)
 
 
+def _pick(found: list[PathFigures], name: str, pick, word: str) -> PathFigures:
+    if not found:
+        raise ForwardError(f"no figures to take the {word} {name} of")
+    if any(not math.isfinite(getattr(entry, name)) for entry in found):
+        raise ForwardError(f"a {name} is missing or not finite")
+    return pick(found, key=lambda entry: getattr(entry, name))
+
+
 def least(found: list[PathFigures], name: str) -> PathFigures:
     """The entry of least value of a figure; NaN, as an omitted margin, is refused."""
-    if not found:
-        raise ForwardError(f"no figures to take the least {name} of")
-    values = [getattr(entry, name) for entry in found]
-    if any(not math.isfinite(value) for value in values):
-        raise ForwardError(f"a {name} is missing or not finite")
-    return min(found, key=lambda entry: getattr(entry, name))
+    return _pick(found, name, min, "least")
 
 
 def most(found: list[PathFigures], name: str) -> PathFigures:
-    if not found:
-        raise ForwardError(f"no figures to take the largest {name} of")
-    values = [getattr(entry, name) for entry in found]
-    if any(not math.isfinite(value) for value in values):
-        raise ForwardError(f"a {name} is missing or not finite")
-    return max(found, key=lambda entry: getattr(entry, name))
+    return _pick(found, name, max, "largest")
 
 
 @dataclass(frozen=True)

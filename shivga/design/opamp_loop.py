@@ -146,16 +146,8 @@ def operating_points(n, p, size, bias_n: float, bias_p: float, nb_copy, vx: floa
             "pair_current": pair_current, "load_current": load_current, "vsg_out": vsg_out}
 
 
-def return_ratio(circuit: HalfCircuit, feedback: Feedback, load: float, cx: float,
-                 freqs: np.ndarray) -> np.ndarray:
-    """Return ratio of the input pair's transconductance over the differential loop.
-
-    Each output drives its RF and CF into the opposite summing node, which in
-    the half circuit is minus this half's output. The pair's controlled source
-    is replaced by an independent one of gm1 amperes, and the loop returns the
-    negative of the gate voltage that this leaves.
-    """
-    s = 2j * math.pi * np.asarray(freqs, dtype=float)
+def _nodal(circuit: HalfCircuit, load: float, s: np.ndarray) -> np.ndarray:
+    """Nodal admittance matrix of the half circuit and its load at each complex frequency."""
     matrix = np.zeros((len(s), NODES, NODES), dtype=complex)
     for node, (g, c) in enumerate(circuit.shunt):
         matrix[:, node, node] += g + s * c
@@ -166,6 +158,20 @@ def return_ratio(circuit: HalfCircuit, feedback: Feedback, load: float, cx: floa
         matrix[:, a, b] -= y
         matrix[:, b, a] -= y
     matrix[:, OUTPUT, OUTPUT] += s * load
+    return matrix
+
+
+def return_ratio(circuit: HalfCircuit, feedback: Feedback, load: float, cx: float,
+                 freqs: np.ndarray) -> np.ndarray:
+    """Return ratio of the input pair's transconductance over the differential loop.
+
+    Each output drives its RF and CF into the opposite summing node, which in
+    the half circuit is minus this half's output. The pair's controlled source
+    is replaced by an independent one of gm1 amperes, and the loop returns the
+    negative of the gate voltage that this leaves.
+    """
+    s = 2j * math.pi * np.asarray(freqs, dtype=float)
+    matrix = _nodal(circuit, load, s)
     matrix[:, SUMMING, SUMMING] += s * cx
 
     # RF and CF from this output to the opposite summing node, which sits at minus this one
@@ -193,16 +199,7 @@ def open_loop_gain(circuit: HalfCircuit, load: float, freqs: np.ndarray) -> np.n
     every other at that node, as the open-loop bench drives it through 1 F.
     """
     s = 2j * math.pi * np.asarray(freqs, dtype=float)
-    matrix = np.zeros((len(s), NODES, NODES), dtype=complex)
-    for node, (g, c) in enumerate(circuit.shunt):
-        matrix[:, node, node] += g + s * c
-    for a, b, g, c in circuit.between:
-        y = g + s * c
-        matrix[:, a, a] += y
-        matrix[:, b, b] += y
-        matrix[:, a, b] -= y
-        matrix[:, b, a] -= y
-    matrix[:, OUTPUT, OUTPUT] += s * load
+    matrix = _nodal(circuit, load, s)
     matrix[:, OUTPUT, FIRST] += circuit.gm_upper
     matrix[:, OUTPUT, LOWER_GATE] += circuit.gm_lower
     matrix[:, FIRST, GATE] += circuit.gm_pair
