@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review found eleven faults before any design work, a second reading of the design added three cases, a review of the next steps after the first block found five more, and a review of the built op-amp block, LOTA and XCMFB found six more. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S3 is the whole run of ``signoff run signoff/opamp.toml`` that the design notes of the op-amp block describe (Op-amp block, first section), at the nine corners of the specification with its mismatch samples.
+The design review found eleven faults before any design work, a second reading of the design added three cases, a review of the next steps after the first block found five more, a review of the built op-amp block, LOTA and XCMFB found six more, and a study of the forward path's THD one more. The tables keep each one with the change that it caused and the test or run that covers it. Where the covering test belongs to a block that is not built yet, the row says so and signoff/pending holds the item. Run S3 is the whole run of ``signoff run signoff/opamp.toml`` that the design notes of the op-amp block describe (Op-amp block, first section), at the nine corners of the specification with its mismatch samples.
 
 First review
 ------------
@@ -140,7 +140,7 @@ These findings came from the review of the next steps after the first block. DR1
 Review of the built blocks
 --------------------------
 
-These findings came from a review of the built op-amp block, LOTA and XCMFB and of the feedback array's trim, worked by hand and checked against the schematic of the landed design. DR19, DR20 and DR22 changed the op-amp block, the others belong to later work. Run A6 is the whole ``signoff run signoff/opamp.toml`` of the mended block that the design notes of the op-amp block describe (Op-amp block, first section).
+These findings came from a review of the built op-amp block, LOTA and XCMFB and of the feedback array's trim, worked by hand and checked against the schematic of the landed design, and DR23 from a study of the forward path's THD. DR19, DR20 and DR22 changed the op-amp block, the others belong to later work. Run A6 is the whole ``signoff run signoff/opamp.toml`` of the mended block that the design notes of the op-amp block describe (Op-amp block, first section).
 
 .. list-table::
    :header-rows: 1
@@ -181,4 +181,8 @@ These findings came from a review of the built op-amp block, LOTA and XCMFB and 
      - The op-amp block's sign-off spends about 3400 thread-seconds, 1655 of them in the 1 us start-up and slew benches, so the amplifier's benches cannot fit in CI on 2 cores.
      - The start-up bench is cut to about 19 s a run and the slew bench to 9 to 14 s by their time steps, stop times and windows, with their figures within 2 % of the decks before the cut.
      - tests/test_bench_cost.py on the committed output of run B5, and the cost of every bench a run in run A6 (Op-amp block, section Bench cost).
-
+   * - DR23
+     - serious
+     - At 2 MHz, 200 mVpp and G = 2 the forward path's THD exceeds 0.5 % at every corner but ff_hot_high, as the op-amp block's first stage nears its slew limit.
+     - None yet.
+     - Not built yet (vga:amplifier).

@@ -91,7 +91,7 @@ The CT bank is three binary bits of 2 um x 2 um MIM, 9.25 fF a step and 0 to 64.
 
 The sizing report of the default specification predicts at least 1.73 MHz as simulated (G = 32, ss_cold_low, wired), 1.53 MHz with the drift (G = 8, ss_cold_low), 0.99 dB of peaking at most (G = 32, ff_hot_high with drift) and 65.4 degrees of TRA margin at least (G = 32, ff_hot_low with drift). On the schematic, as the tra benches simulate it, it predicts 1.74 to 3.06 MHz over the nine corners, with G = 1 and G = 32 within 7.3 % of each other at every corner. The forward path's results are in the LOTA and XCMFB notes (section Forward path).
 
-The gain-bandwidth below the nulling zero is gm1 / (2 pi Cc) = 5.03 MHz at tt from the tables, but the battery's bypass capacitor and the pair's gate divide the signal on its way to the pair (to 0.87 at 1 MHz on the block of 16 tail units of attempt 1), so the open-loop gain from the summing nodes falls as 4.59 MHz / f in the half circuit. benches/gbw.sp measures |A| f at 500 kHz with the loop held open at AC by 1 F from each input to its source and closed at DC by 1 MOhm from each output to the opposite input; tests/test_design.py holds the half circuit to it within 10 % at tt, and prints both figures and gm1 / (2 pi Cc).
+The gain-bandwidth below the nulling zero is gm1 / (2 pi Cc) = 5.03 MHz at tt from the tables, but the battery's bypass capacitor and the pair's gate divide the signal on its way to the pair (to 0.87 at 1 MHz on the block of 16 tail units of attempt 1), so the open-loop gain from the summing nodes falls as 4.59 MHz / f in the half circuit. benches/gbw.sp measures the magnitude of the open-loop gain times f at 500 kHz with the loop held open at AC by 1 F from each input to its source and closed at DC by 1 MOhm from each output to the opposite input; tests/test_design.py holds the half circuit to it within 10 % at tt, and prints both figures and gm1 / (2 pi Cc).
 
 LCCU loop
 ---------
@@ -456,4 +456,4 @@ Results
      - 9.00 mV
      - ss_cold_low
 
-The corner crossing of run X4 (Corner crossing, section Results) found the G = 1 phase margin 0.09 degrees short at fs with high passives, 0 C and 1.32 V on the block before the bias cell was mended, a point that the sizing's nine corners do not cover. On the mended block, run X9 holds 67.8 degrees at the worst point of the crossing (ff, high passives, 85 C, 1.32 V), but the loop bench gave no figure at one point of the 135 (Corner crossing, section Results). The supply current has 41 % of margin at ff_hot_high. The 3.2 pF Miller capacitor is charged by the first-stage tail alone, so the slew rate misses the stretch figure.
+The corner crossing of run X4 (Corner crossing, section Results) found the G = 1 phase margin 0.09 degrees short at fs with high passives, 0 C and 1.32 V on the block before the bias cell was mended, a point that the sizing's nine corners do not cover. On the mended block, run X9 holds 67.8 degrees at the worst point of the crossing (ff, high passives, 85 C, 1.32 V), but the loop bench gave no figure at one point of the 135 (Corner crossing, section Results). The supply current has 41 % of margin at ff_hot_high. The 3.2 pF Miller capacitor is charged by the first-stage tail alone, so the slew rate misses the stretch figure. At ss_cold_low it also falls below the amplifier's own stretch figure of 2 V/us, and it limits the amplifier's THD at 2 MHz (LOTA and XCMFB, section Open items).
