@@ -140,7 +140,7 @@ These findings came from the review of the next steps after the first block. DR1
 Review of the built blocks
 --------------------------
 
-These findings came from a review of the built op-amp block, LOTA and XCMFB and of the feedback array's trim, worked by hand and checked against the schematic of the landed design, and DR23 from a study of the forward path's THD. DR19, DR20 and DR22 changed the op-amp block, the others belong to later work. Run A6 is the whole ``signoff run signoff/opamp.toml`` of the mended block that the design notes of the op-amp block describe (Op-amp block, first section).
+These findings came from a review of the built op-amp block, LOTA and XCMFB and of the feedback array's trim, worked by hand and checked by simulation on the schematic of commit 55c91cc, and DR23 from a study of the forward path's THD. DR19, DR20 and DR22 changed the op-amp block, the others belong to later work. Run A6 is the whole ``signoff run signoff/opamp.toml`` of the mended block that the design notes of the op-amp block describe (Op-amp block, first section).
 
 .. list-table::
    :header-rows: 1
